@@ -1,0 +1,24 @@
+GUNDAR sleep current with CLK running
+.param vdd=1.32 vret=0.8
+.include ../cells/gundar_array.spice
+.include ../cells/gundar.spice
+.include macro_io.spice
+.include sleep_stimulus.spice
+
+* supplies, VDD first
+VIOsrc VIO 0 {vdd}
+VDDsrc vdd_src 0 PWL(0 0 50n {vdd})
+Rvdd vdd_src VDD 1
+VRETsrc vret_src 0 PWL(0 0 50n 0 100n {vret})
+Rvret vret_src VRET 1
+
+* WAKE never rises, so the macro stays in the sleep state that reset gives it
+.meas tran idd avg i(VDDsrc) from=1.5u to=2.5u
+.meas tran iret avg i(VRETsrc) from=1.5u to=2.5u
+.meas tran isleep_ua param='-(idd+iret)*1e6'
+.meas tran ivdd_ua param='-idd*1e6'
+.meas tran ivret_ua param='-iret*1e6'
+
+.option bypass=1 klu
+.tran 1n 2.5u 0 2n
+.end

@@ -1,0 +1,50 @@
+* Clock buffer, input latches and access enables
+
+.subckt gundar_ctrl CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 READYI PRE_HOLD
++ RA0 RA1 RA2 RA3 CA0 CA1 DL0 DL1 DL2 DL3 PREN RDSTART WREN VDDP VSS
+
+* clock buffer
+xck1 CLK clkn VDDP VSS gundar_inv wn=0.84 wp=1.68
+xck2 clkn CLKB VDDP VSS gundar_inv wn=1 wp=2
+
+* CLKD rises with CLKB and falls about 1.8 ns (tt) after it, so the wordlines are low before the
+* latches open and before precharge starts
+xcd1 CLKB cd1 VDDP VSS gundar_delay
+xcd2 cd1 cd2 VDDP VSS gundar_delay
+xcd3 cd2 clkdelay VDDP VSS gundar_delay
+xcdn CLKB clkdelay clkdn VDDP VSS gundar_nor2
+xcdb clkdn CLKD VDDP VSS gundar_inv wn=1.5 wp=3    $ thirteen latch gates
+
+* input latches, transparent while CLKD is low; A[1:0] picks the word and A[5:2] the row
+xla0 A0 CLKD VSS VSS VDDP VDDP CA0 sky130_fd_sc_hd__dlxtn_1
+xla1 A1 CLKD VSS VSS VDDP VDDP CA1 sky130_fd_sc_hd__dlxtn_1
+xla2 A2 CLKD VSS VSS VDDP VDDP RA0 sky130_fd_sc_hd__dlxtn_1
+xla3 A3 CLKD VSS VSS VDDP VDDP RA1 sky130_fd_sc_hd__dlxtn_1
+xla4 A4 CLKD VSS VSS VDDP VDDP RA2 sky130_fd_sc_hd__dlxtn_1
+xla5 A5 CLKD VSS VSS VDDP VDDP RA3 sky130_fd_sc_hd__dlxtn_1
+xld0 D0 CLKD VSS VSS VDDP VDDP DL0 sky130_fd_sc_hd__dlxtn_1
+xld1 D1 CLKD VSS VSS VDDP VDDP DL1 sky130_fd_sc_hd__dlxtn_1
+xld2 D2 CLKD VSS VSS VDDP VDDP DL2 sky130_fd_sc_hd__dlxtn_1
+xld3 D3 CLKD VSS VSS VDDP VDDP DL3 sky130_fd_sc_hd__dlxtn_1
+xlwe WE CLKD VSS VSS VDDP VDDP wel sky130_fd_sc_hd__dlxtn_1
+xlce CE CLKD VSS VSS VDDP VDDP cel sky130_fd_sc_hd__dlxtn_1
+xlrd READYI CLKD VSS VSS VDDP VDDP readyl sky130_fd_sc_hd__dlxtn_1
+
+* access taken: CE and READY at the edge, never while precharge is held
+xiph PRE_HOLD preholdn VDDP VSS gundar_inv
+xnac cel readyl preholdn accn VDDP VSS gundar_nand3 wn=0.64 wp=0.64
+xiac accn acc VDDP VSS gundar_inv
+xiwe wel weln VDDP VSS gundar_inv
+
+* read start and write enable for the high phase
+xnrd CLKB acc weln rdn VDDP VSS gundar_nand3
+xird rdn RDSTART VDDP VSS gundar_inv wn=0.84 wp=1.68
+xnwr CLKB acc wel wrn VDDP VSS gundar_nand3
+xiwr wrn WREN VDDP VSS gundar_inv wn=1.5 wp=3    $ wordline enables, word selects and four write drivers
+
+* precharge off from the edge until CLKD falls
+xnpr CLKD acc pren1 VDDP VSS gundar_nand2
+xipr1 pren1 pren2 VDDP VSS gundar_inv wn=0.84 wp=1.68
+xipr2 pren2 pren3 VDDP VSS gundar_inv wn=2 wp=4
+xipr3 pren3 PREN VDDP VSS gundar_inv wn=4 wp=8    $ 40 precharge gates, about 90 fF
+.ends gundar_ctrl

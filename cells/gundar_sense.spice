@@ -1,0 +1,45 @@
+* Sense amplifiers, output latches and Q isolation
+
+* latch-type sense amplifier, OUT high when SD is above SDB
+.subckt gundar_sa SD SDB SAE OUT OUTN VDDP VSS
+XMT tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58             $ resolves 120 mV in 0.3 ns at ss
+XMN1 x1 SD tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.3 as=0.3 pd=4.3 ps=4.3               $ long input pair for matching
+XMN2 x2 SDB tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.3 as=0.3 pd=4.3 ps=4.3
+XMN3 OUTN OUT x1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
+XMN4 OUT OUTN x2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
+XMP3 OUTN OUT VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP4 OUT OUTN VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP5 OUTN SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ precharge while SAE is low
+XMP6 OUT SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP7 x1 SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP8 x2 SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends gundar_sa
+
+* one bit: amplifier, set-reset output latch cleared while clamped, AND isolation on VDD
+.subckt gundar_sensebit SD SDB SAE CLAMPN Q VDDP VDD VSS
+xsa SD SDB SAE out outn VDDP VSS gundar_sa
+xset outn qlb ql VDDP VSS gundar_nand2
+xrst out ql CLAMPN qlb VDDP VSS gundar_nand3 wn=0.64 wp=0.64
+xiso ql CLAMPN qn VDD VSS gundar_nand2
+xdrv qn Q VDD VSS gundar_inv wn=1 wp=2    $ output pin, an inverter and 10 fF outside
+.ends gundar_sensebit
+
+.subckt gundar_sense SD0 SDB0 SD1 SDB1 SD2 SDB2 SD3 SDB3 RWLR CLAMPN READYI Q0 Q1 Q2 Q3 READY VDDP VDD VSS
+
+* SAE from the read wordline enable, after the split has grown
+xs1 RWLR s1 VDDP VSS gundar_inv wn=0.42 wp=0.84 lgate=0.35
+xs2 s1 s2 VDDP VSS gundar_inv wn=0.42 wp=0.84 lgate=0.35
+xs3 s2 s3 VDDP VSS gundar_inv wn=0.42 wp=0.84 lgate=0.35
+xs4 s3 s4 VDDP VSS gundar_inv wn=0.42 wp=0.84 lgate=0.35
+xs5 s4 saen VDDP VSS gundar_inv wn=0.84 wp=1.68
+xs6 saen SAE VDDP VSS gundar_inv wn=2 wp=4    $ four tails and precharge gates
+
+xb0 SD0 SDB0 SAE CLAMPN Q0 VDDP VDD VSS gundar_sensebit
+xb1 SD1 SDB1 SAE CLAMPN Q1 VDDP VDD VSS gundar_sensebit
+xb2 SD2 SDB2 SAE CLAMPN Q2 VDDP VDD VSS gundar_sensebit
+xb3 SD3 SDB3 SAE CLAMPN Q3 VDDP VDD VSS gundar_sensebit
+
+* READY pin driver, always on
+xr1 READYI readyn VDD VSS gundar_inv
+xr2 readyn READY VDD VSS gundar_inv wn=1 wp=2
+.ends gundar_sense

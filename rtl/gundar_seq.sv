@@ -1,0 +1,141 @@
+// Always-on wake-up sequencer of the GUNDAR macro. WAKE goes through a two-stage
+// synchroniser, then the FSM turns on the weak header and the VDD rail select,
+// then the strong header, and finally releases the clamps. It undoes this in
+// reverse order when WAKE falls. The sequencer runs on a gated copy of CLK, and
+// every output comes from a flop or from a hazard-free OR of flops.
+//
+// Edges are rising CLK edges unless noted. E1 is the first one after WAKE rises,
+// J the last one before WAKE falls.
+//
+//   Edge          Event
+//   E1            sync1 set, clock gate open
+//   E2            sync2 set, HDR_EN1 and RSEL asserted
+//   E3            HDR_EN2 asserted
+//   E4            CLAMP and PRE_HOLD deasserted
+//   E4 falling    READY asserted, first access at E5
+//   J+1, J+2      sync1 cleared, then sync2 cleared
+//   J+3 falling   READY deasserted, an access taken at J+3 completes
+//   J+4           CLAMP and PRE_HOLD asserted
+//   J+5           HDR_EN1, HDR_EN2 and RSEL deasserted
+//   J+6           clock gate closes if WAKE, sync1 and sync2 are low
+//
+// A WAKE drop seen while the clamps are still on skips to the J+5 step at the
+// next edge. A WAKE rise seen during sleep entry lets the entry finish, and the
+// wake then restarts with HDR_EN1 and RSEL at J+6.
+
+module gundar_seq (
+  input  logic CLK,
+  input  logic RST_N,
+  input  logic WAKE,
+  output logic HDR_EN1,
+  output logic HDR_EN2,
+  output logic RSEL,
+  output logic CLAMP,
+  output logic PRE_HOLD,
+  output logic READY
+);
+
+  // The encoding carries the outputs: bit 3 powers HDR_EN1 and RSEL, bit 2 is
+  // HDR_EN2, bit 1 is CLAMP and PRE_HOLD, and bit 0 marks sleep entry.
+  typedef enum logic [3:0] {
+    SLEEP   = 4'b0010,
+    PARKED  = 4'b0011,
+    HEADER1 = 4'b1010,
+    HEADER2 = 4'b1110,
+    AWAKE   = 4'b1100,
+    DRAIN   = 4'b1101,
+    RECLAMP = 4'b1111
+  } state_t;
+
+  state_t state;
+  state_t next_state;
+  logic   sync1;
+  logic   sync2;
+  logic   sync2_held;
+  logic   armed;
+  logic   gate;
+  logic   gated_clock;
+  logic   early_power;
+
+  // clock gate
+  // PARKED counts as awake here, so the clock runs one more edge after sleep
+  // entry and armed is set again before it stops.
+  assign gate = WAKE | sync1 | sync2 | (state != SLEEP);
+
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    .CLK  (CLK),
+    .GATE (gate),
+    .GCLK (gated_clock)
+  );
+
+  // WAKE synchroniser
+  always_ff @(posedge gated_clock or negedge RST_N) begin
+    if (!RST_N) begin
+      sync1 <= 1'b0;
+      sync2 <= 1'b0;
+    end else begin
+      sync1 <= WAKE;
+      sync2 <= sync1;
+    end
+  end
+
+  // next state
+  always_comb begin
+    case (state)
+      SLEEP:
+        if (sync2) next_state = HEADER2;
+        else       next_state = SLEEP;
+      PARKED:
+        if (sync2) next_state = HEADER1;
+        else       next_state = SLEEP;
+      HEADER1:
+        if (sync2) next_state = HEADER2;
+        else       next_state = PARKED;
+      HEADER2:
+        if (sync2) next_state = AWAKE;
+        else       next_state = PARKED;
+      AWAKE:
+        if (sync2) next_state = AWAKE;
+        else       next_state = DRAIN;
+      DRAIN:   next_state = RECLAMP;
+      RECLAMP: next_state = PARKED;
+      default: next_state = PARKED;
+    endcase
+  end
+
+  // state and arming
+  // armed follows the rail bit one edge late. It keeps the early path alive
+  // across the edge where the FSM takes over HDR_EN1 and RSEL, and keeps that
+  // path off during the first cycle after sleep entry.
+  always_ff @(posedge gated_clock or negedge RST_N) begin
+    if (!RST_N) begin
+      state <= SLEEP;
+      armed <= 1'b1;
+    end else begin
+      state <= next_state;
+      armed <= !state[3];
+    end
+  end
+
+  // falling-edge registers
+  // sync2_held bridges a sync2 that drops at E3 while the FSM raises bit 3 on
+  // the same edge, so HDR_EN1 and RSEL cannot glitch.
+  always_ff @(negedge gated_clock or negedge RST_N) begin
+    if (!RST_N) begin
+      sync2_held <= 1'b0;
+      READY      <= 1'b0;
+    end else begin
+      sync2_held <= sync2;
+      READY      <= (state == AWAKE);
+    end
+  end
+
+  // outputs
+  assign early_power = armed & (sync2 | sync2_held);
+  assign HDR_EN1     = state[3] | early_power;
+  assign RSEL        = state[3] | early_power;
+  assign HDR_EN2     = state[2];
+  assign CLAMP       = state[1];
+  assign PRE_HOLD    = state[1];
+
+endmodule
