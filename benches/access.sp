@@ -27,8 +27,8 @@ Rvret vret_src VRET 1
 .meas tran tacc0_ns param='(max(max(t_q0f,t_q1f),max(t_q2f,t_q3f))-t_clk0)*1e9'
 .meas tran tacc_ns param='max(tacc1_ns,tacc0_ns)'
 
-* read path of the read of 1111, bit 3 (column 14); SD3 stays at the precharge level, so the split
-* is taken where SDB3 is 120 mV below it
+* read path of the read of 1111, bit 3 (column 14). SD3 stays near the precharge level, so the split
+* is taken where SDB3 is 120 mV below VDD, a little early by the header's drop
 .meas tran t_rdstart when v(xdut.rdstart)='vdd/2' rise=1 td=455n
 .meas tran t_cl when v(xdut.cl14)='0.1*vdd' fall=1 td=455n
 .meas tran t_rwl when v(xdut.rwl15)='0.9*vdd' rise=1 td=455n

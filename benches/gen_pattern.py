@@ -11,7 +11,10 @@ PERIOD = 40.0
 FIRST_EDGE = 20.0
 RAMP = 0.2
 INPUT_DELAY = 2.0
-WAKE_DELAY = 0.5
+# WAKE changes 3 ns after a rising edge at the bench's source, later than the clock gate's
+# insertion delay at ss and 0 C, so the edge misses it at every corner; at 0.5 ns the slow
+# corner's gated clock still caught it
+WAKE_DELAY = 3.0
 SAMPLE_DELAY = 39.0
 RESET_RELEASE = 50.0
 

@@ -15,7 +15,7 @@ xcd3 cd2 clkdelay VDDP VSS gundar_delay
 xcdn CLKB clkdelay clkdn VDDP VSS gundar_nor2
 xcdb clkdn CLKD VDDP VSS gundar_inv wn=1.5 wp=3    $ thirteen latch gates
 
-* input latches, transparent while CLKD is low; A[1:0] picks the word and A[5:2] the row
+* input latches, transparent while CLKD is low, A[1:0] picking the word and A[5:2] the row
 xla0 A0 CLKD VSS VSS VDDP VDDP CA0 sky130_fd_sc_hd__dlxtn_1
 xla1 A1 CLKD VSS VSS VDDP VDDP CA1 sky130_fd_sc_hd__dlxtn_1
 xla2 A2 CLKD VSS VSS VDDP VDDP RA0 sky130_fd_sc_hd__dlxtn_1

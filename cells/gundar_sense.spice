@@ -16,15 +16,15 @@ XMP8 x2 SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 .ends gundar_sa
 
 * one bit: amplifier, set-reset output latch cleared while clamped, AND isolation on VDD
-.subckt gundar_sensebit SD SDB SAE CLAMPN Q VDDP VDD VSS
+.subckt gundar_sensebit SD SDB SAE CLAMPN ISON Q VDDP VDD VSS
 xsa SD SDB SAE out outn VDDP VSS gundar_sa
 xset outn qlb ql VDDP VSS gundar_nand2
 xrst out ql CLAMPN qlb VDDP VSS gundar_nand3 wn=0.64 wp=0.64
-xiso ql CLAMPN qn VDD VSS gundar_nand2
+xiso ql ISON qn VDD VSS gundar_nand2
 xdrv qn Q VDD VSS gundar_inv wn=1 wp=2    $ output pin, an inverter and 10 fF outside
 .ends gundar_sensebit
 
-.subckt gundar_sense SD0 SDB0 SD1 SDB1 SD2 SDB2 SD3 SDB3 RWLR CLAMPN READYI Q0 Q1 Q2 Q3 READY VDDP VDD VSS
+.subckt gundar_sense SD0 SDB0 SD1 SDB1 SD2 SDB2 SD3 SDB3 RWLR CLAMP CLAMPN READYI Q0 Q1 Q2 Q3 READY VDDP VDD VSS
 
 * SAE from the read wordline enable, after the split has grown
 xs1 RWLR s1 VDDP VSS gundar_inv wn=0.42 wp=0.84 lgate=0.35
@@ -34,10 +34,14 @@ xs4 s3 s4 VDDP VSS gundar_inv wn=0.42 wp=0.84 lgate=0.35
 xs5 s4 saen VDDP VSS gundar_inv wn=0.84 wp=1.68
 xs6 saen SAE VDDP VSS gundar_inv wn=2 wp=4    $ four tails and precharge gates
 
-xb0 SD0 SDB0 SAE CLAMPN Q0 VDDP VDD VSS gundar_sensebit
-xb1 SD1 SDB1 SAE CLAMPN Q1 VDDP VDD VSS gundar_sensebit
-xb2 SD2 SDB2 SAE CLAMPN Q2 VDDP VDD VSS gundar_sensebit
-xb3 SD3 SDB3 SAE CLAMPN Q3 VDDP VDD VSS gundar_sensebit
+* Q isolation has an enable of its own, because the shared CLAMPN carries the 32 column drivers
+* and let Q fall more than 2 ns after CLAMP at sf and 0 C
+xison CLAMP ISON VDD VSS gundar_inv
+
+xb0 SD0 SDB0 SAE CLAMPN ISON Q0 VDDP VDD VSS gundar_sensebit
+xb1 SD1 SDB1 SAE CLAMPN ISON Q1 VDDP VDD VSS gundar_sensebit
+xb2 SD2 SDB2 SAE CLAMPN ISON Q2 VDDP VDD VSS gundar_sensebit
+xb3 SD3 SDB3 SAE CLAMPN ISON Q3 VDDP VDD VSS gundar_sensebit
 
 * READY pin driver, always on
 xr1 READYI readyn VDD VSS gundar_inv

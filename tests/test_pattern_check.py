@@ -395,7 +395,7 @@ def test_stimulus_levels_at_each_edge():
         assert int(np.interp(row["t_edge_ns"] + 0.1, *sources["wake"]) > 0.5) == row["wake"]
     assert generator.CLOCK_STOP[0] > generator.WAKE_FALL + 6 and generator.CLOCK_STOP[1] < generator.WAKE_RISES[1] - 3
     wake = sources["wake"][0]
-    assert wake[1:] == [100.5, 100.7, 2780.5, 2780.7, 12980.5, 12980.7]
+    assert wake[1:] == [103.0, 103.2, 2783.0, 2783.2, 12983.0, 12983.2]
 
 
 def test_stimulus_starts_in_the_inverse_checkerboard():
@@ -426,11 +426,11 @@ def test_whole_schedule_on_a_clean_macro(tmp_path):
     schedule = check.read_schedule(tmp_path / "schedule.csv")
     edge = generator.edge
     waves = Waves(schedule,
-                  wake=[(edge(2) + 0.5, 1), (edge(69) + 0.5, 0), (edge(324) + 0.5, 1)],
+                  wake=[(edge(2) + 3, 1), (edge(69) + 3, 0), (edge(324) + 3, 1)],
                   clamp=[(edge(4) + 1, 0), (edge(73) + 1, 1), (edge(326) + 1, 0)])
     figures = checked(waves, tmp_path, schedule=tmp_path / "schedule.csv")
     assert figures["errors"] == 0
     assert figures["reads"] == 72
     assert figures["half_select_flips"] == 0
     assert figures["writes_failed"] == 0
-    assert figures["twake_ns"] == pytest.approx(edge(329) + 3.9 - edge(324) - 0.6, abs=0.02)
+    assert figures["twake_ns"] == pytest.approx(edge(329) + 3.9 - edge(324) - generator.WAKE_DELAY - 0.1, abs=0.02)

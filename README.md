@@ -29,10 +29,29 @@ and the wake-up sequencer, which are kit standard cells (the sequencer is synthe
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet), simulated in ngspice with the
-kit's models through `signoff`. Each names the run that made it.
+All figures come from the schematic (no block is drawn yet), simulated in ngspice with the kit's
+models. They were made by one `signoff run signoff/gundar.toml` on 24 December 2026. After that run
+the pattern bench moved its WAKE edges from 0.5 ns to 3 ns after the clock edge, and Q isolation got
+an enable of its own (both in the design notes), which mend the misses at ss and sf below.
+The rows of the specification that need a bench not built yet are open in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt_025C_1v20 | Worst corner | Status |
+|---|---|---|---|---|
+| pattern read errors, typical (function_typical) | 0 | 0 | | met |
+| pattern read errors (pattern_errors) | 0 | 0 | 9 at fs_085C_1v08, 1 at ss_000C_1v08, 1 at sf_000C_1v08 | missed at fs (open) |
+| words read by the pattern (pattern_reads) | 68 or more | 72 | 72 | met |
+| half-selected cells that lost data (half_select_kept) | 0 | 0 | 21 at fs_085C_1v08 | missed at fs (open) |
+| WAKE to first correct read (wake_time) | 250 ns | 204.4 ns | 214.3 ns at sf_000C_1v08 | met |
+| read access at 1.08 V, slow corner (read_access) | 15 ns | | 11.94 ns at ss, 0 C (6.85 ns at 85 C) | met on the schematic |
+| sleep current, both rails (sleep_current) | 1.5 uA | | 1.00 uA at ff_085C_1v32 | met |
+| active power, 25 MHz (active_power) | 130 uW | 64.4 uW (2.58 pJ a cycle) | | met |
+| pattern at 0.9 V (pattern_0v9, stretch) | 0 | 10 errors, 32 flips | | missed, gates nothing |
+| read SNM, write margin, offset, model, sequencer rows | | | | no bench yet (open) |
+
+One pattern run at tt_025C_1v20 takes 45 minutes of CPU on one core (ngspice 45 with KLU), within
+the plan's 60 minutes. The read path at ss_000C_1v08 and 0 C, as the access bench prints it, is
+1.50 ns from CLK to RDSTART, 3.33 ns to CL and CR below 10%, 1.93 ns to RWL above 90%, 0.35 ns to a
+120 mV split, 2.45 ns to SAE and 2.37 ns to Q, with the read pulse ending 0.94 ns after SAE.
 
 ## Commands
 
