@@ -14,7 +14,7 @@ XPDL nl qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1
 XPDR nr q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26    $ as PDL
 
 * read and write access
-XPGL1 BL RWL nl VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.063 pd=0.71 ps=1.14 $ minimum, 120 mV on 25 fF in 0.4 ns at ss, drain shared with the cell above
+XPGL1 BL RWL nl VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.063 pd=0.71 ps=1.14 $ minimum, still splits 120 mV in 0.35 ns at ss and 0 C (access bench), drain shared with the cell above
 XPGR1 BLB RWL nr VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.063 pd=0.71 ps=1.14 $ as PGL1
 
 * write access

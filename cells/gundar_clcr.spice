@@ -3,12 +3,12 @@
 * CL or CR of one column, on VDDA: low during the read pulse, low for the side that must fall in a write,
 * forced high by CLAMPN = 0 so the cells keep their pull-downs on the retention rail
 .subckt gundar_cldriver RP WS D CLAMPN LINE VDDA VSS
-XMNC LINE CLAMPN m VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=4.3      $ 26 fF line low in 0.3 ns at ss
+XMNC LINE CLAMPN m VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=4.3      $ sized for the 26 fF line, in series with the pulse device
 XMNR m RP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
 XMNW m WS n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.3 pd=4.3 ps=4.3
 XMND n D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
 XMPC LINE CLAMPN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ holds the line in sleep only
-XMPR k RP VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=6.3 ps=6.58          $ line back up 0.4 ns after the pulse
+XMPR k RP VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=6.3 ps=6.58          $ wide, since the line returns through two PMOS in series
 XMPW LINE WS k VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=6.3
 XMPD LINE D k VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=6.3
 .ends gundar_cldriver
@@ -17,7 +17,7 @@ XMPD LINE D k VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps
 + CL0 CR0 CL1 CR1 CL2 CR2 CL3 CR3 CL4 CR4 CL5 CR5 CL6 CR6 CL7 CR7
 + CL8 CR8 CL9 CR9 CL10 CR10 CL11 CR11 CL12 CR12 CL13 CR13 CL14 CR14 CL15 CR15 VDDP VDDA VSS
 
-* pulse timing chain, about 0.6 ns a stage at tt
+* pulse timing chain
 xd1 RDSTART t1 VDDP VSS gundar_delay
 xd2 t1 t2 VDDP VSS gundar_delay
 xd3 t2 t3 VDDP VSS gundar_delay

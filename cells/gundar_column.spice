@@ -21,7 +21,7 @@ xn0 WREN dn w0n VDDP VSS gundar_nand2
 xn1 WREN DL w1n VDDP VSS gundar_nand2
 xi0 w0n w0 VDDP VSS gundar_inv wn=0.84 wp=1.68
 xi1 w1n w1 VDDP VSS gundar_inv wn=0.84 wp=1.68
-XMW0 SD w0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ through the gate, 25 fF of bitline below 10% in 1 ns at ss
+XMW0 SD w0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ empties 25 fF of bitline through the pass gate early in the write window
 XMW1 SDB w1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends gundar_colbit
 

@@ -7,7 +7,7 @@
 xck1 CLK clkn VDDP VSS gundar_inv wn=0.84 wp=1.68
 xck2 clkn CLKB VDDP VSS gundar_inv wn=1 wp=2
 
-* CLKD rises with CLKB and falls about 1.8 ns (tt) after it, so the wordlines are low before the
+* CLKD rises with CLKB and falls three delay stages after it, so the wordlines are low before the
 * latches open and before precharge starts
 xcd1 CLKB cd1 VDDP VSS gundar_delay
 xcd2 cd1 cd2 VDDP VSS gundar_delay

@@ -5,8 +5,8 @@
 * header, VDD to VDDP
 xih1 HDR_EN1 h1g VDD VSS gundar_inv
 xih2 HDR_EN2 h2g VDD VSS gundar_inv wn=1 wp=2    $ 60 um of header gate
-XMH1 VDDP h1g VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ a fifteenth of the header, limits the inrush and still fills VDDP within one cycle at ss and 0 C
-XMH2 VDDP h2g VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=9.0 as=10.44 pd=93.6 ps=106.8   $ 60 mV drop at a 3 mA peak, 0.1 uA off at ff and 85 C
+XMH1 VDDP h1g VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ a fifteenth of the header, limits the inrush into the periphery
+XMH2 VDDP h2g VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=9.0 as=10.44 pd=93.6 ps=106.8   $ aimed at 60 mV of drop at a 3 mA peak and 0.1 uA off at ff and 85 C
 
 * rail select with break-before-make, both devices in the VDD n-well
 xirs RSEL rseln VDD VSS gundar_inv
@@ -16,7 +16,7 @@ xdv1 gv gvm VDD VSS gundar_inv
 xdv2 gvm gvd VDD VSS gundar_inv
 xdr1 gr grm VDD VSS gundar_inv
 xdr2 grm grd VDD VSS gundar_inv
-XMSV VDDA gv VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.5 as=5.22 pd=46.8 ps=53.4        $ carries the CL/CR pulse current, 3 mA peak
+XMSV VDDA gv VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.5 as=5.22 pd=46.8 ps=53.4        $ carries the CL/CR pulse current, estimated at 3 mA peak
 XMSR VDDA gr VRET VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ retention current only, body on VDD
 
 * clamp buffers

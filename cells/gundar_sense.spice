@@ -2,7 +2,7 @@
 
 * latch-type sense amplifier, OUT high when SD is above SDB
 .subckt gundar_sa SD SDB SAE OUT OUTN VDDP VSS
-XMT tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58             $ resolves 120 mV in 0.3 ns at ss
+XMT tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58             $ aimed at resolving 120 mV in 0.3 ns at ss
 XMN1 x1 SD tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.3 as=0.3 pd=4.3 ps=4.3               $ long input pair for matching
 XMN2 x2 SDB tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.3 as=0.3 pd=4.3 ps=4.3
 XMN3 OUTN OUT x1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3

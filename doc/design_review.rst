@@ -102,7 +102,7 @@ Second review
      - The input latches open at the end of a write. If the wordlines fall last, the next
        address and data reach the write drivers and overwrite a neighbour.
      - serious
-     - The latches and precharge wait for CLKD, which falls 1.5 ns (at tt) after the clock, and the
+     - The latches and precharge wait for CLKD, which falls three delay stages after the clock, and the
        write wordlines follow the clock itself, so they are low before the latches open.
      - pattern: inputs change 2 ns after each edge, and on row 7 every write is followed by a
        read of its neighbour with the inverse data on D.

@@ -27,31 +27,59 @@ and the wake-up sequencer, which are kit standard cells (the sequencer is synthe
                                      gundar_sense ──> Q[3:0], READY (isolated by CLAMP)
 ```
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | access supply, 1.08 to 1.32 V, present in sleep, rises first and falls last |
+| VRET | supply | retention rail, 0.8 V, never more than 0.3 V above VDD |
+| VSS | ground | |
+| CLK | input | 25 MHz, 50% duty, may run or stop in sleep |
+| RST_N | input | asynchronous reset of the sequencer, low active, leaves the macro asleep |
+| WAKE | input | high requests the awake state, asynchronous to CLK |
+| CE, WE | input | access and write enables, taken at a rising CLK edge while READY is high |
+| A[5:0], D[3:0] | input | word address (A[5:2] row, A[1:0] word) and write data, latched at the rising edge |
+| Q[3:0] | output | read data, valid 15 ns after the edge at most, held until the next read, forced low while CLAMP is high |
+| READY | output | high while accesses are taken, changes at falling CLK edges |
+
+The input latches are open while CLK is low, so an input must settle before the rising edge and be
+held for 2 ns after it. After WAKE rises, the sequencer switches the array to VDD and turns on the
+weak header stage at the second rising edge (E2), the strong stage at E3, and releases the clamps
+at E4. READY rises at the falling edge after E4, and the first access is taken at E5. When WAKE
+falls, READY drops after the third edge (an access taken at that edge still completes), the
+clamps return at the fourth, and the header and rail select turn off at the fifth. Q is forced low
+by the clamp, not by READY, so a read taken at the edge where READY falls is still delivered.
+
 ## Results
 
 All figures come from the schematic (no block is drawn yet), simulated in ngspice with the kit's
-models. They were made by one `signoff run signoff/gundar.toml` on 24 December 2026. After that run
-the pattern bench moved its WAKE edges from 0.5 ns to 3 ns after the clock edge, and Q isolation got
-an enable of its own (both in the design notes), which mend the misses at ss and sf below.
-The rows of the specification that need a bench not built yet are open in `signoff/pending`.
+models. They were made by `make test` (which runs `signoff run signoff/gundar.toml`) on a clean
+clone of commit 4713963, on 24 December 2026. The rows that need a bench not built yet, and the
+rows still missed, are open in `signoff/pending`.
 
 | Row | Limit | tt_025C_1v20 | Worst corner | Status |
 |---|---|---|---|---|
 | pattern read errors, typical (function_typical) | 0 | 0 | | met |
-| pattern read errors (pattern_errors) | 0 | 0 | 9 at fs_085C_1v08, 1 at ss_000C_1v08, 1 at sf_000C_1v08 | missed at fs (open) |
+| pattern read errors (pattern_errors) | 0 | 0 | 1 at ss_000C_1v08 (Q late after CLAMP) | missed at ss (open) |
 | words read by the pattern (pattern_reads) | 68 or more | 72 | 72 | met |
-| half-selected cells that lost data (half_select_kept) | 0 | 0 | 21 at fs_085C_1v08 | missed at fs (open) |
-| WAKE to first correct read (wake_time) | 250 ns | 204.4 ns | 214.3 ns at sf_000C_1v08 | met |
-| read access at 1.08 V, slow corner (read_access) | 15 ns | | 11.94 ns at ss, 0 C (6.85 ns at 85 C) | met on the schematic |
-| sleep current, both rails (sleep_current) | 1.5 uA | | 1.00 uA at ff_085C_1v32 | met |
+| half-selected cells that lost data (half_select_kept) | 0 | 55 (at the first wake) | 55 at tt_025C_1v20 | missed at tt (open) |
+| WAKE to first correct read (wake_time) | 250 ns | 201.4 ns | 212.0 ns at sf_000C_1v08 | met |
+| read access at 1.08 V, slow corner (read_access) | 15 ns | | 11.80 ns at ss, 0 C (6.87 ns at 85 C) | met on the schematic |
+| sleep current, both rails (sleep_current) | 1.5 uA | | 1.02 uA at ff_085C_1v32 | met |
 | active power, 25 MHz (active_power) | 130 uW | 64.4 uW (2.58 pJ a cycle) | | met |
 | pattern at 0.9 V (pattern_0v9, stretch) | 0 | 10 errors, 32 flips | | missed, gates nothing |
 | read SNM, write margin, offset, model, sequencer rows | | | | no bench yet (open) |
 
-One pattern run at tt_025C_1v20 takes 45 minutes of CPU on one core (ngspice 45 with KLU), within
-the plan's 60 minutes. The read path at ss_000C_1v08 and 0 C, as the access bench prints it, is
-1.50 ns from CLK to RDSTART, 3.33 ns to CL and CR below 10%, 1.93 ns to RWL above 90%, 0.35 ns to a
-120 mV split, 2.45 ns to SAE and 2.37 ns to Q, with the read pulse ending 0.94 ns after SAE.
+An earlier run of the same benches, before the last two changes in the design notes, missed
+pattern_errors and half_select_kept at fs_085C_1v08 instead and had no flips at tt. Runs that
+differ this much between small changes point at a marginal event, and the design notes list both.
+
+One pattern run at tt_025C_1v20 takes about 45 minutes of CPU on one core (ngspice 45 with KLU),
+within the plan's 60 minutes, and holds about 3.5 GB. In the earlier run the read path at
+ss_000C_1v08 and 0 C, as the access bench prints it, was 1.50 ns from CLK to RDSTART, 3.33 ns to CL
+and CR below 10%, 1.93 ns to RWL above 90%, 0.35 ns to a 120 mV split, 2.45 ns to SAE and 2.37 ns
+to Q, with the read pulse ending 0.94 ns after SAE. In the clean-clone run the pulse ended 1.14 ns
+after SAE there, and CL and CR returned 1.19 ns (0 C) and 0.49 ns (85 C) after RWL was low.
 
 ## Commands
 
