@@ -426,7 +426,8 @@ def test_whole_schedule_on_a_clean_macro(tmp_path):
     schedule = check.read_schedule(tmp_path / "schedule.csv")
     edge = generator.edge
     waves = Waves(schedule,
-                  wake=[(edge(2) + 3, 1), (edge(69) + 3, 0), (edge(324) + 3, 1)],
+                  wake=[(edge(2) + generator.WAKE_DELAY, 1), (edge(69) + generator.WAKE_DELAY, 0),
+                        (edge(324) + generator.WAKE_DELAY, 1)],
                   clamp=[(edge(4) + 1, 0), (edge(73) + 1, 1), (edge(326) + 1, 0)])
     figures = checked(waves, tmp_path, schedule=tmp_path / "schedule.csv")
     assert figures["errors"] == 0
