@@ -45,6 +45,11 @@ Rvret vret_src VRET 1
 .meas tran pulse_after_sae_ns param='(t_rwl_off-t_sae)*1e9'
 .meas tran clcr_after_rwl_ns param='(t_cl_back-t_rwl_off)*1e9'
 
-.option bypass=1 klu
+* bitline split at the amplifier when SAE rises, bit 3, in the read of 1111 and of 0000
+.meas tran split_sae1 find par('v(xdut.sd3)-v(xdut.sdb3)') when v(xdut.xsense.sae)='vdd/2' rise=1 td=455n
+.meas tran split_sae0 find par('v(xdut.sdb3)-v(xdut.sd3)') when v(xdut.xsense.sae)='vdd/2' rise=1 td=495n
+.meas tran split_sae_mv param='1000*min(split_sae1,split_sae0)'
+
+.option klu
 .tran 0.1n 560n 0 0.5n
 .end

@@ -60,7 +60,7 @@ Rvret vret_src VRET 1
 * step span several output slots its output lags and extrapolates. We keep the raw
 * steps and put them on a 1 ns grid with linearize after the run instead.
 * KLU runs this deck three times faster than the default solver.
-.option bypass=1 klu
+.option klu
 .tran 1n 16.22u 0 2n uic
 
 .control

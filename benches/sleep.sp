@@ -19,6 +19,6 @@ Rvret vret_src VRET 1
 .meas tran ivdd_ua param='-idd*1e6'
 .meas tran ivret_ua param='-iret*1e6'
 
-.option bypass=1 klu
+.option klu
 .tran 1n 2.5u 0 2n
 .end

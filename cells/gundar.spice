@@ -4,7 +4,12 @@
 
 xseq CLK RST_N WAKE HDR_EN1 HDR_EN2 RSEL CLAMP PRE_HOLD READYI VDD VSS gundar_seq
 
-xpower HDR_EN1 HDR_EN2 RSEL CLAMP VDD VRET VDDP VDDA CLAMPB CLAMPN VSS gundar_power
+* CLAMP buffer, always on. It carries the power block's clamp inverters, which slowed the
+* sequencer's dfstp_1 so that Q fell 3.4 ns after CLAMP at ss, 0 C. The Q isolation in gundar_sense
+* stays on the flop itself, because the buffer adds 1.8 ns on the flop's slow edge there.
+xclampbuf CLAMP VSS VSS VDD VDD CLAMPBUF sky130_fd_sc_hd__buf_2    $ 7.3 um of inverter gates; a buf_4 loads the flop more and gains nothing
+
+xpower HDR_EN1 HDR_EN2 RSEL CLAMPBUF VDD VRET VDDP VDDA CLAMPB CLAMPN VSS gundar_power
 
 xctrl CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 READYI PRE_HOLD
 + RA0 RA1 RA2 RA3 CA0 CA1 DL0 DL1 DL2 DL3 PREN RDSTART WREN VDDP VSS gundar_ctrl

@@ -8,14 +8,13 @@ XMNR m RP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.
 XMNW m WS n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.3 pd=4.3 ps=4.3
 XMND n D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=4.3 ps=4.58
 XMPC LINE CLAMPN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ holds the line in sleep only
-XMPR k RP VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=6.3 ps=6.58          $ wide, since the line returns through two PMOS in series
+XMPR k RP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58          $ narrow, so 32 lines returning at once draw their charge slowly through the rail select
 XMPW LINE WS k VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=6.3
 XMPD LINE D k VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=6.3
 .ends gundar_cldriver
 
-.subckt gundar_clcr RDSTART WREN CS0 CS1 CS2 CS3 DL0 DL1 DL2 DL3 CLAMPN RWLEN WWLEN RWLR
-+ CL0 CR0 CL1 CR1 CL2 CR2 CL3 CR3 CL4 CR4 CL5 CR5 CL6 CR6 CL7 CR7
-+ CL8 CR8 CL9 CR9 CL10 CR10 CL11 CR11 CL12 CR12 CL13 CR13 CL14 CR14 CL15 CR15 VDDP VDDA VSS
+* read pulse generator: RP high from RDSTART to t6, RWLR high from t1 to t4
+.subckt gundar_rpulse RDSTART RP RWLR VDDP VSS
 
 * pulse timing chain
 xd1 RDSTART t1 VDDP VSS gundar_delay
@@ -37,18 +36,31 @@ xbp3 rpbn RP VDDP VSS gundar_inv wn=6 wp=12    $ 32 driver gates, about 150 fF
 * read wordline from t1 to t4, inside the CL/CR window at both ends
 xnr t1 t4n rwn VDDP VSS gundar_nand2
 xir rwn RWLR VDDP VSS gundar_inv wn=0.84 wp=1.68
+.ends gundar_rpulse
+
+.subckt gundar_clcr RDSTART WREN CS0 CS1 CS2 CS3 DL0 DL1 DL2 DL3 CLAMPN RWLEN WWLEN RWLR
++ CL0 CR0 CL1 CR1 CL2 CR2 CL3 CR3 CL4 CR4 CL5 CR5 CL6 CR6 CL7 CR7
++ CL8 CR8 CL9 CR9 CL10 CR10 CL11 CR11 CL12 CR12 CL13 CR13 CL14 CR14 CL15 CR15 VDDP VDDA VSS
+
+* read pulse generator
+xpulse RDSTART RP RWLR VDDP VSS gundar_rpulse
+
+* Wordline and write enables are gated by the always-on CLAMPN, so that no wordline can rise
+* while VDDP ramps, whatever the VDDP logic powers up to. clampa is inverted on the array rail,
+* which is on in sleep too.
+xica CLAMPN clampa VDDA VSS gundar_inv
 
 * wordline enables
 xnor RWLR WREN rwlenn VDDP VSS gundar_nor2 wn=0.84 wp=2.5
-xirw rwlenn RWLEN VDDP VSS gundar_inv wn=1.5 wp=3    $ 16 NAND3 inputs
+xirw clampa rwlenn RWLEN VDDP VSS gundar_nor2 wn=1.5 wp=6    $ 16 NAND3 inputs, two PMOS in series
 xiww1 WREN wwlenn VDDP VSS gundar_inv wn=0.84 wp=1.68
-xiww2 wwlenn WWLEN VDDP VSS gundar_inv wn=1.5 wp=3
+xiww2 clampa wwlenn WWLEN VDDP VSS gundar_nor2 wn=1.5 wp=6
 
 * word write selects
-xnw0 WREN CS0 wsn0 VDDP VSS gundar_nand2
-xnw1 WREN CS1 wsn1 VDDP VSS gundar_nand2
-xnw2 WREN CS2 wsn2 VDDP VSS gundar_nand2
-xnw3 WREN CS3 wsn3 VDDP VSS gundar_nand2
+xnw0 WREN CS0 CLAMPN wsn0 VDDP VSS gundar_nand3
+xnw1 WREN CS1 CLAMPN wsn1 VDDP VSS gundar_nand3
+xnw2 WREN CS2 CLAMPN wsn2 VDDP VSS gundar_nand3
+xnw3 WREN CS3 CLAMPN wsn3 VDDP VSS gundar_nand3
 xiw0 wsn0 WS0 VDDP VSS gundar_inv wn=1.5 wp=3    $ eight drivers, 40 um of gate
 xiw1 wsn1 WS1 VDDP VSS gundar_inv wn=1.5 wp=3
 xiw2 wsn2 WS2 VDDP VSS gundar_inv wn=1.5 wp=3

@@ -16,7 +16,7 @@ xdv1 gv gvm VDD VSS gundar_inv
 xdv2 gvm gvd VDD VSS gundar_inv
 xdr1 gr grm VDD VSS gundar_inv
 xdr2 grm grd VDD VSS gundar_inv
-XMSV VDDA gv VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.5 as=5.22 pd=46.8 ps=53.4        $ carries the CL/CR pulse current, estimated at 3 mA peak
+XMSV VDDA gv VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=9.0 as=10.44 pd=93.6 ps=106.8   $ returns the CL/CR charge of a read with the array rail 107 mV down at ff, 85 C
 XMSR VDDA gr VRET VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ retention current only, body on VDD
 
 * clamp buffers

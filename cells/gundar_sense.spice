@@ -18,9 +18,9 @@ XMP8 x2 SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * one bit: amplifier, set-reset output latch cleared while clamped, AND isolation on VDD
 .subckt gundar_sensebit SD SDB SAE CLAMPN ISON Q VDDP VDD VSS
 xsa SD SDB SAE out outn VDDP VSS gundar_sa
-xset outn qlb ql VDDP VSS gundar_nand2
+xset outn qlb VDDP ql VDDP VSS gundar_nand3 wn=0.64 wp=0.64    $ a NAND3 like xrst, so OUT and OUTN carry equal gate loads
 xrst out ql CLAMPN qlb VDDP VSS gundar_nand3 wn=0.64 wp=0.64
-xiso ql ISON qn VDD VSS gundar_nand2
+xiso ql ISON qn VDD VSS gundar_nand2 wn=0.64 wp=1.26    $ raises qn into the 3 um pin driver
 xdrv qn Q VDD VSS gundar_inv wn=1 wp=2    $ output pin, an inverter and 10 fF outside
 .ends gundar_sensebit
 
@@ -36,7 +36,7 @@ xs6 saen SAE VDDP VSS gundar_inv wn=2 wp=4    $ four tails and precharge gates
 
 * Q isolation has an enable of its own, because the shared CLAMPN carries the 32 column drivers
 * and let Q fall more than 2 ns after CLAMP at sf and 0 C
-xison CLAMP ISON VDD VSS gundar_inv
+xison CLAMP ISON VDD VSS gundar_inv wn=2 wp=0.42    $ low threshold, so ISON falls early on the flop's slow CLAMP edge; 5.9 um of NAND2 gates
 
 xb0 SD0 SDB0 SAE CLAMPN ISON Q0 VDDP VDD VSS gundar_sensebit
 xb1 SD1 SDB1 SAE CLAMPN ISON Q1 VDDP VDD VSS gundar_sensebit

@@ -33,8 +33,9 @@ Periphery rail too slow through the weak header
 
 In the same run VDDP stayed below half of VDD until header stage 2 came on at E3, because stage 1
 was a 2 um by 0.5 um device. Stage 1 is now 4 um by 0.15 um, a fifteenth of the header, and the
-access and pattern benches at ss_000C_1v08 run correctly with it. Its inrush has not been measured
-yet.
+access and pattern benches at ss_000C_1v08 run correctly with it. Its inrush at E2, with the
+rail select lifting the array rail at the same edge, is 1.45 mA at ff_085C_1v32 (``make
+inrush``, schematic).
 
 CL and CR returned before the read wordline was low
 ---------------------------------------------------
@@ -72,50 +73,149 @@ cycle early. The macro did what an asynchronous WAKE allows, and the bench's cyc
 The pattern bench now moves WAKE 3 ns after the edge, so every corner misses it. The wake time
 measured this way can be short of the true worst case by up to the clock gate's delay.
 
-Column half-selected cells flipped at fs_085C_1v08 once (open)
---------------------------------------------------------------
+Bypass flipped cells that hold
+------------------------------
 
-In the same run, at fs_085C_1v08, the write of 1111 to row 11, word 0 flipped about twenty cells
-of the same columns in other rows, all of them holding 0, and two later writes did not land. In
-Table 1's mode CL of a column written with 1 is low for the whole write window, so every cell of
-that column holding 0 keeps its storage node Q with no pull-down for about 20 ns. Earlier writes of
-the same kind did not flip any cell, so the cause is not settled yet. The candidates are the length
-of that window, a leak into the floating node at the fast-NMOS, hot corner, and the second write
-mode, which pulses the half-selected columns instead. The next run, after the two changes below
-(WAKE 3 ns after the edge, and the Q isolation enable), showed no flip at fs_085C_1v08. Neither
-change touches a write, so the event is marginal rather than mended, and it stays in this list
-until the corner work explains it.
+The first benches all ran with ngspice's ``bypass`` option, which skips the evaluation of a device
+whose terminal voltages have barely moved. In the pattern deck at tt_025C_1v20, cut at 450 ns, 55
+cells flipped at the first wake with bypass and none without it, and in a wake from a discharged
+periphery rail at ff_085C_1v32 a flipped cell had an internal node at 1.51 V on a 1.32 V rail. A
+cell that holds sits exactly in the state bypass leaves alone, so the option is wrong for this
+design, and it saved only about 17% of a wake run. Every bench now runs without it, and every
+figure of the first runs was made again. The entries below that were open on the first runs are
+judged on the new ones.
 
-Row half-selected cells flip at 0.9 V (stretch, open)
------------------------------------------------------
+Cells flipped at the first wake at tt
+-------------------------------------
 
-At 0.9 V and tt (the stretch row) the write to row 3, word 3 flipped cells of words 2 in the same
-row, and ten reads failed. These are row half-selected cells, which see RWL and WWL for the whole
-write window with their bitlines floating from the precharge level, the 6T-style disturb of Table
-1's mode. At 0.9 V the PDL to PGL1 ratio of 2 is not enough. It is left for the second write mode
-and the cell sizing of the corner work.
+The 55 cells that changed state at the first wake of the clean-clone run at tt_025C_1v20 were an
+artifact of bypass (above). Without it the pattern at tt_025C_1v20 flips no cell. We still took the
+always-on CLAMPN into the wordline enables and the word selects, because a wordline driver's 2 um
+PMOS beats its 0.42 um clamp by about 1.5 times, so the clamp alone holds a line only against
+leakage. A NOR of the enable with the inverse of CLAMPN, made on the array rail, now keeps RWLEN
+and WWLEN low while the macro is clamped, whatever the periphery logic powers up to. The wake
+bench (header, rail select, clamps, control, row decoder and four rows of cells, VDDP from 0 V)
+shows it. With the control block asking for a write through the whole ramp (READY, CE and WE
+high, PRE_HOLD low), the highest wordline before the clamp release is 9.5 mV at ff_085C_1v32 and
+3.0 mV at ss_000C_1v08, and no cell changes. The clcr block before the change gave 971 mV on a
+wordline in the same stress at ff_085C_1v32. With idle inputs the old block also stayed low, which
+is why the bench asks for a write.
 
-Q isolation too slow at sf and 0 C
-----------------------------------
+Column half-selected cells flipped at fs_085C_1v08 once
+-------------------------------------------------------
 
-At sf_000C_1v08 the pattern check found Q still high 2 ns after CLAMP rose at sleep entry. The
-isolation gates took their enable from CLAMPN, the buffer that also drives the 32 column drivers,
-and at slow NMOS and 0 C that net was too slow. The sense block now makes its own isolation enable
-from CLAMP with one inverter. In the next run sf_000C_1v08 passed, but ss_000C_1v08 showed the same
-miss, Q still high 2 ns after CLAMP rose, so this is not mended yet (pattern_errors stays open). The
-path from CLAMP is now an inverter, a NAND2 and the output inverter into its load, and at 1.08 V and
-0 C that is still slower than the check's 2 ns. A faster path, or a clamp that leads the sleep-entry
-edge, is left for the corner work.
+A run of the first cut at fs_085C_1v08 flipped about twenty cells of the columns written with 1,
+all holding 0, and two later writes did not land. The next run did not repeat it. Both runs used
+bypass and the first cell. Note that the kit's fs section is slow NMOS and fast PMOS (the first
+notes called it a fast-NMOS corner, which was wrong), so fs_085C_1v08 is the hardest write and the
+weakest pull-down. The pattern at fs_085C_1v08 without bypass, on the re-sized cell, gave no
+error and no flip, and the rsnm bench's half-selected write holds at least 348.8 mV (mean minus 3
+sigma) there. We count this entry as closed.
 
-Cells flip at the first wake at tt (open)
------------------------------------------
+Write margin of the first cell
+------------------------------
 
-In the clean-clone run at tt_025C_1v20, 55 cells of rows 0 and 1 changed state about 20 ns after
-E2 of the first wake, at the falling clock edge while the periphery rail was still coming up through
-header stage 1. No write had been taken yet and the checkerboard writes later rewrote every one, so
-no read failed, but half_select_kept counts them. The earlier run, with the weaker stage 1, had no
-flip. Our leading suspect is a glitch of the wordline enables while VDDP ramps (the ss run of the
-access bench showed RDSTART and WREN pulses at that moment), which a wordline driver wins against
-its 0.42 um clamp while the bitlines are still near 0 V. Taking the always-on CLAMPN into the
-wordline NAND, so that no driver can rise while the macro is clamped, is the planned fix. It has not
-been simulated yet.
+The first cell had minimum devices except PDL and PDR (0.84 um). Its DC write trip in Table 1's
+write (Q from 0 to 1, CL = 0, CR = 1, RWL = WWL = VDD, BLB swept down) was 253 mV at tt_025C_1v20,
+155 mV at ss_000C_1v08, 381 mV at sf_000C_1v08 and only 39 mV at fs_085C_1v08, and 200 seeds at
+ss_000C_1v08 gave 30.8 mV of mean minus 3 sigma against the 100 mV of the specification. In this
+write the falling node QB is pulled down through SWR and PGR2 in parallel, then PGR1 to BLB, while
+PUR holds it up. PDR is off, because Q is low. The contest is therefore PUR against that stack, and
+a stack of three minimum devices beat a minimum pull-up by too small a ratio. Weaker pull-ups alone
+got about 106 mV at ss in a 60-seed trial and not enough at fs.
+
+The cell now has a 0.35 um pull-up channel, SWL, SWR, PGL2 and PGR2 at 0.64 um, and PGL1 and PGR1
+at 0.84 um. PDL and PDR grew to 2.0 um to keep the half-select ratio (2.4 over PGL1) for the
+row half-selected cells, which see RWL and WWL for the whole write window. The long pull-up also
+cuts the cell's leakage at ff, 85 C and 0.8 V from 1.2 nA to 0.04 nA. With 200 seeds the wm bench
+gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean
+     - Sigma
+     - Mean minus 3 sigma
+   * - ss_000C_1v08
+     - 297.2 mV
+     - 19.3 mV
+     - 239.2 mV
+   * - fs_085C_1v08
+     - 220.7 mV
+     - 17.7 mV
+     - 167.7 mV
+
+(``signoff sim signoff/gundar.toml wm --corner C --samples 200``, schematic.) Hold at 0.8 V and
+the half-selected write were checked again with the rsnm bench, which holds at least 348.8 mV at
+every corner.
+
+Write modes compared
+--------------------
+
+Table 1's write raises RWL and WWL together, so the cut-off is bridged and the write is a ratioed
+contest. The other mode holds WWL low, so the falling side keeps only SWR into PGR1. We compared
+the two with the wm_window bench, a transient bisection of the highest BLB that still writes the
+cell inside a 20 ns window, 30 seeds each (``signoff sim signoff/gundar.toml wm_window --corner C
+--samples 30 --at write_mode=1,2``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Table 1's mode (mean, sigma, mean minus 3 sigma)
+     - WWL held low
+   * - ss_000C_1v08
+     - 291.0, 18.8, 234.6 mV
+     - 165.9, 20.0, 105.9 mV
+   * - fs_085C_1v08
+     - 217.7, 17.4, 165.5 mV
+     - 98.4, 23.0, 29.5 mV
+
+Table 1's mode is kept. With WWL low the write at fs_085C_1v08 has no margin left in mismatch,
+and its half-selected columns would also need pulsed CL/CR, which the periphery does not have.
+The pattern was therefore not run in the second mode, and that comparison stays on the open list.
+
+Row half-selected cells flip at 0.9 V (stretch)
+-----------------------------------------------
+
+At 0.9 V and tt (the stretch row) the first cut's write to row 3, word 3 flipped cells of word 2 in
+the same row, and ten reads failed. These are row half-selected cells, which see RWL and WWL for the
+whole write window with their bitlines floating from the precharge level, the 6T-style disturb of
+Table 1's mode. That run used bypass and the first cell, whose PDL to PGL1 ratio was 2. PATTERN_0V9
+
+Q isolation too slow at sleep entry
+-----------------------------------
+
+At sf_000C_1v08 in the first cut, and later at ss_000C_1v08, the pattern check found Q still high
+2 ns after CLAMP rose at sleep entry. Without bypass the ss run showed it again, and the clamp
+bench (from the sequencer's CLAMP flop to Q, with every real CLAMP load) put it at 3.37 ns. The
+flop is a dfstp_1 whose edge takes 2.9 ns from 10% to 90% at ss and 0 C, and it drove about 12
+um of gate. Buffering every load behind it barely helped, because the buffer waits for that slow
+edge. The clamp buffers of the power block now hang on a buf_2 of their own, so the flop drives
+little else, and the isolation inverter has a 2 um NMOS against a 0.42 um PMOS, so ISON falls
+early on the flop's edge. Q is now low 1.78 ns after CLAMP at ss_000C_1v08 and 1.92 ns at
+sf_000C_1v08, the worst corner, and the clamp bench holds this as a row (clamp_q_low, at most 2
+ns at every corner). The margin at sf is small, so a later change to the output path must rerun
+that bench.
+
+Sense amplifier offset depends on the last read
+-----------------------------------------------
+
+The sa_offset bench found a mean offset of -10 to -28 mV, and at ff_085C_1v32 the nominal offset
+moved from -30.5 mV to +12.5 mV with the state of the output latch. The latch loaded OUTN with a
+NAND2 and OUT with a NAND3. Both are now NAND3 of the same size, which brought the nominal offset
+at ff_085C_1v32 to -20.5 mV. Some of it is still the latch's state coupling back through the gate
+capacitance while the amplifier resolves. The sigma of 17 to 26 mV also means that the 120 mV
+split at SAE is short of 6 sigma plus 30 mV at every corner (135 to 188 mV), so the SAE delay or
+the amplifier itself must grow. That is open.
+
+Array rail droop during a read
+------------------------------
+
+The inrush run found VDDA 281 mV down during a read at ff_085C_1v32 (107 mV at ss_000C_1v08). At
+the end of the read pulse all 32 CL/CR lines return at once, about 3 pC in under 0.5 ns, and the
+rail select passed only about 1.4 mA with 0.28 V across it. No cell changed, but every cell of
+the array sat on that dip. The shared pull-up of each column driver is now 1 um instead of 3 um,
+which spreads the return over a longer time, and the rail select is twice as wide (60 um). The
+droop is now 107 mV at ff_085C_1v32 and 46 mV at ss_000C_1v08 (``make inrush``, schematic).

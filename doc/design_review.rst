@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and
 the plan, and a second reading of the plan followed with further cases. The table keeps each finding
 that held, in our own terms, with the test or run that covers it. A finding marked open has no
-covering run yet and stands on the pending list (signoff/pending).
+covering run yet and stands on the pending list (signoff/pending). Figures are from the
+schematic unless they say otherwise.
 
 First review
 ------------
@@ -23,11 +24,13 @@ First review
        in parallel with SWR while WWL is high. QB keeps a pull-down through PGR2 and PDR until Q
        has fallen, so the write is a ratioed contest of PUL against the access stack.
      - serious
-     - The cell is sized for that contest (PUL at minimum width, two parallel paths SWL and PGL2
-       into PGL1). The second write mode, with WWL late and the half-selected columns pulsed, is
-       not built yet.
-     - Open: wm at ss_000C_1v08 and the pattern at sf_000C_1v08 in both modes. The pattern in
-       Table 1's mode runs at every corner in CI.
+     - The cell is sized for that contest (see R1 below). The second write mode, with WWL held
+       low, was compared with Table 1's on the write window and lost at both corners, so Table
+       1's mode is kept.
+     - wm at ss_000C_1v08 (the write_margin row, 200 seeds) and a recorded 200-seed wm run at
+       fs_085C_1v08. The wm_window bench in both modes at ss_000C_1v08 and fs_085C_1v08, 30
+       seeds each (design notes, "Write modes compared"). The pattern in the second mode was not
+       run, because its periphery was not built once the mode lost on the margin.
    * - 2
      - An access taken at the first edge of sleep entry would lose its wordline or its Q when the
        clamps arrive a few ns later.
@@ -41,7 +44,9 @@ First review
      - serious
      - VDD must rise first and fall last, with VRET never more than 0.3 V above VDD. The access,
        sleep and power benches ramp VDD first.
-     - Open: the recorded power-up run with VRET leading, and its peak current.
+     - ``make vret-lead``: VRET up to 0.8 V over 1 us with VDD at 0 V. The peak VRET current is
+       0.239 mA at ff_085C_1v32 and 0.041 mA at tt_025C_1v20, and one p+ junction of the rail
+       select carries 0.158 mA at ff, about half of the 0.3 mA the review estimated (schematic).
    * - 4
      - A kit flop takes 2.3 ns from CLK to Q at ss, 0 C and 1.08 V, so a registered front end
        leaves too little of the read budget.
@@ -52,14 +57,17 @@ First review
    * - 5
      - The whole-macro pattern run costs more than its CPU budget.
      - serious
-     - The wake time comes from the pattern run itself. The deck uses KLU, bypass, a 2 ns
-       maximum step and saves only the nodes the check reads.
+     - The wake time comes from the pattern run itself. The deck uses KLU, a 2 ns maximum step
+       and saves only the nodes the check reads. It first used bypass, which flips cells (R8), so
+       that is gone.
      - The CPU time of the pattern at tt_025C_1v20, in the README.
    * - 6
      - An rsnm sample costs 4 to 5 s, not 2 s.
      - serious
-     - The rsnm deck keeps the column as its wire and junction load and bisects to 4 mV.
-     - Open: the rsnm bench is not built yet.
+     - The rsnm deck keeps the column as its wire and junction load, loads each line with 15
+       more cells as one wide device, and bisects to 4 mV.
+     - rsnm at every corner, 200 seeds each. A sample costs 3.8 to 4.2 CPU seconds, so the 1,000
+       samples of the row take about 66 CPU minutes.
    * - 7
      - A NAND isolation gate would drive Q high in sleep, and the output latches would come up
        random.
@@ -95,9 +103,10 @@ Second review
        cells see a 6T-style read disturb for the full write window. No bench combines that with
        mismatch.
      - serious
-     - The rsnm bench will also run a half-selected write for the full window in every seed and
-       report the lower margin, which also decides the write mode.
-     - Open: rsnm is not built yet. The pattern counts half-selected flips without mismatch.
+     - The rsnm bench also runs a half-selected write for the full 20 ns window in every seed
+       and reports the lower margin.
+     - rsnm at every corner, 200 seeds: the half-selected write is the lower case in every
+       sample, at least 348.8 mV of mean minus 3 sigma (fs_085C_1v08).
    * - 2
      - The input latches open at the end of a write. If the wordlines fall last, the next
        address and data reach the write drivers and overwrite a neighbour.
@@ -118,3 +127,78 @@ Second review
      - RSEL and header stage 1 move at E2. The first read after wake expects 1111, and WAKE rises
        0.5 ns after a rising edge.
      - pattern: twake_ns from that read. The sequencer bench checks the E2 outputs.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole macro was read with the specification and the plan, and single-cell
+and short decks were run on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The cell missed its write margin. The DC write trip of Table 1's write was 155 mV at
+       ss_000C_1v08 and 39 mV at fs_085C_1v08, and mean minus 3 sigma at ss_000C_1v08 was about
+       30 mV against 100 mV.
+     - serious
+     - Pull-ups with a 0.35 um channel, the access stack widened (PGL1 0.84 um, SWL and PGL2 0.64
+       um) and PDL at 2.0 um to keep the half-select ratio.
+     - wm at ss_000C_1v08, 200 seeds (write_margin): 239.2 mV. Recorded wm at fs_085C_1v08, 200
+       seeds: 167.7 mV. rsnm at every corner for hold and half-select. The pattern at
+       fs_085C_1v08 without bypass: no error.
+   * - R2
+     - The corner comments had the skews backwards: the kit's sf section is fast NMOS and slow
+       PMOS, and fs slow NMOS and fast PMOS.
+     - minor
+     - The corner comments, the notes and finding 1 say so.
+     - none needed
+   * - R3
+     - The wordline clamp holds a line only against leakage, because a driver's PMOS beats it.
+     - minor
+     - The always-on CLAMPN gates the wordline enables and the word selects, through an inverse
+       made on the array rail.
+     - wake bench at ff_085C_1v32 and ss_000C_1v08 with the control block asking for a write
+       through the whole ramp (rows wake_wordline and wake_cells_kept): highest wordline 9.5 mV
+       and 3.0 mV, no cell changed. The clcr block before the change gave 971 mV in the same
+       stress at ff.
+   * - R4
+     - Q fell 3.4 ns after CLAMP at ss_000C_1v08 (clamp bench, without bypass), against the
+       pattern check's 2 ns.
+     - serious
+     - A buf_2 of its own drives the clamp buffers from CLAMP, and the isolation inverter trips
+       early on the flop's slow edge (wn 2 um, wp 0.42 um).
+     - clamp bench at every corner (row clamp_q_low, at most 2 ns): 1.78 ns at ss_000C_1v08 and
+       1.92 ns at sf_000C_1v08, the worst. The pattern at every corner.
+   * - R5
+     - The rail select lifts VDDA and the CL/CR lines at once at E2, and every read returns the
+       CL/CR charge through it.
+     - minor
+     - The shared pull-up of each CL/CR driver went from 3 um to 1 um, so the 32 lines return
+       their charge more slowly, and the rail select from 30 um to 60 um. The rail select is not
+       staged, since the E2 peak stays under 2 mA.
+     - ``make inrush``. Before the change, VDDA drooped 281 mV during a read at ff_085C_1v32 and
+       107 mV at ss_000C_1v08. After it, 107 mV and 46 mV, with E2 peaks of 1.59 mA and 0.26 mA
+       and E3 peaks of 0.33 mA and 0.16 mA. No cell changed in either run.
+   * - R6
+     - The input setup time was not known.
+     - minor
+     - Measured, and given in the datasheet when it is written.
+     - SETUP_HOLD_RUN
+   * - R7
+     - A whole-macro deck holds about 3.5 GB, so six at once fill the machine.
+     - minor
+     - At most five whole-macro decks run at once (signoff run -j 5), and failures are found
+       first in short benches.
+     - CI wall time and peak memory, in the README.
+   * - R8
+     - The bypass option flips cells that hold (55 cells at the first wake at tt).
+     - serious
+     - No bench uses bypass, and every figure was made again without it.
+     - every bench, in CI

@@ -23,3 +23,9 @@ def test_bench_stimulus_is_current(tmp_path):
     subprocess.run([sys.executable, ROOT / "benches" / "gen_stimulus.py", "--out", tmp_path], check=True)
     for name in ("access_stimulus.spice", "power_stimulus.spice", "sleep_stimulus.spice"):
         assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), name
+
+
+def test_wake_decks_are_current(tmp_path):
+    subprocess.run([sys.executable, ROOT / "benches" / "gen_wake.py", "--out", tmp_path], check=True)
+    for name in ("wake.sp", "inrush.sp", "vret_lead.sp"):
+        assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), name

@@ -1,0 +1,410 @@
+#!/usr/bin/env python3
+"""Dynamic read SNM of one GUNDAR cell, bisected over Seevinck noise sources, one ngspice run for each stored value."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CELL = "gundar_bitcell"
+PORTS = ["BL", "BLB", "RWL", "WWL", "CL", "CR", "VDDA", "VSS"]
+LINES = PORTS[:6]
+INNER = ("q", "qb")
+NOISY = "gundar_bitcell_noisy"
+NEIGHBOURS = "gundar_bitcell_neighbours"
+NEIGHBOUR_COUNT = 15
+SCALED = ("w", "ad", "as", "pd", "ps")
+
+STEP_MV = 4
+CEILING_MV = 1024
+CASES = ("read", "hsw")
+STORED = (1, 0)
+
+# bench time axis in ns
+EDGE = 1.0
+RISE = 0.1
+WRITE_WINDOW = 20.0
+READ_STOP = 14.0
+HSW_STOP = 26.0
+MAX_STEP = 0.2
+STALE = 1e9
+
+
+class BenchError(Exception):
+    pass
+
+
+# netlist
+
+def cards(text):
+    """The cards of a SPICE text with continuations joined and comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        line = re.sub(r"\s(\$|;).*", "", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise BenchError("the netlist starts with a continuation line")
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def subcircuit(text, name):
+    """The port list and body cards of the first definition of a subcircuit."""
+    found, body = None, []
+    for card in cards(text):
+        words = card.split()
+        keyword = words[0].lower()
+        if found is None:
+            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+                found = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            continue
+        if keyword == ".subckt":
+            raise BenchError(f"{name} holds a nested .subckt, which this bench can't copy")
+        if keyword == ".ends":
+            return found, body
+        body.append(card)
+    if found is None:
+        raise BenchError(f"the netlist has no subcircuit {name}")
+    raise BenchError(f"the subcircuit {name} has no .ends")
+
+
+def transistor(card):
+    """(name, [d, g, s, b], model, params, polarity) of a MOSFET card, or None for any other card."""
+    words = card.split()
+    if words[0][0].lower() not in "xm":
+        return None
+    positional = [word for word in words if "=" not in word]
+    params = [word for word in words if "=" in word]
+    model = positional[-1].lower()
+    polarity = "n" if re.search(r"nfet|nmos|nshort|nlowvt", model) else "p" if re.search(r"pfet|pmos|pshort|plowvt", model) else ""
+    if not polarity:
+        return None
+    if len(positional) != 6:
+        raise BenchError(f"can't read the transistor card '{card}'")
+    return positional[0], positional[1:5], positional[5], params, polarity
+
+
+def cell_devices(text):
+    ports, body = subcircuit(text, CELL)
+    if [port.upper() for port in ports] != PORTS:
+        raise BenchError(f"{CELL} has ports {' '.join(ports)}, the bench expects {' '.join(PORTS)}")
+    devices = [(card, transistor(card)) for card in body]
+    if not any(device for _, device in devices):
+        raise BenchError(f"{CELL} holds no transistor")
+    return devices
+
+
+def noisy_cell(text):
+    """A copy of the cell whose latch gates see q and qb through noise sources of value v(VN, VSS).
+
+    A positive VN pushes a cell that holds q = 1 towards flipping, and a negative one a cell that holds q = 0.
+    """
+    devices = cell_devices(text)
+    nodes = {node.lower() for _, device in devices if device for node in device[1]}
+    if clash := [f"{node}_noisy" for node in INNER if f"{node}_noisy" in nodes]:
+        raise BenchError(f"{CELL} already has a node {clash[0]}")
+    gated = {node: set() for node in INNER}
+    lines = [f"* {CELL} as simulated, with a noise source in series with each latch gate",
+             f".subckt {NOISY} {' '.join(PORTS)} VN"]
+    for card, device in devices:
+        if device and device[1][1].lower() in INNER:
+            name, (drain, gate, source, bulk), model, params, polarity = device
+            gated[gate.lower()].add(polarity)
+            card = " ".join([name, drain, f"{gate.lower()}_noisy", source, bulk, model, *params])
+        lines.append(card)
+    for node in INNER:
+        if gated[node] != {"n", "p"}:
+            raise BenchError(f"{CELL} has no inverter on {node} (both an nfet and a pfet gated by it)")
+    lines += ["Enoise_qb qb_noisy qb VN VSS 1", "Enoise_q q_noisy q VN VSS -1", f".ends {NOISY}"]
+    return "\n".join(lines) + "\n"
+
+
+def scaled(params, count):
+    """Parameters of count devices side by side as one device: widths, junctions and fingers times count."""
+    values = dict(param.split("=", 1) for param in params)
+    keys = {key.lower(): key for key in values}
+    if "w" not in keys:
+        raise BenchError(f"a transistor of {CELL} has no width: {' '.join(params)}")
+    out = []
+    for key, value in values.items():
+        if key.lower() in SCALED + ("nf",):
+            try:
+                value = f"{float(value) * count:.6g}"
+            except ValueError:
+                value = f"{{{count}*({value.strip('{}')})}}"
+        out.append(f"{key}={value}")
+    if "nf" not in keys:
+        out.append(f"nf={count}")
+    return out
+
+
+def neighbour_load(text, count=NEIGHBOUR_COUNT):
+    """The load of count more cells on each bitline, CL/CR line and wordline of the cell.
+
+    Each transistor that touches a line is repeated count times as one wide device, with its other
+    terminals at the rail that keeps an nfet off (VSS) or a pfet off (VDDA), as in an unselected row
+    or the other columns of the selected row.
+    """
+    lines = [f"* {count} more cells on every line of {CELL}, as one wide device a line and transistor",
+             f".subckt {NEIGHBOURS} {' '.join(PORTS)}"]
+    ports = {port.lower(): port for port in PORTS}
+    for line in LINES:
+        for _, device in cell_devices(text):
+            if not device or line.lower() not in [node.lower() for node in device[1][:3]]:
+                continue
+            name, nodes, model, params, polarity = device
+            rail = "VSS" if polarity == "n" else "VDDA"
+            bulk = ports.get(nodes[3].lower(), rail)
+            terminals = [line if node.lower() == line.lower() else rail for node in nodes[:3]]
+            lines.append(" ".join([f"{name}_{line}", *terminals, bulk, model, *scaled(params, count)]))
+    lines.append(f".ends {NEIGHBOURS}")
+    return "\n".join(lines) + "\n"
+
+
+# bisection
+
+def trial_lines(case, stored, vdd, stop, check):
+    """One transient at the noise level in the vector mid, leaving the outcome in $verdict.
+
+    The noise is held from the operating point on, so its step can't couple into the latch. The cell
+    survived if it holds its value by half the supply at the check time. q_end and qb_end start out of
+    range, so a measure that fails shows in the log instead of reusing the last trial's value.
+    """
+    sign = 1 if stored else -1
+    return [
+        f"let q_end = {STALE:g}",
+        f"let qb_end = {STALE:g}",
+        f"let level = {sign} * mid",
+        "alter @vnoise[pwl] = [ 0 $&level ]",
+        f"tran 10p {stop:g}n 0 {MAX_STEP:g}n",
+        f"meas tran q_end find v(xcell.q) at={check:g}n",
+        f"meas tran qb_end find v(xcell.qb) at={check:g}n",
+        f"let survived = {sign} * (q_end - qb_end) gt {vdd / 2:g}",
+        'set verdict = "$&survived"',
+        'set ends = "$&q_end $&qb_end"',
+        "setplot const",
+        "destroy all",
+        f"echo rsnm_trial {case} {stored} $&mid $verdict $ends",
+    ]
+
+
+def bisection_lines(case, stored, vdd, stop, check, bound=None):
+    """Bisection of one stored value to within a step.
+
+    With a bound (V), the level of the other stored value, that level is tried first and bisected
+    below only if the cell fails there, since only the lower of the two is kept.
+    """
+    trial = ["  " + line for line in trial_lines(case, stored, vdd, stop, check)]
+    loop = [f"while hi - lo gt {(STEP_MV + 0.01) / 1e3:g}", "  let mid = (lo + hi) / 2", *trial,
+            "  if $verdict", "    let lo = mid", "  else", "    let hi = mid", "  end", "end"]
+    zero = ["if lo eq 0", "  let mid = 0", *trial, "end"]
+    if bound is None:
+        return ["let lo = 0", f"let hi = {CEILING_MV / 1e3:g}", *loop, *zero]
+    again = ["  " + line for line in loop + zero]
+    return [f"let mid = {bound:g}", *[line.strip() for line in trial],
+            "if $verdict eq 0", f"  let hi = {bound:g}", "  let lo = 0", *again, "end"]
+
+
+def stimulus_lines(case, vdd):
+    """The driver inputs of a read or of a half-selected write. Each driver inverts its input."""
+    high, low, edge, rise = f"{vdd:g}", "0", EDGE, RISE
+    falling = f"[ 0 {high} {edge:g}n {high} {edge + rise:g}n {low} ]"
+    idle = f"[ 0 {high} {edge:g}n {high} ]"
+    window = f"[ 0 {high} {edge:g}n {high} {edge + rise:g}n {low} {edge + WRITE_WINDOW:g}n {low} {edge + WRITE_WINDOW + rise:g}n {high} ]"
+    rdstart, wren = (falling, idle) if case == "read" else (idle, window)
+    return [f"alter @vrdstart[pwl] = {rdstart}", f"alter @vwren[pwl] = {wren}", f"alter @vpren[pwl] = {falling}"]
+
+
+def control_lines(vdd, stored, bounds=None, cases=CASES):
+    timing = {"read": (READ_STOP, READ_STOP - 0.5), "hsw": (HSW_STOP, HSW_STOP - 0.5)}
+    lines = [".control", "set num_threads=1", "save v(xcell.q) v(xcell.qb)"]
+    for case in cases:
+        lines += stimulus_lines(case, vdd)
+        stop, check = timing[case]
+        bound = None if bounds is None else bounds[case] / 1e3
+        lines += bisection_lines(case, stored, vdd, stop, check, bound)
+    return lines + ["echo rsnm_done", ".endc"]
+
+
+def lower_bracket(trials, step=STEP_MV):
+    """The lower bracket in mV over the stored values of one case, from its trials (stored, mv, survived).
+
+    Every stored value must survive some level, and the lowest bracket must be closed to within a step.
+    """
+    if not trials:
+        raise BenchError("no trial was run")
+    brackets = {}
+    for stored in sorted({stored for stored, _, _ in trials}):
+        passed = [mv for value, mv, survived in trials if value == stored and survived]
+        failed = [mv for value, mv, survived in trials if value == stored and not survived]
+        if not passed:
+            raise BenchError(f"the cell holding {stored} flips even without noise")
+        if failed and max(passed) >= min(failed):
+            raise BenchError(f"the cell holding {stored} survived {max(passed):g} mV but not {min(failed):g} mV")
+        brackets[stored] = (max(passed), min(failed) if failed else None)
+    lower = min(low for low, _ in brackets.values())
+    if not any(low <= lower + 1e-3 and high is not None and high - low <= step + 1e-6 for low, high in brackets.values()):
+        raise BenchError(f"the bracket above {lower:g} mV is not closed to {step} mV")
+    return lower
+
+
+def read_trials(log, vdd):
+    """The trials of a log by case, each (stored, mv, survived), checked against the node voltages it echoed."""
+    trials = {}
+    for line in re.findall(r"(?m)^rsnm_trial\b.*$", log):
+        match = re.fullmatch(r"rsnm_trial (read|hsw) ([01]) (\S+) ([01]) (\S+) (\S+)\s*", line)
+        try:
+            case, stored, volts, survived, q, qb = match.groups()
+            volts, q, qb = float(volts), float(q), float(qb)
+        except (AttributeError, ValueError):
+            raise BenchError(f"can't read the trial '{line.strip()}'") from None
+        if not all(-0.5 < value < vdd + 0.5 for value in (q, qb)):
+            raise BenchError(f"a trial of {case} has no valid measure of q and qb: {q:g}, {qb:g}")
+        sign = 1 if stored == "1" else -1
+        if (sign * (q - qb) > vdd / 2) != (survived == "1"):
+            raise BenchError(f"the verdict of a trial of {case} disagrees with q = {q:g} and qb = {qb:g}")
+        trials.setdefault(case, []).append((int(stored), round(volts * 1e3, 3), survived == "1"))
+    return trials
+
+
+# deck
+
+def deck(header, netlist_path, netlist, vdd, stored, bounds=None):
+    q, qb = (vdd, 0) if stored else (0, vdd)
+    lines = [
+        "GUNDAR dynamic read SNM of one cell with its wordline, CL/CR, pulse and precharge circuits",
+        f'.include "{header}"',
+        f'.include "{netlist_path}"',
+        "",
+        noisy_cell(netlist),
+        neighbour_load(netlist),
+        "* supplies",
+        "Vvddp vddp_source 0 {vdd}",
+        "Rvddp vddp_source VDDP 1",
+        "Vvdda vdda_source 0 {vdd}",
+        "Rvdda vdda_source VDDA 1",
+        "",
+        "* access signals from drivers of the control block's sizes, inputs set by the control section",
+        "Vrdstart rdstart_in 0 pwl(0 {vdd})",
+        "xrdstart rdstart_in RDSTART VDDP 0 gundar_inv wn=0.84 wp=1.68",
+        "Vwren wren_in 0 pwl(0 {vdd})",
+        "xwren wren_in WREN VDDP 0 gundar_inv wn=1.5 wp=3",
+        "Vpren pren_in 0 pwl(0 {vdd})",
+        "xpren pren_in PREN VDDP 0 gundar_inv wn=4 wp=8",
+        "",
+        "* read pulse and wordline enables as in gundar_clcr, awake, so clampa is low",
+        "xpulse RDSTART RP RWLR VDDP 0 gundar_rpulse",
+        "xclampa VDDP clampa VDDA 0 gundar_inv",
+        "xrwlen_nor RWLR WREN rwlenn VDDP 0 gundar_nor2 wn=0.84 wp=2.5",
+        "xrwlen clampa rwlenn RWLEN VDDP 0 gundar_nor2 wn=1.5 wp=6",
+        "xwwlen_inv WREN wwlenn VDDP 0 gundar_inv wn=0.84 wp=1.68",
+        "xwwlen clampa wwlenn WWLEN VDDP 0 gundar_nor2 wn=1.5 wp=6",
+        "xsae_start RWLR sae_start VDDP 0 gundar_inv wn=0.42 wp=0.84 lgate=0.35    $ first SAE stage, the other load of RWLR",
+        "",
+        "* wordlines of the selected row",
+        "xrwl VDDP VDDP RWLEN RWL 0 VDDP 0 gundar_wldriver",
+        "xwwl VDDP VDDP WWLEN WWL 0 VDDP 0 gundar_wldriver",
+        "",
+        "* CL and CR of a column whose word is not written. D is low on both, so both lines return",
+        "* through their faster pull-up, which is the harder case for the cell.",
+        "xcl RP 0 0 VDDP CL VDDA 0 gundar_cldriver",
+        "xcr RP 0 0 VDDP CR VDDA 0 gundar_cldriver",
+        "",
+        "* precharge of the column, its mux off",
+        "xcolumn BL BLB VDDP VDDP 0 VDDP PREN VDDP 0 gundar_colslice",
+        "",
+        "* the cell, the rest of its column and row, and their wire",
+        f"xcell BL BLB RWL WWL CL CR VDDA 0 VN {NOISY}",
+        f".ic v(xcell.q)={q:g} v(xcell.qb)={qb:g}",
+        f"xneighbours BL BLB RWL WWL CL CR VDDA 0 {NEIGHBOURS}",
+        "Cwire_bl BL 0 12f",
+        "Cwire_blb BLB 0 12f",
+        "Cwire_cl CL 0 12f",
+        "Cwire_cr CR 0 12f",
+        "Cwire_rwl RWL 0 7f",
+        "Cwire_wwl WWL 0 7f",
+        "",
+        "* gate loads of the shared periphery lines. Their diffusions belong to other nets, so they",
+        "* are tied to a rail and carry no junction of their own.",
+        "XRP_n 0 RP 0 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=0 as=0 pd=0 ps=0    $ the other 30 CL/CR drivers",
+        "XRP_p VDDA RP VDDA VDDA sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=30 ad=0 as=0 pd=0 ps=0",
+        "XRWLEN_n 0 RWLEN 0 0 sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=15 ad=0 as=0 pd=0 ps=0    $ 15 more wordline NAND3",
+        "XRWLEN_p VDDP RWLEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 nf=15 ad=0 as=0 pd=0 ps=0",
+        "XWWLEN_n 0 WWLEN 0 0 sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=15 ad=0 as=0 pd=0 ps=0",
+        "XWWLEN_p VDDP WWLEN VDDP VDDP sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 nf=15 ad=0 as=0 pd=0 ps=0",
+        "XWREN_n 0 WREN 0 0 sky130_fd_pr__nfet_01v8 w=8.48 l=0.15 nf=12 ad=0 as=0 pd=0 ps=0    $ four word select NAND3 and eight write driver NAND2",
+        "XWREN_p VDDP WREN VDDP VDDP sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 nf=12 ad=0 as=0 pd=0 ps=0",
+        "XPREN_p VDDP PREN VDDP VDDP sky130_fd_pr__pfet_01v8 w=44.7 l=0.15 nf=45 ad=0 as=0 pd=0 ps=0    $ 15 more columns and 4 sense line pairs",
+        "Cwire_rwlen RWLEN 0 12f",
+        "Cwire_wwlen WWLEN 0 12f",
+        "",
+        "* Seevinck noise, set by the control section",
+        "Vnoise VN 0 pwl(0 0)",
+        "",
+        *control_lines(vdd, stored, bounds),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# run
+
+def simulate(folder, text, name):
+    """Runs one deck in folder and returns its log."""
+    deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+    deck_path.write_text(text)
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = log_path.read_text(errors="replace")
+    errors = [line.strip() for line in output.splitlines()
+              if re.match(r"\s*(error|fatal)\b|.*(timestep too small|simulation\(s\) aborted|no such vector|is not available|meas\w*.*fail)", line, re.I)]
+    if done.returncode or errors:
+        raise BenchError(f"ngspice failed (exit code {done.returncode}): {errors[0] if errors else 'see ' + str(log_path)}")
+    if not re.search(r"(?m)^rsnm_done\s*$", output):
+        raise BenchError(f"ngspice stopped before the last trial, see {log_path}")
+    return output
+
+
+def margins(log, vdd, cases=CASES):
+    trials = read_trials(log, vdd)
+    if missing := [case for case in cases if case not in trials]:
+        raise BenchError(f"no trial of {missing[0]} in the log")
+    return {case: lower_bracket(trials[case]) for case in cases}
+
+
+def measure(header, netlist_path, folder, vdd):
+    """Both stored values, each from its own .ic in its own run. The netlists differ only in the .ic
+    card, so the seed gives both runs the same mismatch. The second run starts at the first one's levels.
+    """
+    netlist = netlist_path.read_text()
+    first = simulate(folder, deck(header, netlist_path, netlist, vdd, STORED[0]), f"rsnm_q{STORED[0]}")
+    bounds = margins(first, vdd)
+    second = simulate(folder, deck(header, netlist_path, netlist, vdd, STORED[1], bounds), f"rsnm_q{STORED[1]}")
+    return margins(first + second, vdd)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args()
+    try:
+        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        sys.exit(f"rsnm: {error.args[0]} is not set; run this through signoff")
+    try:
+        result = measure(header, netlist, folder, vdd)
+    except (BenchError, OSError) as error:
+        sys.exit(f"rsnm: {error}")
+    print(f"rsnm_read_mv = {result['read']:g}")
+    print(f"rsnm_hsw_mv = {result['hsw']:g}")
+    print(f"rsnm_mv = {min(result.values()):g}")
+
+
+if __name__ == "__main__":
+    main()

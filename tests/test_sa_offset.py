@@ -1,0 +1,102 @@
+"""Sense amplifier offset bench, run in plain ngspice at the nominal tt corner."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "sa_offset.sp"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+MODELS = PDK / "libs.tech" / "combined" / "sky130.lib.spice"
+KIT_CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+FIGURE = re.compile(r"^offset_mv\s*=\s*(\S+)\s*$", re.M)
+
+
+def kit_subcircuits(text):
+    """The kit standard cells that the deck instantiates, copied from the kit netlist."""
+    assert KIT_CELLS.is_file(), f"kit cell netlist not found at {KIT_CELLS}"
+    library = KIT_CELLS.read_text()
+    blocks = []
+    for name in sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text))):
+        found = re.search(rf"^\.subckt {name} .*?^\.ends", library, re.M | re.S)
+        assert found, f"{name} is not in the kit netlist"
+        blocks.append(found.group(0))
+    return "\n".join(blocks) + "\n"
+
+
+def edit(text, old, new):
+    assert text.count(old) == 1, f"the deck no longer holds {old!r} exactly once"
+    return text.replace(old, new)
+
+
+def run_deck(tmp_path, text):
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    assert MODELS.is_file(), f"kit models not found at {MODELS}"
+    title, body = text.split("\n", 1)
+    body = body.replace(".include ../cells/", f".include {ROOT}/cells/")
+    (tmp_path / "kit_cells.spice").write_text(kit_subcircuits(text))
+    header = f".lib {MODELS} tt\n.include kit_cells.spice\n.temp 25\n"
+    (tmp_path / "run.sp").write_text(f"{title}\n{header}{body}")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=120, check=False)
+    return result.stdout + result.stderr
+
+
+def offset_of(log):
+    assert "Error" not in log, log[-2000:]
+    values = FIGURE.findall(log)
+    assert len(values) == 1, log[-2000:]
+    return float(values[0])
+
+
+def plant(text, side, volts):
+    """A source in series with one sense amplifier input, positive towards the amplifier."""
+    if side == "SD":
+        text = edit(text, "xsense SD0 SDB0 ", "xsense SDP SDB0 ")
+        source = f"Vplant SDP SD0 {volts}\n"
+    else:
+        text = edit(text, "xsense SD0 SDB0 ", "xsense SD0 SDBP ")
+        source = f"Vplant SDBP SDB0 {volts}\n"
+    return edit(text, "* sense block awake", source + "* sense block awake")
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    return offset_of(run_deck(tmp_path_factory.mktemp("nominal"), DECK.read_text()))
+
+
+# known answers
+
+def test_nominal_inside_search(nominal):
+    assert -128 < nominal < 128
+
+
+def test_planted_sd_reads_as_positive_offset(tmp_path, nominal):
+    # 20 mV more on SD favours a read of 1, so the offset rises by about 20 mV
+    shifted = offset_of(run_deck(tmp_path, plant(DECK.read_text(), "SD", "20m")))
+    assert 14 < shifted - nominal < 24
+
+
+def test_planted_sdb_reads_as_negative_offset(tmp_path, nominal):
+    shifted = offset_of(run_deck(tmp_path, plant(DECK.read_text(), "SDB", "20m")))
+    assert -24 < shifted - nominal < -14
+
+
+# runs that must fail
+
+def test_amplifier_that_never_fires_fails(tmp_path):
+    text = edit(DECK.read_text(), "Vrwlr rwlr_src 0 PWL(0 0 2.5n 0 2.6n {vdd})", "Vrwlr rwlr_src 0 0")
+    log = run_deck(tmp_path, text)
+    assert "Error: the amplifier has not fired" in log
+    assert not FIGURE.search(log)
+
+
+def test_offset_outside_search_fails(tmp_path):
+    log = run_deck(tmp_path, plant(DECK.read_text(), "SD", "200m"))
+    assert "outside the search" in log
+    assert not FIGURE.search(log)
