@@ -9,7 +9,7 @@ GENERATED := cells/gundar_array.spice benches/pattern_stimulus.spice benches/pat
 	benches/access_stimulus.spice benches/power_stimulus.spice benches/sleep_stimulus.spice \
 	benches/wake.sp benches/inrush.sp benches/vret_lead.sp
 
-.PHONY: all netlists pattern test pytest seq-sim signoff-run clean vret-lead inrush crossings setup-hold
+.PHONY: all netlists pattern test pytest seq-sim signoff-run clean vret-lead inrush crossings write-modes setup-hold
 
 all: netlists
 
@@ -75,3 +75,7 @@ crossings: netlists
 
 setup-hold:
 	$(SIGNOFF) sim $(CONFIG) setup_hold --corner ss_000C_1v08,ff_085C_1v32 --out build/records/setup_hold -j 2
+
+# Table 1's write against the write with WWL held low, 30 seeds at the two write corners
+write-modes:
+	$(SIGNOFF) sim $(CONFIG) wm_window --corner ss_000C_1v08,fs_085C_1v08 --samples 30 --at write_mode=1,2 --out build/records/write_modes -j 2

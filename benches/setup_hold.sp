@@ -339,6 +339,8 @@ let half = vdd/2
 let limit = 0.1*vdd
 let edge = 10e-9
 let finish = 20e-9
+* Every vector is made here, in the constant plot, so that it outlives the transient plots
+* that each run destroys
 let k = 0
 let input = 0
 let hold = 0

@@ -219,3 +219,15 @@ rail select passed only about 1.4 mA with 0.28 V across it. No cell changed, but
 the array sat on that dip. The shared pull-up of each column driver is now 1 um instead of 3 um,
 which spreads the return over a longer time, and the rail select is twice as wide (60 um). The
 droop is now 107 mV at ff_085C_1v32 and 46 mV at ss_000C_1v08 (``make inrush``, schematic).
+
+Input latches slower than planned at ss
+---------------------------------------
+
+The setup and hold run found the kit latch (dlxtn_1) taking about 3.5 ns from D to Q at
+ss_000C_1v08 and 0 C, so a row address that changes less than about 4 ns before the edge reaches
+the decoder at about the time WREN rises. Finding 4 of the plan assumed the address would be
+predecoded before the edge. The latch check decides every setup, and the old row's wordline never
+rose above 0.3 mV at the reported setup, so no wrong row is written. The pins must therefore
+settle 4.2 ns before the edge at ss (0.13 ns at ff_085C_1v32), which the 20 ns low phase at 25
+MHz allows easily. An own latch with standard-threshold devices would shorten it, and has not been
+tried.

@@ -45,7 +45,7 @@ First review
      - VDD must rise first and fall last, with VRET never more than 0.3 V above VDD. The access,
        sleep and power benches ramp VDD first.
      - ``make vret-lead``: VRET up to 0.8 V over 1 us with VDD at 0 V. The peak VRET current is
-       0.239 mA at ff_085C_1v32 and 0.041 mA at tt_025C_1v20, and one p+ junction of the rail
+       0.242 mA at ff_085C_1v32 and 0.043 mA at tt_025C_1v20, and one p+ junction of the rail
        select carries 0.158 mA at ff, about half of the 0.3 mA the review estimated (schematic).
    * - 4
      - A kit flop takes 2.3 ns from CLK to Q at ss, 0 C and 1.08 V, so a registered front end
@@ -189,8 +189,12 @@ and short decks were run on it.
    * - R6
      - The input setup time was not known.
      - minor
-     - Measured, and given in the datasheet when it is written.
-     - SETUP_HOLD_RUN
+     - Measured. The README gives the setup and hold that the pins must meet.
+     - ``make setup-hold`` (control, row decoder, clcr and column blocks, pins through kit
+       buffers). At ss_000C_1v08 the setup is 3.66 ns for A, 4.18 ns for D, 3.22 ns for CE and
+       3.32 ns for WE, and the hold 0.44 ns. At ff_085C_1v32 the setup is 0.07 to 0.13 ns and the
+       hold 0.19 ns. At the A setup the old row's wordlines stay below 0.3 mV. Only one direction
+       of each input was run.
    * - R7
      - A whole-macro deck holds about 3.5 GB, so six at once fill the machine.
      - minor

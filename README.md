@@ -42,8 +42,9 @@ and the wake-up sequencer, which are kit standard cells (the sequencer is synthe
 | Q[3:0] | output | read data, valid 15 ns after the edge at most, held until the next read, forced low while CLAMP is high |
 | READY | output | high while accesses are taken, changes at falling CLK edges |
 
-The input latches are open while CLK is low, so an input must settle before the rising edge and be
-held for 2 ns after it. After WAKE rises, the sequencer switches the array to VDD and turns on the
+The input latches are open while CLK is low. An input must settle 4.5 ns before the rising edge and
+be held for 1 ns after it (measured at ss_000C_1v08: 4.18 ns of setup for D and 0.44 ns of hold,
+with `make setup-hold`). After WAKE rises, the sequencer switches the array to VDD and turns on the
 weak header stage at the second rising edge (E2), the strong stage at E3, and releases the clamps
 at E4. READY rises at the falling edge after E4, and the first access is taken at E5. When WAKE
 falls, READY drops after the third edge (an access taken at that edge still completes), the
