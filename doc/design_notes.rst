@@ -43,9 +43,9 @@ CL and CR returned before the read wordline was low
 At ss_000C_1v08 and 85 C the access bench showed CL and CR back above 10% 0.1 ns before RWL had
 fallen below 10%, which would let the bitline reach the storage node at the end of every read.
 Both edges came from neighbouring taps of the pulse chain, one delay stage apart, while the
-wordline path has three more gates. CL and CR now return two stages after the wordline ends, 0.51
-ns after it at ss and 85 C and 1.45 ns at ss and 0 C in the first signoff run, and the access
-bench prints that margin (clcr_after_rwl_ns).
+wordline path has three more gates. CL and CR now return two stages after the wordline ends, and
+the access bench prints that margin (clcr_after_rwl_ns). In the clean-clone run without bypass it
+was 0.33 ns at ss_000C_1v08 and 85 C and 1.00 ns at 0 C.
 
 Every deck ran its transient twice
 ----------------------------------
@@ -71,7 +71,8 @@ edge, as the latest case that the edge should miss. At ss and 0 C the sequencer'
 arrives more than 0.5 ns after the pin's edge, so that edge caught WAKE and sleep entry started a
 cycle early. The macro did what an asynchronous WAKE allows, and the bench's cycle count was wrong.
 The pattern bench now moves WAKE 3 ns after the edge, so every corner misses it. The wake time
-measured this way can be short of the true worst case by up to the clock gate's delay.
+measured this way can be short of the true worst case by up to the clock gate's delay. In the
+clean-clone run without bypass that read returned 1111 at every corner.
 
 Bypass flipped cells that hold
 ------------------------------
@@ -96,8 +97,8 @@ leakage. A NOR of the enable with the inverse of CLAMPN, made on the array rail,
 and WWLEN low while the macro is clamped, whatever the periphery logic powers up to. The wake
 bench (header, rail select, clamps, control, row decoder and four rows of cells, VDDP from 0 V)
 shows it. With the control block asking for a write through the whole ramp (READY, CE and WE
-high, PRE_HOLD low), the highest wordline before the clamp release is 9.5 mV at ff_085C_1v32 and
-3.0 mV at ss_000C_1v08, and no cell changes. The clcr block before the change gave 971 mV on a
+high, PRE_HOLD low), the highest wordline before the clamp release is 9.6 mV at ff_085C_1v32 and
+3.5 mV at ss_000C_1v08, and no cell changes. The clcr block before the change gave 971 mV on a
 wordline in the same stress at ff_085C_1v32. With idle inputs the old block also stayed low, which
 is why the bench asks for a write.
 
@@ -182,7 +183,16 @@ Row half-selected cells flip at 0.9 V (stretch)
 At 0.9 V and tt (the stretch row) the first cut's write to row 3, word 3 flipped cells of word 2 in
 the same row, and ten reads failed. These are row half-selected cells, which see RWL and WWL for the
 whole write window with their bitlines floating from the precharge level, the 6T-style disturb of
-Table 1's mode. That run used bypass and the first cell, whose PDL to PGL1 ratio was 2. PATTERN_0V9
+Table 1's mode. That run used bypass and the first cell, whose PDL to PGL1 ratio was 2.
+
+Without bypass and with the re-sized cell the row still misses: 19 errors and 56 flipped cells in
+the clean-clone run. The flips are all cells of the word next to the one written, in the cycle of
+the write (for example the write to row 1 flipped the four cells of word 2 of row 1), and not the
+other half-selected words of the row. That points at the next address reaching the word selects
+while WREN is still high, since the pattern changes the inputs 2 ns after the edge and the kit
+latch is much slower at 0.9 V, rather than at a disturb of the cell, whose half-selected write
+holds 390 mV of noise at 1.08 V. This has not been confirmed in a short bench yet. The row is a
+stretch row and gates nothing.
 
 Q isolation too slow at sleep entry
 -----------------------------------
@@ -206,9 +216,12 @@ The sa_offset bench found a mean offset of -10 to -28 mV, and at ff_085C_1v32 th
 moved from -30.5 mV to +12.5 mV with the state of the output latch. The latch loaded OUTN with a
 NAND2 and OUT with a NAND3. Both are now NAND3 of the same size, which brought the nominal offset
 at ff_085C_1v32 to -20.5 mV. Some of it is still the latch's state coupling back through the gate
-capacitance while the amplifier resolves. The sigma of 17 to 26 mV also means that the 120 mV
-split at SAE is short of 6 sigma plus 30 mV at every corner (135 to 188 mV), so the SAE delay or
-the amplifier itself must grow. That is open.
+capacitance while the amplifier resolves. With a sigma of 17 to 26 mV the amplifier needs 135
+to 188 mV of split (6 sigma plus 30 mV), more than the plan's budget of 120 mV. The access bench
+now prints the split at the moment SAE rises. Run once at every corner, at 0 and 85 C, it gives
+246 mV or more everywhere but at fs_085C_1v08 and 85 C, where it is only 122 mV against the 170 mV
+that fs needs. There the bitline is slow (slow NMOS, hot) while the SAE chain of inverters is
+not. The SAE delay must track the bitline better, which is open.
 
 Array rail droop during a read
 ------------------------------

@@ -165,8 +165,8 @@ and short decks were run on it.
      - The always-on CLAMPN gates the wordline enables and the word selects, through an inverse
        made on the array rail.
      - wake bench at ff_085C_1v32 and ss_000C_1v08 with the control block asking for a write
-       through the whole ramp (rows wake_wordline and wake_cells_kept): highest wordline 9.5 mV
-       and 3.0 mV, no cell changed. The clcr block before the change gave 971 mV in the same
+       through the whole ramp (rows wake_wordline and wake_cells_kept): highest wordline 9.6 mV
+       and 3.5 mV, no cell changed. The clcr block before the change gave 971 mV in the same
        stress at ff.
    * - R4
      - Q fell 3.4 ns after CLAMP at ss_000C_1v08 (clamp bench, without bypass), against the

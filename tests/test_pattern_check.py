@@ -1,6 +1,5 @@
 """Tests of the pattern bench's generator and post check on synthetic waveforms."""
 
-import importlib.util
 import math
 import os
 import re
@@ -11,18 +10,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bench_modules import load
+
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "benches" / "pattern_check.py"
 SHORT = ROOT / "tests" / "cases" / "pattern_short_schedule.csv"
 VDD = 1.2
 VRET = 0.8
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 generator = load("gen_pattern")

@@ -1,6 +1,5 @@
 """Tests of the rsnm bench: its netlist copies, the reading of its trials and one short run."""
 
-import importlib.util
 import os
 import re
 import shutil
@@ -11,16 +10,11 @@ from pathlib import Path
 
 import pytest
 
+from bench_modules import load
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 VDD = 1.08
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 rsnm = load("rsnm")

@@ -53,34 +53,92 @@ by the clamp, not by READY, so a read taken at the edge where READY falls is sti
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet), simulated in ngspice with the kit's
-models. They were made by `make test` (which runs `signoff run signoff/gundar.toml`) on a clean
-clone of commit 4713963, on 24 December 2026. The rows that need a bench not built yet, and the
-rows still missed, are open in `signoff/pending`.
+Every figure comes from the schematic: no block is drawn yet, and the array carries estimated wire
+loads. The table was made by `make test` (`signoff run signoff/gundar.toml -j 5`) on a clean clone
+of commit 93aeee5 with an empty HOME, on 24 December 2026. Its last line was `SIGNOFF OPEN`,
+because the rows of the model and the sequencer's flow have no bench yet. Those rows, and the
+parts not built, stand in `signoff/pending`.
 
-| Row | Limit | tt_025C_1v20 | Worst corner | Status |
-|---|---|---|---|---|
-| pattern read errors, typical (function_typical) | 0 | 0 | | met |
-| pattern read errors (pattern_errors) | 0 | 0 | 1 at ss_000C_1v08 (Q late after CLAMP) | missed at ss (open) |
-| words read by the pattern (pattern_reads) | 68 or more | 72 | 72 | met |
-| half-selected cells that lost data (half_select_kept) | 0 | 55 (at the first wake) | 55 at tt_025C_1v20 | missed at tt (open) |
-| WAKE to first correct read (wake_time) | 250 ns | 201.4 ns | 212.0 ns at sf_000C_1v08 | met |
-| read access at 1.08 V, slow corner (read_access) | 15 ns | | 11.80 ns at ss, 0 C (6.87 ns at 85 C) | met on the schematic |
-| sleep current, both rails (sleep_current) | 1.5 uA | | 1.02 uA at ff_085C_1v32 | met |
-| active power, 25 MHz (active_power) | 130 uW | 64.4 uW (2.58 pJ a cycle) | | met |
-| pattern at 0.9 V (pattern_0v9, stretch) | 0 | 10 errors, 32 flips | | missed, gates nothing |
-| read SNM, write margin, offset, model, sequencer rows | | | | no bench yet (open) |
+| Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 |
+|---|---|---|---|---|---|---|
+| pattern read errors, typical (function_typical) | 0 | 0 | | | | |
+| pattern read errors (pattern_errors) | 0 | 0 | 0 | 0 | 0 | 0 |
+| words read by the pattern (pattern_reads) | 68 or more | 72 | 72 | 72 | 72 | 72 |
+| half-selected cells that lost data (half_select_kept) | 0 | 0 | 0 | 0 | 0 | 0 |
+| WAKE to first correct read (wake_time) | 250 ns | 201.4 ns | 210.0 ns | 199.4 ns | 212.2 ns | 202.4 ns |
+| read access at 1.08 V (read_access), 0 and 85 C | 15 ns | | 12.34, 6.81 ns | | | |
+| dynamic read SNM at 1.08 V, mean minus 3 sigma (read_snm) | 100 mV or more | 374.1 mV | 378.4 mV | 353.5 mV | 381.8 mV | 348.8 mV |
+| write margin, mean minus 3 sigma (write_margin) | 100 mV or more | | 239.2 mV | | | |
+| sleep current, both rails (sleep_current) | 1.5 uA | | | 0.71 uA | | |
+| active power, 25 MHz (active_power) | 130 uW | 68.5 uW | | | | |
+| sense amplifier offset, sigma (sa_offset, stretch) | none | 22.8 mV | | | | |
+| pattern at 0.9 V (pattern_0v9, stretch) | 0 | 19 errors | | | | |
+| CLAMP to Q low at sleep entry (clamp_q_low, own row) | 2 ns | 0.52 ns | 1.78 ns | 0.30 ns | 1.92 ns | 0.68 ns |
+| highest wordline through a wake (wake_wordline, own row) | 100 mV | | 3.5 mV | 9.6 mV | | |
+| cells changed through a wake (wake_cells_kept, own row) | 0 | | 0 | 0 | | |
 
-An earlier run of the same benches, before the last two changes in the design notes, missed
-pattern_errors and half_select_kept at fs_085C_1v08 instead and had no flips at tt. Runs that
-differ this much between small changes point at a marginal event, and the design notes list both.
+The mismatch rows use 200 fixed seeds. In every seed the half-selected write is the lower case of
+the read SNM bench. The read case alone gives 475.5 mV of mean minus 3 sigma at tt_025C_1v20 and
+468.0 mV at fs_085C_1v08, because the read pulse cuts the storage nodes off from the bitlines. The
+write margin has a mean of 297.2 mV and a sigma of 19.3 mV. The row pattern_0v9 is a stretch row
+and gates nothing, and the design notes give what is known of its misses. The planted fault
+narrow_write_access (PGL1 and PGR1 left at 0.42 um) was caught by write_margin.
 
-One pattern run at tt_025C_1v20 takes about 45 minutes of CPU on one core (ngspice 45 with KLU),
-within the plan's 60 minutes, and holds about 3.5 GB. In the earlier run the read path at
-ss_000C_1v08 and 0 C, as the access bench prints it, was 1.50 ns from CLK to RDSTART, 3.33 ns to CL
-and CR below 10%, 1.93 ns to RWL above 90%, 0.35 ns to a 120 mV split, 2.45 ns to SAE and 2.37 ns
-to Q, with the read pulse ending 0.94 ns after SAE. In the clean-clone run the pulse ended 1.14 ns
-after SAE there, and CL and CR returned 1.19 ns (0 C) and 0.49 ns (85 C) after RWL was low.
+CI took 55 minutes of wall time on 8 cores, with at most five whole-macro decks at once. The
+machine used 18.1 GB at its peak, while the five pattern decks ran together (about 3.5 GB each).
+Each run uses one thread, so its wall time is close to its CPU time:
+
+| Bench | Runs | Time |
+|---|---|---|
+| pattern | 6 | 21 to 35 minutes each (sf_000C_1v08 the longest) |
+| rsnm | 1,000 | 63 minutes in all, about 3.8 s a sample |
+| sa_offset | 200 | 9 minutes in all |
+| wm, and the fault's rerun of it | 200 each | 9 minutes each |
+| access | 2 | 2.3 minutes each |
+| sleep, power | 1 each | 4.0 and 4.9 minutes |
+| wake | 2 | 3.1 minutes each |
+| clamp | 5 | under 1 minute each |
+
+The access bench also prints the bitline split at the moment SAE rises. Run once at every corner
+outside CI, it is 246 mV or more everywhere except fs_085C_1v08 at 85 C, where it is 122 mV. That
+is short of 6 sigma plus 30 mV of the amplifier's offset there, and it stays open. The same runs
+gave 14.33 ns of read access at sf_000C_1v08 and 0 C, the slowest of these runs, inside the
+15 ns of the specification.
+
+### Bitcell sizes
+
+| Devices | W/L (um) | Why |
+|---|---|---|
+| PUL, PUR | 0.42/0.35 | the long channel loses the write contest and cuts the cell's leakage at ff, 85 C from 1.2 nA to 0.04 nA |
+| SWL, SWR | 0.64/0.15 | with PGL2 or PGR2 in parallel, the falling side's path into PGL1 or PGR1 in a write |
+| PDL, PDR | 2.0/0.15 | 2.4 times PGL1, which holds the row's half-selected cells through a 20 ns write window |
+| PGL1, PGR1 | 0.84/0.15 | the access device that sets the write contest, drain shared with the cell above |
+| PGL2, PGR2 | 0.64/0.15 | write access, parallel to SWL and SWR |
+
+In the write of the reference's Table 1 (RWL and WWL high, CL or CR low on the side that must
+rise) the cut-off of the rising side is real, but the falling side keeps PGR2 in parallel with SWR,
+so the write is a contest of the pull-up against the access stack. The first cell, with minimum
+devices, missed the write margin by a wide margin (about 30 mV of mean minus 3 sigma at
+ss_000C_1v08), and the design notes give the steps from there.
+
+### Recorded runs
+
+These runs are too long or too special for CI, and each is a make target whose output goes to
+`build/records/`. All are on the schematic, without mismatch unless a sample count is given.
+
+| Target | What it runs | Result |
+|---|---|---|
+| `make write-modes` | wm_window (highest BLB that writes inside a 20 ns window), 30 seeds, Table 1's mode against WWL held low | ss_000C_1v08: 234.6 mV against 105.9 mV (mean minus 3 sigma). fs_085C_1v08: 165.5 mV against 29.5 mV. Table 1's mode is kept |
+| `make vret-lead` | power-up with VRET reaching 0.8 V while VDD is still 0 V | peak VRET current 0.043 mA at tt_025C_1v20 and 0.242 mA at ff_085C_1v32, 0.158 mA of it through one p+ junction of the rail select at ff |
+| `make inrush` | wake from a discharged periphery rail, then a read | ff_085C_1v32: 1.59 mA at E2, 0.33 mA at E3, VDDA 107 mV down during the read. ss_000C_1v08: 0.26 mA, 0.16 mA and 46 mV. No cell changed |
+| `make setup-hold` | setup and hold of A, D, CE and WE at the pins, one direction each | ss_000C_1v08: setup 3.22 to 4.18 ns (D the longest), hold 0.44 ns. ff_085C_1v32: setup 0.07 to 0.13 ns, hold 0.19 ns |
+| `make crossings` | wm, rsnm, sa_offset, clamp and wake at the ff section at 85 C and 1.08 V, the fs section at 0 C and the sf section at 85 C | every block works and every row of these benches holds there (for example wm 335.6, 217.6 and 415.6 mV, rsnm 376, 404 and 376 mV, Q low 0.53, 0.83 and 0.76 ns after CLAMP) |
+
+The 200-seed wm run at fs_085C_1v08, where writes are hardest, gave a mean of 220.7 mV, a sigma of
+17.7 mV and 167.7 mV of mean minus 3 sigma (`signoff sim signoff/gundar.toml wm --corner
+fs_085C_1v08 --samples 200`). The design has no resistor or capacitor of the kit, so the crossing
+of passives against transistors has nothing to move. Its only passives are the estimated wire
+loads of the array, which the extracted array replaces.
 
 ## Commands
 
