@@ -38,6 +38,19 @@ xnr t1 t4n rwn VDDP VSS gundar_nand2
 xir rwn RWLR VDDP VSS gundar_inv wn=0.84 wp=1.68
 .ends gundar_rpulse
 
+.subckt gundar_wlenable RWLR WREN CLAMPN RWLEN WWLEN VDDP VDDA VSS
+
+* Both enables are gated by the always-on CLAMPN, so that no wordline can rise while VDDP ramps,
+* whatever the VDDP logic powers up to. clampa is inverted on the array rail, which is on in
+* sleep too.
+xica CLAMPN clampa VDDA VSS gundar_inv
+
+xnor RWLR WREN rwlenn VDDP VSS gundar_nor2 wn=0.84 wp=2.5
+xirw clampa rwlenn RWLEN VDDP VSS gundar_nor2 wn=1.5 wp=6    $ 16 NAND3 inputs, two PMOS in series
+xiww1 WREN wwlenn VDDP VSS gundar_inv wn=0.84 wp=1.68
+xiww2 clampa wwlenn WWLEN VDDP VSS gundar_nor2 wn=1.5 wp=6
+.ends gundar_wlenable
+
 .subckt gundar_clcr RDSTART WREN CS0 CS1 CS2 CS3 DL0 DL1 DL2 DL3 CLAMPN RWLEN WWLEN RWLR
 + CL0 CR0 CL1 CR1 CL2 CR2 CL3 CR3 CL4 CR4 CL5 CR5 CL6 CR6 CL7 CR7
 + CL8 CR8 CL9 CR9 CL10 CR10 CL11 CR11 CL12 CR12 CL13 CR13 CL14 CR14 CL15 CR15 VDDP VDDA VSS
@@ -45,16 +58,8 @@ xir rwn RWLR VDDP VSS gundar_inv wn=0.84 wp=1.68
 * read pulse generator
 xpulse RDSTART RP RWLR VDDP VSS gundar_rpulse
 
-* Wordline and write enables are gated by the always-on CLAMPN, so that no wordline can rise
-* while VDDP ramps, whatever the VDDP logic powers up to. clampa is inverted on the array rail,
-* which is on in sleep too.
-xica CLAMPN clampa VDDA VSS gundar_inv
-
 * wordline enables
-xnor RWLR WREN rwlenn VDDP VSS gundar_nor2 wn=0.84 wp=2.5
-xirw clampa rwlenn RWLEN VDDP VSS gundar_nor2 wn=1.5 wp=6    $ 16 NAND3 inputs, two PMOS in series
-xiww1 WREN wwlenn VDDP VSS gundar_inv wn=0.84 wp=1.68
-xiww2 clampa wwlenn WWLEN VDDP VSS gundar_nor2 wn=1.5 wp=6
+xenable RWLR WREN CLAMPN RWLEN WWLEN VDDP VDDA VSS gundar_wlenable
 
 * word write selects
 xnw0 WREN CS0 CLAMPN wsn0 VDDP VSS gundar_nand3
