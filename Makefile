@@ -7,13 +7,25 @@ CONFIG := signoff/gundar.toml
 SEQ_NETLIST := build/seq/gundar_seq.spice
 GENERATED := cells/gundar_array.spice benches/pattern_stimulus.spice benches/pattern_schedule.csv \
 	benches/access_stimulus.spice benches/power_stimulus.spice benches/sleep_stimulus.spice \
-	benches/wake.sp benches/inrush.sp benches/vret_lead.sp
+	benches/wake.sp benches/inrush.sp benches/vret_lead.sp benches/setup_hold_load.spice \
+	benches/array_split_ic.spice
+LAYOUT := build/layout/gundar_bitcell.gds build/layout/gundar_array.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists pattern test pytest seq-sim signoff-run clean vret-lead inrush crossings write-modes setup-hold
+.PHONY: all netlists layout layout-png access-corners pattern test pytest seq-sim signoff-run clean vret-lead inrush crossings write-modes setup-hold
 
-all: netlists
+all: netlists layout
 
 netlists: $(SEQ_NETLIST) $(GENERATED)
+
+# drawn bitcell and array
+layout: $(LAYOUT)
+
+build/layout/gundar_bitcell.gds build/layout/gundar_bitcell.pitch &: layout/gundar_bitcell.tcl
+	$(MAGIC) layout/gundar_bitcell.tcl < /dev/null
+
+build/layout/gundar_array.gds: layout/gundar_array.tcl build/layout/gundar_bitcell.pitch
+	$(MAGIC) layout/gundar_array.tcl < /dev/null
 
 # sequencer, RTL to a SPICE netlist of kit cells
 build/seq/gundar_seq.json: rtl/gundar_seq.sv scripts/synth_seq.tcl
@@ -23,7 +35,7 @@ $(SEQ_NETLIST): build/seq/gundar_seq.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py build/seq/gundar_seq.json $@
 
 # typed-out netlists and stimulus, committed beside their generators
-cells/gundar_array.spice: cells/gen_array.py
+cells/gundar_array.spice: cells/gen_array.py cells/gundar_bitcell.spice
 	$(PYTHON) cells/gen_array.py
 
 benches/pattern_stimulus.spice benches/pattern_schedule.csv &: benches/gen_pattern.py
@@ -32,11 +44,17 @@ benches/pattern_stimulus.spice benches/pattern_schedule.csv &: benches/gen_patte
 benches/access_stimulus.spice benches/power_stimulus.spice benches/sleep_stimulus.spice &: benches/gen_stimulus.py benches/gen_pattern.py
 	$(PYTHON) benches/gen_stimulus.py
 
-benches/wake.sp benches/inrush.sp benches/vret_lead.sp &: benches/gen_wake.py
+benches/wake.sp benches/inrush.sp benches/vret_lead.sp &: benches/gen_wake.py benches/cell_loads.py cells/gundar_bitcell.spice
 	$(PYTHON) benches/gen_wake.py
 
+benches/array_split_ic.spice: benches/gen_array_split.py cells/gundar_array.spice
+	$(PYTHON) benches/gen_array_split.py
+
+benches/setup_hold_load.spice: benches/gen_setup_hold_load.py benches/cell_loads.py cells/gundar_bitcell.spice
+	$(PYTHON) benches/gen_setup_hold_load.py
+
 # main job: the pattern at the typical corner
-pattern: netlists
+pattern: netlists layout
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt_025C_1v20
 
 # tests
@@ -48,8 +66,9 @@ pytest: netlists
 seq-sim: $(SEQ_NETLIST)
 	bash scripts/sim_seq.sh
 
-signoff-run: netlists
+signoff-run: netlists layout
 	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS)
+	$(SIGNOFF) run signoff/array.toml -j $(SIGNOFF_JOBS)
 
 # A whole-macro deck holds about 3.5 GB, so no more than five run at once on 24 GB.
 SIGNOFF_JOBS ?= 5
@@ -72,6 +91,14 @@ crossings: netlists
 	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_085C_1v32 --at vdd=1.08 --samples 0 --out build/records/crossings/ff_1v08 -j 2
 	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner fs_085C_1v08 --at temp=0 --samples 0 --out build/records/crossings/fs_000C -j 2
 	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner sf_000C_1v08 --at temp=85 --samples 0 --out build/records/crossings/sf_085C -j 2
+
+# read access and the split at SAE at every corner, 0 and 85 C (the row runs at ss_000C_1v08)
+access-corners: netlists layout
+	$(SIGNOFF) sim $(CONFIG) access --corner tt_025C_1v20,ff_085C_1v32,sf_000C_1v08,fs_085C_1v08,ss_000C_1v08 --at temp=0,85 --out build/records/access_corners -j 5
+
+# pictures of the drawn cell and the array corner in doc/
+layout-png: layout
+	$${PYTHON_EXE:-python3} scripts/layout_png.py --layout build/layout --out doc
 
 setup-hold:
 	$(SIGNOFF) sim $(CONFIG) setup_hold --corner ss_000C_1v08,ff_085C_1v32 --out build/records/setup_hold -j 2

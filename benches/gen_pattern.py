@@ -231,13 +231,13 @@ def stimulus(rows):
             cell = f"xdut.xarray.xcell_{row}_{column}"
             one = (row + column + 1) % 2
             # one node per line: ngspice refuses a second node after a substituted value
-            out.append(f".ic v({cell}.q)={retained(one)}")
-            out.append(f".ic v({cell}.qb)={retained(1 - one)}")
+            out.append(f".ic v({cell}_q)={retained(one)}")
+            out.append(f".ic v({cell}_qb)={retained(1 - one)}")
     out.append("")
 
     out.append("* array storage nodes")
     for row in range(ROWS):
-        nodes = [f"v(xdut.xarray.xcell_{row}_{column}.q)" for column in range(COLUMNS)]
+        nodes = [f"v(xdut.xarray.xcell_{row}_{column}_q)" for column in range(COLUMNS)]
         for start in range(0, len(nodes), 8):
             out.append(".save " + " ".join(nodes[start:start + 8]))
     return "\n".join(out) + "\n"

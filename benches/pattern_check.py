@@ -28,7 +28,7 @@ class CheckError(Exception):
 
 
 def cell_node(row, column, side):
-    return f"xdut.xarray.xcell_{row}_{column}.{side}"
+    return f"xdut.xarray.xcell_{row}_{column}_{side}"
 
 
 def word_cells(addr):

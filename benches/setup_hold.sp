@@ -62,8 +62,7 @@ xcolumn BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
 * RWLR into the sense amplifier enable chain
 xload_rwlr RWLR rwlr_load VDDP 0 gundar_inv wn=0.42 wp=0.84 lgate=0.35
 
-* wordline wires; rows 0 and 1, the only rows that A2 reaches, also carry the access gates of
-* their 16 cells, while every other row stays at 0 V
+* wordline wires
 Cw_RWL0 RWL0 0 7f
 Cw_WWL0 WWL0 0 7f
 Cw_RWL1 RWL1 0 7f
@@ -96,136 +95,8 @@ Cw_RWL14 RWL14 0 7f
 Cw_WWL14 WWL14 0 7f
 Cw_RWL15 RWL15 0 7f
 Cw_WWL15 WWL15 0 7f
-XMRWL0_0L 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_0R 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_1L 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_1R 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_2L 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_2R 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_3L 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_3R 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_4L 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_4R 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_5L 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_5R 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_6L 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_6R 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_7L 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_7R 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_8L 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_8R 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_9L 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_9R 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_10L 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_10R 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_11L 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_11R 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_12L 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_12R 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_13L 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_13R 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_14L 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_14R 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_15L 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL0_15R 0 RWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMWWL0_0L 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_0R 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_1L 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_1R 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_2L 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_2R 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_3L 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_3R 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_4L 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_4R 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_5L 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_5R 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_6L 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_6R 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_7L 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_7R 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_8L 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_8R 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_9L 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_9R 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_10L 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_10R 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_11L 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_11R 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_12L 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_12R 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_13L 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_13R 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_14L 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_14R 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_15L 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL0_15R 0 WWL0 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMRWL1_0L 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_0R 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_1L 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_1R 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_2L 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_2R 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_3L 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_3R 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_4L 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_4R 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_5L 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_5R 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_6L 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_6R 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_7L 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_7R 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_8L 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_8R 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_9L 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_9R 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_10L 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_10R 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_11L 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_11R 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_12L 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_12R 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_13L 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_13R 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_14L 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_14R 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_15L 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMRWL1_15R 0 RWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.126 pd=1.13 ps=1.98
-XMWWL1_0L 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_0R 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_1L 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_1R 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_2L 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_2R 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_3L 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_3R 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_4L 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_4R 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_5L 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_5R 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_6L 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_6R 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_7L 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_7R 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_8L 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_8R 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_9L 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_9R 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_10L 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_10R 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_11L 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_11R 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_12L 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_12R 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_13L 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_13R 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_14L 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_14R 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_15L 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
-XMWWL1_15R 0 WWL1 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.096 as=0.096 pd=1.58 ps=1.58
 
-* CL and CR wires, and the column switch gates of the 16 rows as one device a line
+* CL and CR wires
 Cw_CL0 CL0 0 12f
 Cw_CR0 CR0 0 12f
 Cw_CL1 CL1 0 12f
@@ -258,38 +129,10 @@ Cw_CL14 CL14 0 12f
 Cw_CR14 CR14 0 12f
 Cw_CL15 CL15 0 12f
 Cw_CR15 CR15 0 12f
-XMCL0 0 CL0 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCR0 0 CR0 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCL1 0 CL1 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCR1 0 CR1 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCL2 0 CL2 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCR2 0 CR2 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCL3 0 CL3 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCR3 0 CR3 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCL4 0 CL4 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCR4 0 CR4 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCL5 0 CL5 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCR5 0 CR5 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCL6 0 CL6 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCR6 0 CR6 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCL7 0 CL7 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCR7 0 CR7 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCL8 0 CL8 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCR8 0 CR8 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCL9 0 CL9 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCR9 0 CR9 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCL10 0 CL10 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCR10 0 CR10 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCL11 0 CL11 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCR11 0 CR11 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCL12 0 CL12 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCR12 0 CR12 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCL13 0 CL13 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCR13 0 CR13 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCL14 0 CL14 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCR14 0 CR14 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCL15 0 CL15 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
-XMCR15 0 CR15 0 0 sky130_fd_pr__nfet_01v8 w=10.24 l=0.15 ad=1.54 as=1.54 pd=10.9 ps=10.9
+
+* Cell gates, sized from gundar_bitcell: the access gates of rows 0 and 1, the only rows that A2
+* reaches while every other row stays at 0 V, and the column switch gates of all 16 rows
+.include setup_hold_load.spice
 
 * bitline wires and cell drains
 Cw_BL0 BL0 0 15f

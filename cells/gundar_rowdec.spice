@@ -1,8 +1,8 @@
 * Row decoder, RWL and WWL drivers and sleep clamps
 
 .subckt gundar_wldriver PA PB EN WL CLAMPB VDDP VSS
-xnand PA PB EN wln VDDP VSS gundar_nand3 wn=0.84 wp=0.84
-xdrive wln WL VDDP VSS gundar_inv wn=1.0 wp=2.0    $ 32 access gates and 50 um of wire, aimed at an edge under 0.3 ns at ss
+xnand EN PA PB wln VDDP VSS gundar_nand3 wn=1.26 wp=0.84    $ the late enable on the input next to the output, and a wider stack for the wider driver
+xdrive wln WL VDDP VSS gundar_inv wn=2.0 wp=5.0    $ 32 access gates and 36 fF of extracted wordline (half of it to the neighbouring lines), so that RWL leads SAE at ss
 XMCLAMP WL CLAMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ only holds a floating line at VSS
 .ends gundar_wldriver
 

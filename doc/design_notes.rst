@@ -221,7 +221,10 @@ to 188 mV of split (6 sigma plus 30 mV), more than the plan's budget of 120 mV. 
 now prints the split at the moment SAE rises. Run once at every corner, at 0 and 85 C, it gives
 246 mV or more everywhere but at fs_085C_1v08 and 85 C, where it is only 122 mV against the 170 mV
 that fs needs. There the bitline is slow (slow NMOS, hot) while the SAE chain of inverters is
-not. The SAE delay must track the bitline better, which is open.
+not. With the drawn array and the faster wordline path (below) the split at SAE is 247 mV at
+fs_085C_1v08 and 85 C and 383 mV or more elsewhere (``make access-corners``), above 6 sigma plus
+30 mV at the largest sigma seen. The SAE chain still does not track the bitline, and a replica
+bitline would.
 
 Array rail droop during a read
 ------------------------------
@@ -244,3 +247,34 @@ rose above 0.3 mV at the reported setup, so no wrong row is written. The pins mu
 settle 4.2 ns before the edge at ss (0.13 ns at ff_085C_1v32), which the 20 ns low phase at 25
 MHz allows easily. An own latch with standard-threshold devices would shorten it, and has not been
 tried.
+
+Read wordline slower on the extracted array
+-------------------------------------------
+
+The first pattern and access runs on the extracted array read correctly, but at ss_000C_1v08 and
+85 C the split at the moment SAE rose fell from 464 mV to 47 mV, and at fs_085C_1v08 and 85 C to
+60 mV. SAE had fired before RWL reached 90%. The drawn cell is 8.46 um wide rather than the 3 um
+of the estimate, and Magic found 42 fF of wire on each read wordline against the 7 fF that the
+driver was sized for. About 17 fF of it couples to the read wordline of the mirrored row across
+the shared edge and 16 fF to the row's own write wordline. Both are held low during a read, so
+they load the driver as ground would. The SAE chain starts from the same enable and does not see
+this load.
+
+The wordlines on metal 2 are now minimum width and sit on the lower edge of their via pads, which
+brought the wire to 36 fF. The driver is now 2 um and 5 um (was 1 um and 2 um), and its NAND3 takes
+the late enable on the input next to the output, with a 1.26 um stack. With the enable on the
+input next to ground, the two inner nodes of the stack had to be discharged too, which cost most
+at slow NMOS. The split at SAE is now 270 mV at ss_000C_1v08 and 85 C and 247 mV at
+fs_085C_1v08 and 85 C (access bench, extracted array, schematic periphery). The bitline itself is
+lighter than estimated (6 fF of wire against 12 fF), so the array's own bench gives 0.587 ns from
+RWL at 50% to a 120 mV split at ss_000C_1v08, inside the 0.6 ns of the read budget.
+
+Cell nodes missing in the extracted array
+-----------------------------------------
+
+The pattern bench starts every cell from an .ic on its storage nodes and saves them to count
+half-select flips. The extracted array is one flat subcircuit in which the schematic's
+``xcell_3_12.q`` becomes ``xcell_3_12_q``, and ngspice only warned that each .ic named a node that
+does not exist. The array schematic is now written out flat by its generator with the same node
+names, so the schematic and the extracted array are probed by the same names. A missing node still
+ends the pattern check with an error, because the saved vector is absent.

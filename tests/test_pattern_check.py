@@ -396,10 +396,10 @@ def test_stimulus_starts_in_the_inverse_checkerboard():
     text = generator.stimulus(generator.schedule())
     ic = dict(re.findall(r"(?m)^\.ic v\((\S+)\)=(\S+)$", text))
     assert len(ic) == 512
-    assert ic["xdut.xarray.xcell_0_0.q"] == "{vret}" and ic["xdut.xarray.xcell_0_0.qb"] == "0"
-    assert ic["xdut.xarray.xcell_3_12.q"] == "0" and ic["xdut.xarray.xcell_3_12.qb"] == "{vret}"
+    assert ic["xdut.xarray.xcell_0_0_q"] == "{vret}" and ic["xdut.xarray.xcell_0_0_qb"] == "0"
+    assert ic["xdut.xarray.xcell_3_12_q"] == "0" and ic["xdut.xarray.xcell_3_12_qb"] == "{vret}"
     saved = set(re.findall(r"v\((xdut\.xarray\.\S+)\)", "\n".join(line for line in text.split("\n") if line.startswith(".save"))))
-    assert saved == {node for node in ic if node.endswith(".q")}
+    assert saved == {node for node in ic if node.endswith("_q")}
 
 
 def test_deck_agrees_with_the_generator_and_the_check():

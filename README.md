@@ -51,10 +51,49 @@ falls, READY drops after the third edge (an access taken at that edge still comp
 clamps return at the fourth, and the header and rail select turn off at the fifth. Q is forced low
 by the clamp, not by READY, so a read taken at the edge where READY falls is still delivered.
 
+## Drawn array
+
+The bitcell is drawn by `layout/gundar_bitcell.tcl`, a Magic script whose parameters are the
+device sizes of `cells/gundar_bitcell.spice`, and tiled 16 by 16 by `layout/gundar_array.tcl`.
+Each half of the cell is one vertical NMOS strip (VSS, PD, NL, SW, Q, PG2, NL, PG1, bitline from
+the bottom) beside its pull-up in a shared n-well, mirrored about the vertical axis. Only the
+cross-couple differs between the halves: Q reaches the right gate on local interconnect and QB
+reaches the left gate on metal 1. Odd rows are flipped so that neighbours share the bitline
+contacts at the top edge and the VSS contacts and VDDA line at the bottom edge, and odd columns
+are flipped so that they share the VSS line and the substrate taps.
+
+| Layer | Lines |
+|---|---|
+| metal 1, vertical | VSS (column edges), CL, BL, BLB, CR |
+| metal 2, horizontal | VDDA (bottom edge, shared), VSS, WWL, RWL |
+| local interconnect | storage nodes, NL straps, contact pads |
+
+The cell is 8.46 by 1.88 um (15.9 um2 at its pitch) and the array 135.4 by 30.1 um. The 2 um
+pull-downs make the cell wide and short. `make layout` writes both views to `build/layout/`, and
+`make layout-png` draws the pictures below from them.
+
+![bitcell](doc/gundar_bitcell.png)
+
+![lower-left corner of the array](doc/gundar_array_corner.png)
+
+`signoff run signoff/array.toml` checks both cells with Magic's and KLayout's DRC, matches them
+against their schematics with Netgen, and extracts capacitance only. The array schematic
+(`cells/gundar_array.spice`) is written out flat from the bitcell netlist by `cells/gen_array.py`,
+so the nodes of cell R, C are `xcell_R_C_q` and so on in the schematic and in the extracted
+netlist alike. Extraction gives 36 fF of wire on each read wordline, 38 fF on each write
+wordline, 6 fF on each bitline and 12 fF on each CL or CR line. In `signoff/gundar.toml` both cells
+carry their layout, so every bench that instantiates the array or the cell simulates the extracted
+netlist. The array's own row is the split time of the far cell (`benches/array_split.sp`): from
+RWL at 50% at the decoder's driver to a 120 mV split at the column end, at most 0.6 ns, the
+bitline's share of the read budget.
+
+The planted layout fault `bitline_contact_one_side` draws the bitline contact on the left half
+only, which leaves every BLB line without its cells. LVS of the array catches it.
+
 ## Results
 
-Every figure comes from the schematic: no block is drawn yet, and the array carries estimated wire
-loads. The table was made by `make test` (`signoff run signoff/gundar.toml -j 5`) on a clean clone
+The table predates the drawn array. Every figure in it comes from the schematic, with estimated
+wire loads on the array. It was made by `make test` (`signoff run signoff/gundar.toml -j 5`) on a clean clone
 of commit 93aeee5 with an empty HOME, on 24 December 2026. Its last line was `SIGNOFF OPEN`,
 because the rows of the model and the sequencer's flow have no bench yet. Those rows, and the
 parts not built, stand in `signoff/pending`.
@@ -99,11 +138,12 @@ Each run uses one thread, so its wall time is close to its CPU time:
 | wake | 2 | 3.1 minutes each |
 | clamp | 5 | under 1 minute each |
 
-The access bench also prints the bitline split at the moment SAE rises. Run once at every corner
-outside CI, it is 246 mV or more everywhere except fs_085C_1v08 at 85 C, where it is 122 mV. That
-is short of 6 sigma plus 30 mV of the amplifier's offset there, and it stays open. The same runs
-gave 14.33 ns of read access at sf_000C_1v08 and 0 C, the slowest of these runs, inside the
-15 ns of the specification.
+The access bench also prints the bitline split at the moment SAE rises. Run at every corner at 0
+and 85 C (`make access-corners`, extracted array, schematic periphery), it is 247 mV at
+fs_085C_1v08 and 85 C and 383 mV or more everywhere else. That is more than 6 sigma plus 30 mV of
+the amplifier's offset (167 mV at the 22.8 mV sigma of tt, 188 mV at the largest sigma seen, 26.4
+mV). The same runs give 14.53 ns of read access at sf_000C_1v08 and 0 C, the slowest of them,
+inside the 15 ns of the specification, and 12.41 ns at ss_000C_1v08 and 0 C.
 
 ### Bitcell sizes
 
@@ -124,7 +164,8 @@ ss_000C_1v08), and the design notes give the steps from there.
 ### Recorded runs
 
 These runs are too long or too special for CI, and each is a make target whose output goes to
-`build/records/`. All are on the schematic, without mismatch unless a sample count is given.
+`build/records/`. All but access-corners ran on the schematic before the array was drawn, without
+mismatch unless a sample count is given.
 
 | Target | What it runs | Result |
 |---|---|---|
@@ -132,6 +173,7 @@ These runs are too long or too special for CI, and each is a make target whose o
 | `make vret-lead` | power-up with VRET reaching 0.8 V while VDD is still 0 V | peak VRET current 0.043 mA at tt_025C_1v20 and 0.242 mA at ff_085C_1v32, 0.158 mA of it through one p+ junction of the rail select at ff |
 | `make inrush` | wake from a discharged periphery rail, then a read | ff_085C_1v32: 1.59 mA at E2, 0.33 mA at E3, VDDA 107 mV down during the read. ss_000C_1v08: 0.26 mA, 0.16 mA and 46 mV. No cell changed |
 | `make setup-hold` | setup and hold of A, D, CE and WE at the pins, one direction each | ss_000C_1v08: setup 3.22 to 4.18 ns (D the longest), hold 0.44 ns. ff_085C_1v32: setup 0.07 to 0.13 ns, hold 0.19 ns |
+| `make access-corners` | access at every corner, 0 and 85 C, extracted array | read access 2.15 to 14.53 ns (sf_000C_1v08 and 0 C the slowest), split at SAE 247 mV at fs_085C_1v08 and 85 C, 383 mV or more elsewhere |
 | `make crossings` | wm, rsnm, sa_offset, clamp and wake at the ff section at 85 C and 1.08 V, the fs section at 0 C and the sf section at 85 C | every block works and every row of these benches holds there (for example wm 335.6, 217.6 and 415.6 mV, rsnm 376, 404 and 376 mV, Q low 0.53, 0.83 and 0.76 ns after CLAMP) |
 
 The 200-seed wm run at fs_085C_1v08, where writes are hardest, gave a mean of 220.7 mV, a sigma of
@@ -153,7 +195,7 @@ The project needs `signoff`, the sign-off tool of this flow (`signoff help`). It
 verdict, and only `SIGNOFF PASS` is signed off. While rows of the specification are still open,
 they stand in `signoff/pending` with their reasons, and the verdict is `SIGNOFF OPEN`.
 
-It also needs ngspice, Yosys (with read_slang), Icarus Verilog, the sky130A kit under `$PDK_ROOT`,
+It also needs ngspice, Magic, Netgen, KLayout, Yosys (with read_slang), Icarus Verilog, the sky130A kit under `$PDK_ROOT`,
 and Python 3 with NumPy and pytest. `.ci/run` installs the Python packages and runs `make test`.
 
 ## Layout of the repository
@@ -161,8 +203,9 @@ and Python 3 with NumPy and pytest. `.ci/run` installs the Python packages and r
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, the gate library, and the array generator with its output |
+| `layout/` | the Magic scripts of the bitcell and the array |
 | `rtl/` | the wake-up sequencer |
-| `scripts/` | synthesis of the sequencer and its conversion to a SPICE netlist |
+| `scripts/` | synthesis of the sequencer and its conversion to a SPICE netlist, pictures of the layout |
 | `benches/` | ngspice decks, their stimulus generators and the pattern check |
 | `signoff/` | the configuration, the locked limits and corners, and the pending list |
 | `tests/` | unit tests, the sequencer testbench, and their cases |
