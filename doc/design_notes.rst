@@ -278,3 +278,16 @@ half-select flips. The extracted array is one flat subcircuit in which the schem
 does not exist. The array schematic is now written out flat by its generator with the same node
 names, so the schematic and the extracted array are probed by the same names. A missing node still
 ends the pattern check with an error, because the saved vector is absent.
+
+Planted circuit fault missed once the cell was drawn
+----------------------------------------------------
+
+The fault narrow_write_access set PGL1 and PGR1 to 0.42 um in the cell's schematic. Once the cell
+carried its layout, every bench simulated the extracted cell, so the patch no longer reached the
+simulated netlist and write_margin did not move. The fault failed in CI. A planted slip in a drawn
+block must be made in both views, and the strip layout cannot draw PG1 narrower than PG2. Two
+slips that it can draw were tried by hand on a copy with 30 seeds at ss_000C_1v08, and neither
+was caught: pull-ups at 0.15 um long gave 179.5 mV of write margin (mean minus 3 sigma), and SW
+and PG2 at 0.42 um gave 212.6 mV. The cell's write margin is robust to both. The circuit fault is
+now low_vt_header, a low-threshold second header stage (60 um, 0.35 um long) in the power block,
+which gave 4.14 uA of sleep current at ff_085C_1v32 against 1.5 uA.

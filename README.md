@@ -92,11 +92,15 @@ only, which leaves every BLB line without its cells. LVS of the array catches it
 
 ## Results
 
-The table predates the drawn array. Every figure in it comes from the schematic, with estimated
-wire loads on the array. It was made by `make test` (`signoff run signoff/gundar.toml -j 5`) on a clean clone
-of commit 93aeee5 with an empty HOME, on 24 December 2026. Its last line was `SIGNOFF OPEN`,
-because the rows of the model and the sequencer's flow have no bench yet. Those rows, and the
-parts not built, stand in `signoff/pending`.
+The table was made by `make test` on a clean clone of commit 9a11f4f with an empty HOME, on 24
+December 2026 (`signoff run signoff/gundar.toml -j 5`). The array and the bitcell are simulated
+from their extracted layouts (capacitance only) and every other block from its schematic, so
+signoff reports the rows as met on the schematic. That run failed on its planted fault, whose patch
+still changed only the schematic of the cell while the benches simulated the layout (see the
+design notes). That fault is replaced by one in the power block. The array's own configuration
+was run on its own afterwards (`signoff run signoff/array.toml -j 3`, not from a clean
+clone), and its last line was `SIGNOFF PASS array`. The bitline_split row is from that run and
+is wholly extracted.
 
 | Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 |
 |---|---|---|---|---|---|---|
@@ -104,46 +108,43 @@ parts not built, stand in `signoff/pending`.
 | pattern read errors (pattern_errors) | 0 | 0 | 0 | 0 | 0 | 0 |
 | words read by the pattern (pattern_reads) | 68 or more | 72 | 72 | 72 | 72 | 72 |
 | half-selected cells that lost data (half_select_kept) | 0 | 0 | 0 | 0 | 0 | 0 |
-| WAKE to first correct read (wake_time) | 250 ns | 201.4 ns | 210.0 ns | 199.4 ns | 212.2 ns | 202.4 ns |
-| read access at 1.08 V (read_access), 0 and 85 C | 15 ns | | 12.34, 6.81 ns | | | |
-| dynamic read SNM at 1.08 V, mean minus 3 sigma (read_snm) | 100 mV or more | 374.1 mV | 378.4 mV | 353.5 mV | 381.8 mV | 348.8 mV |
-| write margin, mean minus 3 sigma (write_margin) | 100 mV or more | | 239.2 mV | | | |
+| WAKE to first correct read (wake_time) | 250 ns | 201.4 ns | 210.0 ns | 199.4 ns | 212.3 ns | 202.4 ns |
+| read access at 1.08 V (read_access), 0 and 85 C | 15 ns | | 12.40, 6.98 ns | | | |
+| dynamic read SNM at 1.08 V, mean minus 3 sigma (read_snm) | 100 mV or more | 378.8 mV | 386.0 mV | 356.2 mV | 381.1 mV | 354.3 mV |
+| write margin, mean minus 3 sigma (write_margin) | 100 mV or more | | 244.2 mV | | | |
 | sleep current, both rails (sleep_current) | 1.5 uA | | | 0.71 uA | | |
-| active power, 25 MHz (active_power) | 130 uW | 68.5 uW | | | | |
+| active power, 25 MHz (active_power) | 130 uW | 66.8 uW | | | | |
 | sense amplifier offset, sigma (sa_offset, stretch) | none | 22.8 mV | | | | |
-| pattern at 0.9 V (pattern_0v9, stretch) | 0 | 19 errors | | | | |
+| pattern at 0.9 V (pattern_0v9, stretch) | 0 | 1 error | | | | |
 | CLAMP to Q low at sleep entry (clamp_q_low, own row) | 2 ns | 0.52 ns | 1.78 ns | 0.30 ns | 1.92 ns | 0.68 ns |
-| highest wordline through a wake (wake_wordline, own row) | 100 mV | | 3.5 mV | 9.6 mV | | |
+| highest wordline through a wake (wake_wordline, own row) | 100 mV | | 10.5 mV | 24.2 mV | | |
 | cells changed through a wake (wake_cells_kept, own row) | 0 | | 0 | 0 | | |
+| far-cell bitline split time (array: bitline_split, own row) | 0.6 ns | 0.168 ns | 0.581 ns | 0.071 ns | 0.423 ns | 0.258 ns |
 
-The mismatch rows use 200 fixed seeds. In every seed the half-selected write is the lower case of
-the read SNM bench. The read case alone gives 475.5 mV of mean minus 3 sigma at tt_025C_1v20 and
-468.0 mV at fs_085C_1v08, because the read pulse cuts the storage nodes off from the bitlines. The
-write margin has a mean of 297.2 mV and a sigma of 19.3 mV. The row pattern_0v9 is a stretch row
-and gates nothing, and the design notes give what is known of its misses. The planted fault
-narrow_write_access (PGL1 and PGR1 left at 0.42 um) was caught by write_margin.
+The mismatch rows use 200 fixed seeds on the extracted cell. In every seed the half-selected
+write is the lower case of the read SNM bench. The write margin has a mean of 296.8 mV and a sigma
+of 17.5 mV. The row pattern_0v9 is a stretch row and gates nothing, and the design notes give what
+is known of its misses. `signoff run signoff/array.toml` passed DRC and LVS of both cells, and its
+planted fault bitline_contact_one_side was caught by LVS. The planted circuit fault low_vt_header
+(the second header stage a low-threshold device) has not yet been through signoff's faults
+check. Its patch, applied by hand to a copy, gave 4.14 uA of sleep current at ff_085C_1v32
+against the limit of 1.5 uA (`signoff sim ... sleep`).
 
-CI took 55 minutes of wall time on 8 cores, with at most five whole-macro decks at once. The
-machine used 18.1 GB at its peak, while the five pattern decks ran together (about 3.5 GB each).
-Each run uses one thread, so its wall time is close to its CPU time:
+CI took 73 minutes of wall time for `signoff/gundar.toml` on 8 cores, with at most five
+whole-macro decks at once, and the machine used 18.3 GB at its peak. Each run uses one thread, so
+its wall time is close to its CPU time. The pattern decks on the extracted array (14,000 capacitors)
+took about 40% longer than on the schematic array:
 
 | Bench | Runs | Time |
 |---|---|---|
-| pattern | 6 | 21 to 35 minutes each (sf_000C_1v08 the longest) |
-| rsnm | 1,000 | 63 minutes in all, about 3.8 s a sample |
-| sa_offset | 200 | 9 minutes in all |
-| wm, and the fault's rerun of it | 200 each | 9 minutes each |
-| access | 2 | 2.3 minutes each |
-| sleep, power | 1 each | 4.0 and 4.9 minutes |
-| wake | 2 | 3.1 minutes each |
+| pattern | 6 | 32 to 51 minutes each (sf_000C_1v08 the longest) |
+| rsnm | 1,000 | about 4 s a sample |
+| sa_offset, wm | 200 each | about 9 minutes each in all |
+| access | 2 | 3 minutes each |
+| sleep, power | 1 each | 5 and 6 minutes |
+| wake | 2 | 3 minutes each |
 | clamp | 5 | under 1 minute each |
-
-The access bench also prints the bitline split at the moment SAE rises. Run at every corner at 0
-and 85 C (`make access-corners`, extracted array, schematic periphery), it is 247 mV at
-fs_085C_1v08 and 85 C and 383 mV or more everywhere else. That is more than 6 sigma plus 30 mV of
-the amplifier's offset (167 mV at the 22.8 mV sigma of tt, 188 mV at the largest sigma seen, 26.4
-mV). The same runs give 14.53 ns of read access at sf_000C_1v08 and 0 C, the slowest of them,
-inside the 15 ns of the specification, and 12.41 ns at ss_000C_1v08 and 0 C.
+| array_split (array configuration) | 5 | about 6 minutes each |
 
 ### Bitcell sizes
 
