@@ -290,4 +290,4 @@ slips that it can draw were tried by hand on a copy with 30 seeds at ss_000C_1v0
 was caught: pull-ups at 0.15 um long gave 179.5 mV of write margin (mean minus 3 sigma), and SW
 and PG2 at 0.42 um gave 212.6 mV. The cell's write margin is robust to both. The circuit fault is
 now low_vt_header, a low-threshold second header stage (60 um, 0.35 um long) in the power block,
-which gave 4.14 uA of sleep current at ff_085C_1v32 against 1.5 uA.
+which the faults check catches with 4.14 uA of sleep current at ff_085C_1v32 against 1.5 uA.

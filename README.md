@@ -92,15 +92,14 @@ only, which leaves every BLB line without its cells. LVS of the array catches it
 
 ## Results
 
-The table was made by `make test` on a clean clone of commit 9a11f4f with an empty HOME, on 24
-December 2026 (`signoff run signoff/gundar.toml -j 5`). The array and the bitcell are simulated
-from their extracted layouts (capacitance only) and every other block from its schematic, so
-signoff reports the rows as met on the schematic. That run failed on its planted fault, whose patch
-still changed only the schematic of the cell while the benches simulated the layout (see the
-design notes). That fault is replaced by one in the power block. The array's own configuration
-was run on its own afterwards (`signoff run signoff/array.toml -j 3`, not from a clean
-clone), and its last line was `SIGNOFF PASS array`. The bitline_split row is from that run and
-is wholly extracted.
+The table was made by `make test` on a clean clone of commit ecceb7e with an empty HOME, on 24
+December 2026 (`signoff run signoff/gundar.toml -j 5`, then `signoff run signoff/array.toml -j 5`).
+The array and the bitcell are simulated from their extracted layouts (capacitance only) and every
+other block from its schematic, so signoff reports the rows of signoff/gundar.toml as met on the
+schematic. The bitline_split row of the array's own configuration is wholly extracted. The last
+two verdicts were `SIGNOFF OPEN gundar`, because the rows of the model and the sequencer's flow have
+no bench yet, and `SIGNOFF PASS array`. An earlier run of commit 9a11f4f gave the same figures
+and failed only on its planted fault (see the design notes).
 
 | Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 |
 |---|---|---|---|---|---|---|
@@ -125,13 +124,12 @@ The mismatch rows use 200 fixed seeds on the extracted cell. In every seed the h
 write is the lower case of the read SNM bench. The write margin has a mean of 296.8 mV and a sigma
 of 17.5 mV. The row pattern_0v9 is a stretch row and gates nothing, and the design notes give what
 is known of its misses. `signoff run signoff/array.toml` passed DRC and LVS of both cells, and its
-planted fault bitline_contact_one_side was caught by LVS. The planted circuit fault low_vt_header
-(the second header stage a low-threshold device) has not yet been through signoff's faults
-check. Its patch, applied by hand to a copy, gave 4.14 uA of sleep current at ff_085C_1v32
-against the limit of 1.5 uA (`signoff sim ... sleep`).
+planted fault bitline_contact_one_side was caught by LVS of the array. The planted circuit fault
+low_vt_header (the second header stage a low-threshold device) was caught by sleep_current, at
+4.14 uA against 1.5 uA at ff_085C_1v32.
 
-CI took 73 minutes of wall time for `signoff/gundar.toml` on 8 cores, with at most five
-whole-macro decks at once, and the machine used 18.3 GB at its peak. Each run uses one thread, so
+CI took 84 minutes of wall time on 8 cores (about 8 of them for `signoff/array.toml`), with at
+most five whole-macro decks at once, and the machine used 18.2 GB at its peak. Each run uses one thread, so
 its wall time is close to its CPU time. The pattern decks on the extracted array (14,000 capacitors)
 took about 40% longer than on the schematic array:
 
