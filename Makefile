@@ -12,7 +12,7 @@ GENERATED := cells/gundar_array.spice benches/pattern_stimulus.spice benches/pat
 LAYOUT := build/layout/gundar_bitcell.gds build/layout/gundar_array.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout layout-png access-corners pattern test pytest seq-sim signoff-run clean vret-lead inrush crossings write-modes setup-hold
+.PHONY: all netlists layout layout-png access-corners pattern test pytest seq-sim signoff-run clean vret-lead inrush crossings write-modes setup-hold results-table
 
 all: netlists layout
 
@@ -106,3 +106,27 @@ setup-hold:
 # Table 1's write against the write with WWL held low, 30 seeds at the two write corners
 write-modes:
 	$(SIGNOFF) sim $(CONFIG) wm_window --corner ss_000C_1v08,fs_085C_1v08 --samples 30 --at write_mode=1,2 --out build/records/write_modes -j 2
+
+# Datasheet curves in doc/, drawn from the records below. The plots need matplotlib
+# (python3 -m pip install matplotlib), which CI does not install.
+DATASHEET := build/records/datasheet
+DATASHEET_RUN := $(SIGNOFF) sim $(CONFIG)
+
+.PHONY: datasheet-runs datasheet-plots
+
+# access and sleep are whole-macro decks of about 3.5 GB each, so five at once at most
+datasheet-runs: netlists layout
+	$(DATASHEET_RUN) access --corner ss_000C_1v08,tt_025C_1v20,ff_085C_1v32 --at temp=0,25,50,85 --out $(DATASHEET)/access -j 5
+	$(DATASHEET_RUN) sleep --corner ff_085C_1v32,tt_025C_1v20 --at temp=0,25,50,85 --out $(DATASHEET)/sleep -j 5
+	$(DATASHEET_RUN) wm --corner ss_000C_1v08 --samples 200 --out $(DATASHEET)/wm -j 2
+	$(DATASHEET_RUN) rsnm --corner ss_000C_1v08 --at vdd=1.08 --samples 200 --out $(DATASHEET)/rsnm -j 2
+
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py --access $(DATASHEET)/access --sleep $(DATASHEET)/sleep \
+		--wm $(DATASHEET)/wm --rsnm $(DATASHEET)/rsnm --out doc
+
+# every row at every corner into the README and the datasheet, from the last signoff run
+RESULTS_RUN ?= the last signoff run of this tree
+results-table:
+	$(PYTHON) scripts/results_table.py --config signoff/gundar.toml --values build/signoff/gundar/spec/values.csv \
+		--config signoff/array.toml --values build/signoff/array/spec/values.csv --run "$(RESULTS_RUN)" README.md doc/datasheet.md

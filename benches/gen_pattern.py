@@ -169,6 +169,19 @@ def retained(bit):
     return "{vret}" if bit else "0"
 
 
+def array_ic(inverse):
+    """.ic cards of every cell, a checkerboard on the retention rail (its inverse if asked)."""
+    out = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            cell = f"xdut.xarray.xcell_{row}_{column}"
+            one = (row + column + int(inverse)) % 2
+            # one node per line: ngspice refuses a second node after a substituted value
+            out.append(f".ic v({cell}_q)={retained(one)}")
+            out.append(f".ic v({cell}_qb)={retained(1 - one)}")
+    return out
+
+
 def ns(time):
     return f"{time:.10g}n"
 
@@ -226,13 +239,7 @@ def stimulus(rows):
     out.append("")
 
     out.append("* array starts in the inverse checkerboard, on VRET")
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            cell = f"xdut.xarray.xcell_{row}_{column}"
-            one = (row + column + 1) % 2
-            # one node per line: ngspice refuses a second node after a substituted value
-            out.append(f".ic v({cell}_q)={retained(one)}")
-            out.append(f".ic v({cell}_qb)={retained(1 - one)}")
+    out += array_ic(inverse=True)
     out.append("")
 
     out.append("* array storage nodes")

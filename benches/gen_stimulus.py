@@ -4,7 +4,7 @@
 import argparse
 import pathlib
 
-from gen_pattern import FIRST_EDGE, PERIOD, PINS, RAMP, INPUT_DELAY, WAKE_DELAY, edge, ns, pwl, steps
+from gen_pattern import FIRST_EDGE, PERIOD, PINS, RAMP, INPUT_DELAY, WAKE_DELAY, array_ic, edge, ns, pwl, steps
 
 RESET_RELEASE = 150.0
 WAKE_EDGE = 4
@@ -37,6 +37,10 @@ def sources(title, accesses, wake=True):
     for pin in PINS:
         changes = [(edge(FIRST_ACCESS + k - 1) + INPUT_DELAY, levels(*access, pin)) for k, access in enumerate(accesses)]
         out += pwl(pin.lower(), f"{pin.lower()}_src", steps(0, changes))
+
+    # Cells that power up from 0 V on both nodes can sit metastable on the retention rail for
+    # microseconds, each drawing its crowbar current, so every cell starts from a checkerboard.
+    out += ["", "* array starts in a checkerboard, on VRET", *array_ic(inverse=False)]
     return "\n".join(out) + "\n"
 
 

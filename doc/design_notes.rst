@@ -175,7 +175,9 @@ cell inside a 20 ns window, 30 seeds each (``signoff sim signoff/gundar.toml wm_
 
 Table 1's mode is kept. With WWL low the write at fs_085C_1v08 has no margin left in mismatch,
 and its half-selected columns would also need pulsed CL/CR, which the periphery does not have.
-The pattern was therefore not run in the second mode, and that comparison stays on the open list.
+The pattern was therefore not run in the second mode. A mode whose write margin is 29.5 mV at
+fs_085C_1v08 cannot meet the specification's 100 mV, so no pattern result could make it the one kept,
+and the comparison is closed on the write margin alone.
 
 Row half-selected cells flip at 0.9 V (stretch)
 -----------------------------------------------
@@ -291,3 +293,54 @@ was caught: pull-ups at 0.15 um long gave 179.5 mV of write margin (mean minus 3
 and PG2 at 0.42 um gave 212.6 mV. The cell's write margin is robust to both. The circuit fault is
 now low_vt_header, a low-threshold second header stage (60 um, 0.35 um long) in the power block,
 which the faults check catches with 4.14 uA of sleep current at ff_085C_1v32 against 1.5 uA.
+
+Split before the wordline in the model bench
+--------------------------------------------
+
+The first cut of the model bench timed the wordline to 90% of VDD, as the access bench's step
+list does, and at ss_000C_1v08 the 120 mV split at the sense amplifier came 31 ps before RWL15
+reached 90%. Its stage from the wordline to the split was then negative, and the bench stopped on
+its order check. The split follows the wordline's middle, not its top, so the bench now times RWL
+at 50%. The access stays the sum of CLK to RDSTART, RDSTART to SAE and SAE to Q, which the split
+only has to beat.
+
+A planted slip that stops the read gives the model nothing to move
+------------------------------------------------------------------
+
+The first planted sense fault drew the first SAE inverter with a 3.5 um gate for 0.35 um. At tt it
+swallowed the read pulse, so SAE never rose, and at ss_000C_1v08 SAE fired after the wordline was
+off and the read of 0000 never reached Q. The access row failed as unmeasured, and the model bench
+stopped with no figure, so it could not show what the slip does to the model. The fault is now
+0.5 um gates on the four delay stages of the chain. The read still works, the model's access at
+ss_000C_1v08 moves from 12.38 to 15.46 ns, and read_access misses with 15.46 ns against 15 ns.
+
+Delay cells on the sequencer's ports in the stock flow
+------------------------------------------------------
+
+The stock sky130hd flow buffered the sequencer's ports with clkdlybuf4s50_1 delay cells, which
+gave 4.6 to 5.4 ns a port and 2.1 ns of slew at ss_n40C_1v28. The flow's config now keeps the
+delay cells out (DONT_USE_CELLS), as our own synthesis does. The platform's KLayout deck also
+runs four threads and leaves the front-end rules off, so the flow script runs a copy of it with one
+thread and every section on.
+
+Model sleep current above the macro's
+-------------------------------------
+
+The model bench runs the header block with VDDP held at 0 V, so the header leaks across the whole
+of VDD, and the model gives 1.02 uA of sleep current at ff_085C_1v32 against 0.71 uA for the whole
+macro. In the macro VDDP floats up to where the header's leakage meets the periphery's. The model's
+sleep figure is kept as an upper bound, and no row judges it.
+
+Metastable cells in the sleep, access and power benches
+-------------------------------------------------------
+
+The sleep bench powered the macro up in sleep with no .ic on the cells, so both storage nodes of
+every cell started at 0 V and rose together on the retention rail. Many cells then sat near their
+metastable point for microseconds, each drawing its crowbar current, inside the bench's window
+from 1.5 to 2.5 us. The sleep current against temperature showed it: 0.726 uA at tt_025C_1v20,
+0.608 uA of it from VRET, against 0.707 uA at ff_085C_1v32. With every cell started from a
+checkerboard, tt_025C_1v20 gives 0.134 uA and ff_085C_1v32 0.706 uA (`signoff sim
+signoff/gundar.toml sleep`, extracted array). The row was met both times, but its margin rested
+on a figure that was partly the start-up. The access and power benches had the same start, so
+`benches/gen_stimulus.py` now writes the checkerboard .ic into all three stimulus files. The read
+access at ss_000C_1v08 and 0 C moved from 12.405 to 12.377 ns.

@@ -1,0 +1,2 @@
+* The cells of bench wm
+* gundar_bitcell, extracted by Magic

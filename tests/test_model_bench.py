@@ -1,0 +1,160 @@
+"""Figures of the model bench from its decks' measures."""
+
+import pytest
+
+from bench_modules import load
+
+bench = load("model")
+BenchError = bench.BenchError
+
+NETLIST = """* two lines and a cell
+.subckt gundar_bitcell BL BLB RWL WWL CL CR VDDA VSS
+X0 q qb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1 as=0.1 pd=1.4 ps=1.4
+Cw0 BL VSS 2f
+Cw1 BL RWL 0.5f
+Cw2 RWL VSS 1e-15
+.ends gundar_bitcell
+"""
+
+
+def read_values(shift=0.0, late_read=None):
+    """Crossings in s of the two reads, 1 ns stages from each CLK edge, and the other measures."""
+    values = {"t_hdr": 101e-9, "t_rsel": 101.2e-9, "t_vddp": 131e-9, "t_vdda": 104e-9, "idle_vdd": -2e-6, "idle_cells": 0.5e-6}
+    for index, (edge, _, _) in enumerate(bench.READS):
+        start = (edge + (shift if index == late_read else 0.0)) * 1e-9
+        steps = {"clk": 0, "rdstart": 1.5, "cl": 3, "rwl": 5, "split": 6, "sae": 10}
+        for name, offset in steps.items():
+            values[f"r{index}_{name}"] = start + offset * 1e-9
+        for bit in range(4):
+            values[f"r{index}_q{bit}"] = start + (12 + bit * 0.1) * 1e-9
+    return values
+
+
+def test_line_capacitance_counts_every_card_on_the_net():
+    caps = bench.line_capacitance(NETLIST, "gundar_bitcell", ["BL", "RWL", "WWL"])
+    assert caps["bl"] == pytest.approx(2.5e-15)
+    assert caps["rwl"] == pytest.approx(1.5e-15)
+    assert caps["wwl"] == 0
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(BenchError):
+        bench.line_capacitance(NETLIST.replace("2f", "twof"), "gundar_bitcell", ["BL"])
+
+
+def test_spice_numbers():
+    assert bench.spice_number("2f") == pytest.approx(2e-15)
+    assert bench.spice_number("1.5e-15") == pytest.approx(1.5e-15)
+    assert bench.spice_number("3meg") == pytest.approx(3e6)
+    with pytest.raises(BenchError):
+        bench.spice_number("f2")
+
+
+def test_stages_and_ramps():
+    figures = bench.periphery_figures(read_values())
+    assert figures["t_clk_rdstart_ns"] == pytest.approx(1.5)
+    assert figures["t_rdstart_clcr_ns"] == pytest.approx(1.5)
+    assert figures["t_clcr_rwl_ns"] == pytest.approx(2.0)
+    assert figures["t_rwl_split_ns"] == pytest.approx(1.0)
+    assert figures["t_rdstart_sae_ns"] == pytest.approx(8.5)
+    assert figures["t_sae_q_ns"] == pytest.approx(2.3)
+    assert figures["t_vddp_ramp_ns"] == pytest.approx(30.0)
+    assert figures["t_vdda_ramp_ns"] == pytest.approx(2.8)
+    assert figures["idle_vdd_ua"] == pytest.approx(2.0)
+    assert figures["idle_cells_ua"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_worse_read_sets_each_stage(slow):
+    values = read_values()
+    values[f"r{slow}_q3"] += 1e-9
+    values[f"r{1 - slow}_sae"] += 0.5e-9
+    figures = bench.periphery_figures(values)
+    assert figures["t_sae_q_ns"] == pytest.approx(3.3)
+    assert figures["t_rdstart_sae_ns"] == pytest.approx(9.0)
+
+
+def test_steps_out_of_order_fail():
+    values = read_values()
+    values["r0_cl"], values["r0_rwl"] = values["r0_rwl"], values["r0_cl"]
+    with pytest.raises(BenchError):
+        bench.periphery_figures(values)
+
+
+def test_macro_access_takes_the_worse_read():
+    values = {"t_clk_r": 460e-9, "t_clk_f": 500e-9}
+    for bit in range(4):
+        values[f"t_q{bit}r"] = 470e-9 + bit * 1e-9
+        values[f"t_q{bit}f"] = 511e-9
+    assert bench.macro_access(values) == pytest.approx(13.0)
+    for bit in range(4):
+        values[f"t_q{bit}r"] = 466e-9
+    assert bench.macro_access(values) == pytest.approx(11.0)
+
+
+def test_q_before_its_edge_fails():
+    values = {"t_clk_r": 460e-9, "t_clk_f": 500e-9, **{f"t_q{bit}r": 450e-9 for bit in range(4)},
+              **{f"t_q{bit}f": 510e-9 for bit in range(4)}}
+    with pytest.raises(BenchError):
+        bench.macro_access(values)
+
+
+def sleep_values():
+    return {"i_cell_s1": -1e-12, "i_cell_s0": -3e-12, "i_cell_a1": -2e-12, "i_cell_a0": -2e-12, "i_power": -1e-7,
+            "i_clcr": -2e-8, "i_other": -3e-8, "i_seq_sleep": -1e-7, "i_seq_idle": -1e-9, "seq_ready": 1.2, "seq_clamp": 1.2}
+
+
+def test_sleep_currents():
+    figures = bench.sleep_figures(sleep_values(), 1.2)
+    assert figures["i_sleep_array_ua"] == pytest.approx(128 * 4e-6)
+    assert figures["i_idle_array_ua"] == pytest.approx(128 * 4e-6)
+    assert figures["i_sleep_power_ua"] == pytest.approx(0.1)
+    assert figures["i_sleep_clcr_ua"] == pytest.approx(0.02)
+    assert figures["i_sleep_vdd_other_ua"] == pytest.approx(0.03)
+
+
+def test_current_of_the_wrong_sign_fails():
+    values = sleep_values()
+    values["i_power"] = 1e-7
+    with pytest.raises(BenchError):
+        bench.sleep_figures(values, 1.2)
+
+
+def test_sequencer_not_awake_fails():
+    values = sleep_values()
+    values["seq_ready"] = 0.0
+    with pytest.raises(BenchError):
+        bench.sleep_figures(values, 1.2)
+
+
+def test_read_measures():
+    log = "t_rwl               =  1.23400e-09 at=  1.2e-09\nother line\nidle_vdd = -2e-06 from= 3.6e-07 to= 4e-07\n"
+    values = bench.read_measures(log, ["t_rwl", "idle_vdd"])
+    assert values == {"t_rwl": pytest.approx(1.234e-9), "idle_vdd": pytest.approx(-2e-6)}
+
+
+@pytest.mark.parametrize("log, code", [
+    ("t_rwl = 1e-9\n", 0),
+    ("t_rwl = 1e-9\nidle_vdd = 1\n", 1),
+    ("t_rwl = 1e-9\nidle_vdd = 1\nError: measure t_x failed\n", 0),
+    ("", 0),
+])
+def test_missing_or_failed_measures_fail(log, code):
+    with pytest.raises(BenchError):
+        bench.read_measures(log, ["t_rwl", "idle_vdd"], code)
+
+
+def test_error_pct():
+    assert bench.error_pct(12.0, 10.0) == pytest.approx(20.0)
+    assert bench.error_pct(8.0, 10.0) == pytest.approx(20.0)
+    with pytest.raises(BenchError):
+        bench.error_pct(8.0, 0.0)
+
+
+def test_parameter_file_needs_every_key(tmp_path):
+    with pytest.raises(BenchError):
+        bench.write_params(tmp_path / "p", {"vdd": 1.2}, "tt_025C_1v20")
+
+
+def test_pwl_steps():
+    assert bench.pwl("x", "n", [(0, 0), (10, 1), (20, 1), (30, 0)], 1.2) == "Vx n 0 PWL(0n 0 10n 0 10.1n 1.2 30n 1.2 30.1n 0)"

@@ -11,45 +11,8 @@ Every block is a SPICE subcircuit of sky130_fd_pr devices in `cells/`, except th
 and the wake-up sequencer, which are kit standard cells (the sequencer is synthesised from
 `rtl/gundar_seq.sv`).
 
-```
-              VDD ──────────────┬──────────────────────────┬────────── VRET
-                                │                          │
- WAKE, RST_N ──> gundar_seq ──> gundar_power: header VDD->VDDP, rail select VDD|VRET -> VDDA
- CLK ─────────┬─────────────────────────────────────────────────────────────
-              v
- CE WE A D ─> gundar_ctrl ──> RA ──> gundar_rowdec ──> RWL[15:0] WWL[15:0] ─┐
- (latches     │  CLKB, CLKD    CA,DL ─> gundar_clcr ──> CL[15:0] CR[15:0] ──┤ (VDDA)
- open while   │  PREN, RDSTART,  WREN     (pulse generator, column drivers) │
- CLK is low)  └─────────────────────> gundar_column ──> BL/BLB[15:0] ───── gundar_array
-                                     (precharge, 4:1 mux, write drivers)  16 x 16 PNN-10T
-                                         │ SD/SDB[3:0]
-                                         v
-                                     gundar_sense ──> Q[3:0], READY (isolated by CLAMP)
-```
-
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| VDD | supply | access supply, 1.08 to 1.32 V, present in sleep, rises first and falls last |
-| VRET | supply | retention rail, 0.8 V, never more than 0.3 V above VDD |
-| VSS | ground | |
-| CLK | input | 25 MHz, 50% duty, may run or stop in sleep |
-| RST_N | input | asynchronous reset of the sequencer, low active, leaves the macro asleep |
-| WAKE | input | high requests the awake state, asynchronous to CLK |
-| CE, WE | input | access and write enables, taken at a rising CLK edge while READY is high |
-| A[5:0], D[3:0] | input | word address (A[5:2] row, A[1:0] word) and write data, latched at the rising edge |
-| Q[3:0] | output | read data, valid 15 ns after the edge at most, held until the next read, forced low while CLAMP is high |
-| READY | output | high while accesses are taken, changes at falling CLK edges |
-
-The input latches are open while CLK is low. An input must settle 4.5 ns before the rising edge and
-be held for 1 ns after it (measured at ss_000C_1v08: 4.18 ns of setup for D and 0.44 ns of hold,
-with `make setup-hold`). After WAKE rises, the sequencer switches the array to VDD and turns on the
-weak header stage at the second rising edge (E2), the strong stage at E3, and releases the clamps
-at E4. READY rises at the falling edge after E4, and the first access is taken at E5. When WAKE
-falls, READY drops after the third edge (an access taken at that edge still completes), the
-clamps return at the fourth, and the header and rail select turn off at the fifth. Q is forced low
-by the clamp, not by READY, so a read taken at the edge where READY falls is still delivered.
+The datasheet (`doc/datasheet.md`) gives the block diagram, the pins, the operating conditions,
+power sequencing, timing, every row at every corner and the main curves.
 
 ## Drawn array
 
@@ -90,45 +53,56 @@ bitline's share of the read budget.
 The planted layout fault `bitline_contact_one_side` draws the bitline contact on the left half
 only, which leaves every BLB line without its cells. LVS of the array catches it.
 
+## Model and sequencer
+
+`model/gundar_model.sv` is a real-number SystemVerilog model of the macro with its pins. It runs
+the sequencer's RTL and composes the rest from block figures of one corner: the access time as the
+sum of its path stages, the wake time from the sequencer's edges and the rail ramps, and the
+currents of VDD and VRET in sleep and awake. The model bench (`benches/model.py`, a command bench
+of `signoff/gundar.toml`) makes those figures at each corner. It simulates the periphery around the
+read row of extracted cells, with the other 15 rows as one wide device on each line and each line's
+extracted wire, then each block in sleep on a supply of its own. It writes the parameter file, runs
+the model in Icarus (`benches/model_read.sv`), reads the whole extracted macro with the access
+bench's stimulus, and prints access_error_pct, the model's figures and each stage. Nothing is
+cached, so each corner costs about 5 minutes, 4 of them in the whole-macro read.
+
+The sequencer has three command benches with no corners. seq_bench (`benches/seq_bench.sv`) checks
+the sequencer inside the model at every half cycle: wake from reset, sleep entry with an access at
+every edge until READY falls, WAKE rising and falling at 48 phases of the clock and after every
+edge of each sequence, runt pulses of the clock gate, and retention through sleep. The model there
+reads `benches/seq_bench.params`, round figures for the logic alone. seq_reset
+(`benches/seq_reset.sv`) resets the synthesised netlist in Icarus from nine states and at several
+clock phases, with WAKE at 0, 1, unknown and toggling, and counts every unknown output.
+
+seq_flow (`flow/seq/run_flow.sh`) takes the sequencer through the stock OpenROAD-flow-scripts flow
+on sky130hd, from synthesis to GDS in `build/seq_flow/`, on a fixed 60 um die. The kit has no
+sky130_fd_sc_hd Liberty between 1.08 and 1.32 V, so the flow repairs and we time at ss_n40C_1v28
+and ff_n40C_1v56. `flow/seq/constraint.sdc` sets a 25 MHz clock on CLK with a 5% early and late
+derate. The clock gate's output is timed as the same clock, RST_N keeps its recovery and removal
+checks, and WAKE, which the synchroniser takes, has no hold check and a 5 ns bound. Each corner is
+then timed alone on the routed database with the flow's SPEF, and the bench prints the worst setup
+and hold slack and the sum of detailed-route, antenna and KLayout DRC violations. The flow's own
+synthesis gives a different netlist from `scripts/synth_seq.tcl`, whose netlist the transistor
+benches and the hazard check of `tests/seq/tb_gundar_seq.sv` use.
+
+The planted logic fault `ready_on_rising_edge` registers READY on the rising edge, so the first
+access moves to E6 and an access at J+4 is taken while the clamps return. The planted circuit fault
+`sae_chain_long_gates` draws the four delay stages of the SAE chain with 0.5 um gates instead of
+0.35 um. It moves the model's access at ss_000C_1v08 from 12.38 to 15.46 ns, and the read_access
+row catches it (15.46 ns against 15 ns at 0 C, `signoff sim signoff/gundar.toml access --corner
+ss_000C_1v08` on a patched copy, 8.34 ns at 85 C).
+
 ## Results
 
-The table was made by `make test` on a clean clone of commit ecceb7e with an empty HOME, on 24
-December 2026 (`signoff run signoff/gundar.toml -j 5`, then `signoff run signoff/array.toml -j 5`).
-The array and the bitcell are simulated from their extracted layouts (capacitance only) and every
-other block from its schematic, so signoff reports the rows of signoff/gundar.toml as met on the
-schematic. The bitline_split row of the array's own configuration is wholly extracted. The last
-two verdicts were `SIGNOFF OPEN gundar`, because the rows of the model and the sequencer's flow have
-no bench yet, and `SIGNOFF PASS array`. An earlier run of commit 9a11f4f gave the same figures
-and failed only on its planted fault (see the design notes).
+The table below is written by `make results-table` from the `spec/values.csv` files of a whole
+signoff run, and the same table stands in the datasheet. The array and the bitcell are simulated
+from their extracted layouts (capacitance only) and every other block from its schematic, so
+signoff reports the rows of signoff/gundar.toml as met on the schematic.
 
-| Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 |
-|---|---|---|---|---|---|---|
-| pattern read errors, typical (function_typical) | 0 | 0 | | | | |
-| pattern read errors (pattern_errors) | 0 | 0 | 0 | 0 | 0 | 0 |
-| words read by the pattern (pattern_reads) | 68 or more | 72 | 72 | 72 | 72 | 72 |
-| half-selected cells that lost data (half_select_kept) | 0 | 0 | 0 | 0 | 0 | 0 |
-| WAKE to first correct read (wake_time) | 250 ns | 201.4 ns | 210.0 ns | 199.4 ns | 212.3 ns | 202.4 ns |
-| read access at 1.08 V (read_access), 0 and 85 C | 15 ns | | 12.40, 6.98 ns | | | |
-| dynamic read SNM at 1.08 V, mean minus 3 sigma (read_snm) | 100 mV or more | 378.8 mV | 386.0 mV | 356.2 mV | 381.1 mV | 354.3 mV |
-| write margin, mean minus 3 sigma (write_margin) | 100 mV or more | | 244.2 mV | | | |
-| sleep current, both rails (sleep_current) | 1.5 uA | | | 0.71 uA | | |
-| active power, 25 MHz (active_power) | 130 uW | 66.8 uW | | | | |
-| sense amplifier offset, sigma (sa_offset, stretch) | none | 22.8 mV | | | | |
-| pattern at 0.9 V (pattern_0v9, stretch) | 0 | 1 error | | | | |
-| CLAMP to Q low at sleep entry (clamp_q_low, own row) | 2 ns | 0.52 ns | 1.78 ns | 0.30 ns | 1.92 ns | 0.68 ns |
-| highest wordline through a wake (wake_wordline, own row) | 100 mV | | 10.5 mV | 24.2 mV | | |
-| cells changed through a wake (wake_cells_kept, own row) | 0 | | 0 | 0 | | |
-| far-cell bitline split time (array: bitline_split, own row) | 0.6 ns | 0.168 ns | 0.581 ns | 0.071 ns | 0.423 ns | 0.258 ns |
+<!-- results table, written by scripts/results_table.py; do not edit by hand -->
+<!-- end of results table -->
 
-The mismatch rows use 200 fixed seeds on the extracted cell. In every seed the half-selected
-write is the lower case of the read SNM bench. The write margin has a mean of 296.8 mV and a sigma
-of 17.5 mV. The row pattern_0v9 is a stretch row and gates nothing, and the design notes give what
-is known of its misses. `signoff run signoff/array.toml` passed DRC and LVS of both cells, and its
-planted fault bitline_contact_one_side was caught by LVS of the array. The planted circuit fault
-low_vt_header (the second header stage a low-threshold device) was caught by sleep_current, at
-4.14 uA against 1.5 uA at ff_085C_1v32.
-
-CI took 84 minutes of wall time on 8 cores (about 8 of them for `signoff/array.toml`), with at
+The clean-clone CI of commit ecceb7e took 84 minutes of wall time on 8 cores (about 8 of them for `signoff/array.toml`), with at
 most five whole-macro decks at once, and the machine used 18.2 GB at its peak. Each run uses one thread, so
 its wall time is close to its CPU time. The pattern decks on the extracted array (14,000 capacitors)
 took about 40% longer than on the schematic array:
@@ -163,7 +137,11 @@ ss_000C_1v08), and the design notes give the steps from there.
 ### Recorded runs
 
 These runs are too long or too special for CI, and each is a make target whose output goes to
-`build/records/`. All but access-corners ran on the schematic before the array was drawn, without
+`build/records/`. Write-modes, vret-lead, inrush and crossings ran on the schematic before the
+array was drawn. Setup-hold was run again after the wordline driver was re-sized for the extracted
+load (its deck loads the decoder and the column drivers from the cell netlist), and gave the same
+figures. Access-corners ran on the extracted array before the cells got their starting .ic (see the
+design notes), which moved the read access at ss_000C_1v08 and 0 C by 0.03 ns. No run uses
 mismatch unless a sample count is given.
 
 | Target | What it runs | Result |
@@ -173,6 +151,7 @@ mismatch unless a sample count is given.
 | `make inrush` | wake from a discharged periphery rail, then a read | ff_085C_1v32: 1.59 mA at E2, 0.33 mA at E3, VDDA 107 mV down during the read. ss_000C_1v08: 0.26 mA, 0.16 mA and 46 mV. No cell changed |
 | `make setup-hold` | setup and hold of A, D, CE and WE at the pins, one direction each | ss_000C_1v08: setup 3.22 to 4.18 ns (D the longest), hold 0.44 ns. ff_085C_1v32: setup 0.07 to 0.13 ns, hold 0.19 ns |
 | `make access-corners` | access at every corner, 0 and 85 C, extracted array | read access 2.15 to 14.53 ns (sf_000C_1v08 and 0 C the slowest), split at SAE 247 mV at fs_085C_1v08 and 85 C, 383 mV or more elsewhere |
+| `make datasheet-runs` | access at ss_000C_1v08, tt_025C_1v20 and ff_085C_1v32, sleep at ff_085C_1v32 and tt_025C_1v20, each at 0, 25, 50 and 85 C, and wm and rsnm with 200 seeds at ss_000C_1v08, extracted array and cell | the curves of the datasheet, drawn by `make datasheet-plots` (which needs matplotlib) into `doc/`, with every point in `doc/datasheet_curves.csv` |
 | `make crossings` | wm, rsnm, sa_offset, clamp and wake at the ff section at 85 C and 1.08 V, the fs section at 0 C and the sf section at 85 C | every block works and every row of these benches holds there (for example wm 335.6, 217.6 and 415.6 mV, rsnm 376, 404 and 376 mV, Q low 0.53, 0.83 and 0.76 ns after CLAMP) |
 
 The 200-seed wm run at fs_085C_1v08, where writes are hardest, gave a mean of 220.7 mV, a sigma of
@@ -194,8 +173,11 @@ The project needs `signoff`, the sign-off tool of this flow (`signoff help`). It
 verdict, and only `SIGNOFF PASS` is signed off. While rows of the specification are still open,
 they stand in `signoff/pending` with their reasons, and the verdict is `SIGNOFF OPEN`.
 
-It also needs ngspice, Magic, Netgen, KLayout, Yosys (with read_slang), Icarus Verilog, the sky130A kit under `$PDK_ROOT`,
-and Python 3 with NumPy and pytest. `.ci/run` installs the Python packages and runs `make test`.
+It also needs ngspice, Magic, Netgen, KLayout, Yosys (with read_slang), Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, GNU make and time, and
+Python 3 with NumPy and pytest. `.ci/run` installs make, time and the Python packages and runs
+`make test`. After a signoff run, `make results-table RESULTS_RUN="..."` writes its figures into the
+table of this README and of the datasheet.
 
 ## Layout of the repository
 
@@ -204,8 +186,10 @@ and Python 3 with NumPy and pytest. `.ci/run` installs the Python packages and r
 | `cells/` | one SPICE subcircuit a block, the gate library, and the array generator with its output |
 | `layout/` | the Magic scripts of the bitcell and the array |
 | `rtl/` | the wake-up sequencer |
-| `scripts/` | synthesis of the sequencer and its conversion to a SPICE netlist, pictures of the layout |
-| `benches/` | ngspice decks, their stimulus generators and the pattern check |
+| `model/` | the real-number SystemVerilog model of the macro |
+| `flow/` | the sequencer's stock OpenROAD flow, its constraints and reports |
+| `scripts/` | synthesis of the sequencer and its conversion to a SPICE netlist, pictures of the layout, the datasheet's curves and results table |
+| `benches/` | ngspice decks, their stimulus generators, the pattern check, the model bench and the sequencer's benches |
 | `signoff/` | the configuration, the locked limits and corners, and the pending list |
 | `tests/` | unit tests, the sequencer testbench, and their cases |
-| `doc/` | design review and design notes |
+| `doc/` | datasheet, design review and design notes, pictures |

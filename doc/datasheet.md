@@ -1,0 +1,267 @@
+# GUNDAR 256-bit retention SRAM, SKY130
+
+GUNDAR is a 256-bit SRAM hard macro for a power-management chip, organised as 64 words of 4 bits.
+It holds the chip's configuration and fault log on a 0.8 V retention rail while the periphery is
+switched off, and wakes to a correct read within 250 ns of WAKE. The array is 16 by 16 PNN-10T cells
+with 4:1 bit interleaving. A read pulses the cells' column switches (CL and CR) off, so the storage
+nodes never see the bitline, and a write sets CL and CR from the data so that the side that must
+rise loses its pull-down.
+
+Every figure below names the run that made it and says whether it comes from the SystemVerilog
+model, a schematic or an extracted layout. Unless a figure says otherwise, the array and the bitcell
+are simulated from their extracted layouts (capacitance only) and the periphery from its schematic.
+
+## Block diagram
+
+```
+              VDD ──────────────┬──────────────────────────┬────────── VRET
+                                │                          │
+ WAKE, RST_N ──> gundar_seq ──> gundar_power: header VDD->VDDP, rail select VDD|VRET -> VDDA
+ CLK ─────────┬─────────────────────────────────────────────────────────────
+              v
+ CE WE A D ─> gundar_ctrl ──> RA ──> gundar_rowdec ──> RWL[15:0] WWL[15:0] ─┐
+ (latches     │  CLKB, CLKD    CA,DL ─> gundar_clcr ──> CL[15:0] CR[15:0] ──┤ (VDDA)
+ open while   │  PREN, RDSTART,  WREN     (pulse generator, column drivers) │
+ CLK is low)  └─────────────────────> gundar_column ──> BL/BLB[15:0] ───── gundar_array
+                                     (precharge, 4:1 mux, write drivers)  16 x 16 PNN-10T
+                                         │ SD/SDB[3:0]
+                                         v
+                                     gundar_sense ──> Q[3:0], READY (isolated by CLAMP)
+```
+
+VDDP is the gated periphery rail behind the two-stage PMOS header. VDDA is the array rail, which
+the rail select connects to VDD when awake and to VRET in sleep.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | access supply, 1.08 to 1.32 V, present in sleep, rises first and falls last |
+| VRET | supply | retention rail, 0.8 V, never more than 0.3 V above VDD |
+| VSS | ground | |
+| CLK | input | 25 MHz, 50% duty, may run or stop in sleep |
+| RST_N | input | asynchronous reset of the sequencer, low active, leaves the macro asleep |
+| WAKE | input | high requests the awake state, asynchronous to CLK |
+| CE, WE | input | access and write enables, taken at a rising CLK edge while READY is high |
+| A[5:0], D[3:0] | input | word address (A[5:2] row, A[1:0] word) and write data, latched at the rising edge |
+| Q[3:0] | output | read data, held until the next read, forced low while the clamps are on |
+| READY | output | high while accesses are taken, changes at falling CLK edges |
+
+Bit b of word w sits in column 4b + w, so a physical checkerboard is the word 0000 or 1111 by the
+parity of row plus word.
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.2 | 1.32 | V |
+| VRET | | 0.8 | | V |
+| VRET above VDD, at any time | | | 0.3 | V |
+| Temperature | 0 | 25 | 85 | C |
+| CLK frequency | | 25 | | MHz |
+| CLK duty cycle | | 50 | | % |
+
+The signoff corners are tt_025C_1v20, ss_000C_1v08 (high R and C), ff_085C_1v32 (low R and C),
+sf_000C_1v08 and fs_085C_1v08, all with VRET at 0.8 V. The kit's sf section is fast NMOS and slow
+PMOS, and its fs section slow NMOS and fast PMOS.
+
+## Power sequencing
+
+VDD must rise first and fall last, and VRET must never be more than 0.3 V above VDD. The rail-select
+PMOS sit in an n-well on VDD, so VRET leading VDD forward-biases their p+ diffusions. A recorded
+power-up with VRET at 0.8 V and VDD at 0 V (`make vret-lead`, schematic) drew a peak of 0.242 mA
+from VRET at ff_085C_1v32.
+
+RST_N low puts the sequencer in sleep: headers off, the array on VRET, wordlines clamped, CL and CR
+forced high and Q isolated. The macro leaves reset asleep and wakes only on WAKE. CLK may run
+through sleep, because only the sequencer's clock-gate cell sees it there.
+
+## Operation
+
+The high phase of CLK is the access phase and the low phase precharges. The input latches are
+open while CLK is low and close at the rising edge, where CE, WE, A and D are taken. A read starts
+the pulse generator, which pulls every CL and CR low. The row's RWL then rises, the bitline pair
+splits, and SAE fires after its fixed inverter chain. RWL falls at the end of the pulse and CL and
+CR return only after it, so a read never exposes a cell's storage node to the bitline. Q keeps the
+read data through the precharge phase and until the next read. A write raises RWL and WWL of the
+row for the write window, and the selected columns' CL or CR is set from the data.
+
+An access clocked while READY is low is ignored. A read held at the inputs is taken at the first
+rising edge with READY high.
+
+### Wake and sleep
+
+WAKE passes a two-stage synchroniser behind the clock gate before any output moves. Edges are
+rising CLK edges after WAKE rises (E1 the first):
+
+| Edge | What happens |
+|---|---|
+| E1 | synchroniser first stage |
+| E2 | array to VDD, weak header stage on (limits the inrush) |
+| E3 | strong header stage on |
+| E4 | clamps and precharge hold released, READY rises at the falling edge after E4 |
+| E5 | first access taken |
+
+When WAKE falls, the synchroniser clears in two edges (J+1, J+2). READY falls after J+3, and an
+access taken at J+3 still completes. The clamps and Q isolation return at J+4, and the header and
+the rail select turn off at J+5. A WAKE that falls during the wake sequence starts sleep entry at
+once.
+
+```
+CLK     _/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_      _/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_
+edge      E1  E2  E3  E4  E5               J+1 J+2 J+3 J+4 J+5
+WAKE    ‾‾ (rose before E1) ‾‾‾‾‾‾‾‾‾      ‾‾\_(fell before J+1)____
+HDR_EN1 ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________
+HDR_EN2 ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________
+CLAMP   ‾‾‾‾‾‾‾‾‾‾‾‾\_______________      ____________/‾‾‾‾‾‾‾‾‾‾‾‾
+READY   ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾      ‾‾‾‾‾‾‾‾‾‾\_______________
+access                    X read              X   X   X (last)
+Q       ______________________<data>      <data>______ (low with CLAMP)
+```
+
+## Timing
+
+| Parameter | Value | Corner | Run and source |
+|---|---|---|---|
+| CLK to Q, read | 12.41 ns at 0 C, 6.98 ns at 85 C (limit 15 ns) | ss_000C_1v08 | CI, access bench, extracted array |
+| CLK to Q, read, slowest corner seen | 14.53 ns | sf_000C_1v08, 0 C | `make access-corners` and the model bench, extracted array |
+| WAKE to first correct read | 212.3 ns at most (limit 250 ns) | sf_000C_1v08 | CI, pattern bench, extracted array |
+| CLAMP to Q low at sleep entry | 1.92 ns at most (limit 2 ns) | sf_000C_1v08 | CI, clamp bench, extracted array |
+| sleep entry, WAKE falling to header off | 5 edges | all | sequencer RTL and seq_bench |
+| input setup to the rising CLK edge, required | 4.5 ns | all | the measured rows below, rounded up |
+| input setup, measured | 3.22 (CE) to 4.18 ns (D) | ss_000C_1v08 | `make setup-hold`, schematic |
+| input setup, measured | 0.07 (WE) to 0.13 ns (D) | ff_085C_1v32 | `make setup-hold`, schematic |
+| input hold after the rising CLK edge, required | 1 ns | all | the measured rows below, rounded up |
+| input hold, measured | 0.44 ns | ss_000C_1v08 | `make setup-hold`, schematic |
+| input hold, measured | 0.19 ns | ff_085C_1v32 | `make setup-hold`, schematic |
+
+Q counts as valid when its last bit is within 10% of its final rail. Setup and hold were searched
+for A2, D0, CE and WE at the pins, one direction each, with the schematic array's loads on the
+decoder and column drivers. The access path is CLK to
+RDSTART, the pulse generator, the wordline, the bitline split and the sense amplifier. The model
+bench prints each stage (see the model below).
+
+## Characteristics
+
+Every row of the specification at every corner where it is judged. The rows after wake_time are
+the project's own, and bitline_split is the array's own configuration. An empty cell means the row
+is not judged at that corner.
+
+<!-- results table, written by scripts/results_table.py; do not edit by hand -->
+<!-- end of results table -->
+
+The mismatch rows (read_snm, write_margin, sa_offset) use 200 fixed seeds. The sense amplifier
+has no trim, and its offset is given untrimmed.
+
+## Curves
+
+The curves are drawn by `scripts/datasheet_plots.py` from the runs of `make datasheet-runs`
+(`make datasheet-plots`), with the array and the cell extracted and the periphery from its schematic.
+Every plotted point and the run that made it is in `datasheet_curves.csv`.
+
+![read access against temperature](datasheet_access.png)
+
+Read access falls as the temperature rises at all three corners. At 1.08 V the slow corner's
+transistors run close to their threshold, where the falling threshold outweighs the falling
+mobility, so the slow corner at 0 C is the slowest case of the three (12.38 ns at 0 C, 6.99 ns at 85 C; 4.23 ns at tt and 25 C; 2.15 ns at ff and 85 C).
+
+![sleep current against temperature](datasheet_sleep.png)
+
+The sleep current of VDD and VRET together rises with temperature, from 0.15 uA at 0 C to
+0.71 uA at 85 C at ff_085C_1v32, and stays between 0.13 and 0.21 uA at tt_025C_1v20. The header
+and the rail select leak from VDD, so at 85 C and the fast corner VDDA sits a little above VRET and
+returns 0.06 uA into it. The array on VRET draws a few nanoamperes.
+
+![write margin distribution](datasheet_wm.png)
+
+![read SNM distribution](datasheet_rsnm.png)
+
+At ss_000C_1v08 and 200 seeds, the write margin has a mean of 296.9 mV and a sigma of 17.5 mV, so
+mean minus 3 sigma is 244.2 mV against 100 mV. The dynamic read SNM at 1.08 V has a mean of
+403.0 mV and a sigma of 5.7 mV (386.0 mV mean minus 3 sigma). Its bisection step is 4 mV, which
+is close to that sigma, so the sigma is known only roughly. It does not matter against 100 mV.
+
+## Model
+
+`model/gundar_model.sv` is a real-number SystemVerilog model of the macro with its pins. It runs
+the sequencer's RTL itself and models the rest with block figures of one corner, read from a
+parameter file that the model bench writes. The bench (`benches/model.py`) simulates the periphery
+around the read row of extracted cells (the other rows as one wide device a line, and each line's
+extracted wire), then each block in sleep on its own supply, writes the parameter file, runs the
+model in Icarus, and reads the whole extracted macro at the same corner.
+
+| Quantity | Equation |
+|---|---|
+| SAE | t_clk_rdstart + t_rdstart_sae |
+| 120 mV split at the sense amplifier | t_clk_rdstart + t_rdstart_clcr + t_clcr_rwl + t_rwl_split |
+| read correct | split before SAE, else Q is unknown |
+| CLK to Q | SAE + t_sae_q |
+| VDDP ready | HDR_EN1 rising + t_vddp_ramp |
+| VDDA on VDD | RSEL rising + t_vdda_ramp |
+| sleep current of VDD | header and rail select + sequencer + Q isolation and CLAMP buffer |
+| sleep current of VRET | 256 cells + CL/CR drivers |
+| idle current of VDD | 256 cells + periphery + sequencer, CLK stopped |
+
+An access taken before both rails are ready gives unknown data. Data is kept while VDDA is at
+least VRET's level. Dynamic current is not modelled.
+
+The model against the transistors, from the model bench at each corner (`signoff sim
+signoff/gundar.toml model`, the same command bench that CI runs). The transistor access is the
+whole macro with the extracted array, and the transistor wake and sleep figures are the pattern
+and sleep rows of the characteristics table.
+
+| Figure | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 |
+|---|---|---|---|---|---|
+| model CLK to Q (ns) | 4.094 | 12.38 | 2.117 | 14.56 | 5.242 |
+| transistor CLK to Q (ns) | 4.233 | 12.41 | 2.145 | 14.53 | 5.425 |
+| access_error_pct (limit 20%) | 3.28 | 0.169 | 1.31 | 0.158 | 3.37 |
+| model WAKE to first correct read (ns) | 201.1 | 209.4 | 199.1 | 211.6 | 202.2 |
+| transistor WAKE to first correct read (ns) | 201.4 | 210.0 | 199.4 | 212.3 | 202.4 |
+| model sleep current, VDD and VRET (uA) | 0.129 | 0.096 | 1.023 | 0.097 | 0.398 |
+| transistor sleep current (uA) | | | 0.707 | | |
+| model sleep current of VRET (uA) | 0.0012 | 0.0011 | 0.0113 | 0.0012 | 0.0034 |
+| model idle current, CLK stopped (uA) | 0.040 | 0.037 | 3.07 | 0.032 | 1.09 |
+
+| Stage (ns) | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 |
+|---|---|---|---|---|---|
+| CLK to RDSTART | 0.443 | 1.547 | 0.260 | 1.368 | 0.690 |
+| RDSTART to CL and CR low | 1.252 | 3.113 | 0.760 | 2.665 | 1.882 |
+| CL low to RWL at 50% | 0.629 | 2.331 | 0.223 | 3.117 | 0.437 |
+| RWL to 120 mV at the sense amplifier | 0.217 | 0.864 | 0.092 | 0.638 | 0.356 |
+| RDSTART to SAE | 2.540 | 8.323 | 1.267 | 10.85 | 2.856 |
+| SAE to Q | 1.111 | 2.514 | 0.590 | 2.339 | 1.696 |
+| HDR_EN1 to VDDP at 90% | 11.18 | 36.12 | 5.462 | 41.01 | 12.24 |
+| RSEL to VDDA at 90% of VDD | 1.515 | 3.768 | 0.965 | 2.637 | 2.344 |
+
+The model reads the access time within 3.4% of the extracted macro at every corner, and the wake
+time within 0.7 ns. Its sleep current at ff_085C_1v32 is 45% above the whole macro's, because the
+header's block run holds VDDP at 0 V, so the header leaks across the whole of VDD. In the macro
+VDDP floats up to where the header's leakage meets the periphery's, which the model does not solve.
+The model's figure is therefore an upper bound.
+
+## Sequencer
+
+The wake-up sequencer (`rtl/gundar_seq.sv`) is synthesised to sky130_fd_sc_hd cells and simulated
+in every transistor bench as its kit-cell netlist.
+
+| Bench | What it runs | Result |
+|---|---|---|
+| seq_bench | the RTL inside the model, Icarus, checked at every half cycle: wake from reset, sleep entry with an access at every edge, WAKE at 48 phases of the clock and after every edge of each sequence, runt clock-gate pulses, retention | 0 failures in 17,483 checks |
+| seq_reset | the synthesised kit-cell netlist, Icarus, reset from nine states at several clock phases with WAKE at 0, 1, unknown and toggling | 0 unknown outputs, 0 wrong values in 153 checks |
+| seq_flow | stock OpenROAD-flow-scripts flow on sky130hd, timed at ss_n40C_1v28 and ff_n40C_1v56 with a 5% derate | 0 violations, worst setup slack 0.640 ns (slow), worst hold slack 0.293 ns (fast) |
+
+The kit has no sky130_fd_sc_hd Liberty between 1.08 and 1.32 V, so the flow uses the nearest
+corners, and the sequencer's function at 1.08 V is covered by the transistor benches, which
+simulate its kit-cell netlist. The worst setup path is WAKE into the clock gate's enable against
+its 5 ns bound, and the worst hold path is the synchroniser's first stage into its second at the
+fast corner. These figures are from `signoff sim signoff/gundar.toml seq_bench seq_reset seq_flow`.
+
+## Layout
+
+The bitcell is 8.46 by 1.88 um and the array 135.4 by 30.1 um. Both are drawn in Magic by
+`layout/gundar_bitcell.tcl` and `layout/gundar_array.tcl`, are DRC clean under Magic's and
+KLayout's rules, and match their schematics in Netgen.
+
+![bitcell](gundar_bitcell.png)
+
+![lower-left corner of the array](gundar_array_corner.png)
