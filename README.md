@@ -89,8 +89,9 @@ The planted logic fault `ready_on_rising_edge` registers READY on the rising edg
 access moves to E6 and an access at J+4 is taken while the clamps return. The planted circuit fault
 `sae_chain_long_gates` draws the four delay stages of the SAE chain with 0.5 um gates instead of
 0.35 um. It moves the model's access at ss_000C_1v08 from 12.38 to 15.46 ns, and the read_access
-row catches it (15.46 ns against 15 ns at 0 C, `signoff sim signoff/gundar.toml access --corner
-ss_000C_1v08` on a patched copy, 8.34 ns at 85 C).
+row catches it (15.48 ns against 15 ns at 0 C and 8.33 ns at 85 C in the faults check of the CI
+below). The model figure is from `signoff sim signoff/gundar.toml model --corner ss_000C_1v08` on a
+patched copy.
 
 ## Results
 
@@ -100,22 +101,62 @@ from their extracted layouts (capacitance only) and every other block from its s
 signoff reports the rows of signoff/gundar.toml as met on the schematic.
 
 <!-- results table, written by scripts/results_table.py; do not edit by hand -->
+Made by the clean-clone CI of commit 7e20c2a on 24 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5`, then `signoff run signoff/array.toml -j 5`), which ended SIGNOFF PASS for both.
+
+| Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 | Source |
+|---|---|---|---|---|---|---|---|
+| function_typical: pattern read errors at the typical corner | at most 0 | 0 |  |  |  |  | extracted array, schematic periphery |
+| pattern_errors: checkerboard and inverse row, read errors, extracted array | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
+| pattern_reads: words read and compared by the pattern | at least 68 | 72 | 72 | 72 | 72 | 72 | extracted array, schematic periphery |
+| half_select_kept: half-selected cells that lost their data during the pattern | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
+| pattern_0v9: pattern read errors at 0.9 V, 25 MHz, typical, 25 C | at most 0 (stretch) | 1 (0.9 V) |  |  |  |  | extracted array, schematic periphery |
+| read_access: read access from CLK to valid Q at 1.08 V, slow corner | at most 15 ns |  | 12.38 (0 C), 6.985 (85 C) |  |  |  | extracted array, schematic periphery |
+| read_snm: dynamic read SNM with the CL/CR pulse, mean minus 3 sigma at 1.08 V | at least 100 mV | 378.8 (1.08 V) | 386 (1.08 V) | 356.2 (1.08 V) | 381.1 (1.08 V) | 354.3 (1.08 V) | extracted cell, schematic drivers |
+| write_margin: write margin, mean minus 3 sigma at 1.08 V, slow corner, 0 C | at least 100 mV |  | 244.2 |  |  |  | extracted cell |
+| sa_offset: sense amplifier input offset, sigma, untrimmed | none (stretch) | 22.82 |  |  |  |  | schematic |
+| wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 210 | 199.4 | 212.3 | 202.4 | extracted array, schematic periphery |
+| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.706 |  |  | extracted array, schematic periphery |
+| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 66.61 |  |  |  |  | extracted array, schematic periphery |
+| model_access: read access of the model against the extracted transistors | at most 20 % | 3.24 | 0.0566 | 1.31 | 0.77 | 3.37 | model against the extracted macro |
+| seq_bench: failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  |  | RTL and model, Icarus |
+| seq_reset: unknown sequencer outputs after reset, Icarus | at most 0 | 0 |  |  |  |  | kit-cell netlist, Icarus |
+| seq_routed: routing and DRC violations of the sequencer after the stock flow | at most 0 | 0 |  |  |  |  | stock OpenROAD flow, kit Liberty |
+| seq_setup: worst setup slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.64 |  |  |  |  | stock OpenROAD flow, kit Liberty |
+| seq_hold: worst hold slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.293 |  |  |  |  | stock OpenROAD flow, kit Liberty |
+| clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.524 | 1.778 | 0.297 | 1.92 | 0.679 | extracted array, schematic periphery |
+| wake_wordline: highest RWL or WWL from sleep to the clamp release, periphery rail from 0 V, a write asked for | at most 100 mV |  | 10.52 | 24.21 |  |  | schematic, cells loaded from the cell netlist |
+| wake_cells_kept: cells of the four simulated rows whose data changed through the wake | at most 0 |  | 0 | 0 |  |  | schematic, cells loaded from the cell netlist |
+| bitline_split: RWL15 at 50% at its driver to a 120 mV split of BL15 and BLB15 at the column end, the column's other 15 cells holding the opposite data, worse of a read of 1 and of 0 | at most 0.6 ns | 0.168 | 0.581 | 0.0706 | 0.423 | 0.258 | extracted array |
 <!-- end of results table -->
 
-The clean-clone CI of commit ecceb7e took 84 minutes of wall time on 8 cores (about 8 of them for `signoff/array.toml`), with at
-most five whole-macro decks at once, and the machine used 18.2 GB at its peak. Each run uses one thread, so
-its wall time is close to its CPU time. The pattern decks on the extracted array (14,000 capacitors)
-took about 40% longer than on the schematic array:
+The mismatch rows use 200 fixed seeds on the extracted cell. In every seed the half-selected
+write is the lower case of the read SNM bench. The row pattern_0v9 is a stretch row and gates
+nothing, and the design notes give what is known of its misses. `signoff run signoff/array.toml`
+passed DRC and LVS of both cells. The four planted faults were each caught in that run:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| low_vt_header | the second header stage a low-threshold device | sleep_current, 4.14 uA against 1.5 uA at ff_085C_1v32 |
+| sae_chain_long_gates | the SAE chain's delay stages with 0.5 um gates | read_access, 15.48 ns against 15 ns at ss_000C_1v08 and 0 C |
+| ready_on_rising_edge | READY registered on the rising edge | seq_bench, 578 failures |
+| bitline_contact_one_side | the bitline contact on the left half of the cell only | LVS of the array |
+
+The clean-clone CI of commit 7e20c2a took 5,815 s (97 minutes) of wall time on 8 cores, with at
+most five whole-macro decks at once, and the machine used 18.3 GB at its peak. The spec check of
+`signoff/gundar.toml` took 78 minutes, its faults 9 minutes and `signoff/array.toml` about 8. Each
+run uses one thread, so its wall time is close to its CPU time:
 
 | Bench | Runs | Time |
 |---|---|---|
-| pattern | 6 | 32 to 51 minutes each (sf_000C_1v08 the longest) |
+| pattern | 6 | 33 to 50 minutes each (sf_000C_1v08 the longest) |
 | rsnm | 1,000 | about 4 s a sample |
 | sa_offset, wm | 200 each | about 9 minutes each in all |
-| access | 2 | 3 minutes each |
+| model | 5 | 6 to 7 minutes each, 4 to 5 of them in the whole-macro read |
+| access | 2 | 5 to 6 minutes each |
 | sleep, power | 1 each | 5 and 6 minutes |
 | wake | 2 | 3 minutes each |
 | clamp | 5 | under 1 minute each |
+| seq_flow, seq_bench, seq_reset | 1 each | 86 s, and under 1 s each |
 | array_split (array configuration) | 5 | about 6 minutes each |
 
 ### Bitcell sizes

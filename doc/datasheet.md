@@ -123,10 +123,10 @@ Q       ______________________<data>      <data>______ (low with CLAMP)
 
 | Parameter | Value | Corner | Run and source |
 |---|---|---|---|
-| CLK to Q, read | 12.41 ns at 0 C, 6.98 ns at 85 C (limit 15 ns) | ss_000C_1v08 | CI, access bench, extracted array |
-| CLK to Q, read, slowest corner seen | 14.53 ns | sf_000C_1v08, 0 C | `make access-corners` and the model bench, extracted array |
-| WAKE to first correct read | 212.3 ns at most (limit 250 ns) | sf_000C_1v08 | CI, pattern bench, extracted array |
-| CLAMP to Q low at sleep entry | 1.92 ns at most (limit 2 ns) | sf_000C_1v08 | CI, clamp bench, extracted array |
+| CLK to Q, read | 12.38 ns at 0 C, 6.99 ns at 85 C (limit 15 ns) | ss_000C_1v08 | CI of 7e20c2a, access bench, extracted array |
+| CLK to Q, read, slowest corner seen | 14.67 ns | sf_000C_1v08, 0 C | CI of 7e20c2a, model bench, extracted array |
+| WAKE to first correct read | 212.3 ns at most (limit 250 ns) | sf_000C_1v08 | CI of 7e20c2a, pattern bench, extracted array |
+| CLAMP to Q low at sleep entry | 1.92 ns at most (limit 2 ns) | sf_000C_1v08 | CI of 7e20c2a, clamp bench, extracted array |
 | sleep entry, WAKE falling to header off | 5 edges | all | sequencer RTL and seq_bench |
 | input setup to the rising CLK edge, required | 4.5 ns | all | the measured rows below, rounded up |
 | input setup, measured | 3.22 (CE) to 4.18 ns (D) | ss_000C_1v08 | `make setup-hold`, schematic |
@@ -143,11 +143,37 @@ bench prints each stage (see the model below).
 
 ## Characteristics
 
-Every row of the specification at every corner where it is judged. The rows after wake_time are
-the project's own, and bitline_split is the array's own configuration. An empty cell means the row
-is not judged at that corner.
+Every row of the specification at every corner where it is judged. The rows clamp_q_low,
+wake_wordline and wake_cells_kept are the project's own, and bitline_split is the row of the
+array's own configuration. An empty cell means the row is not judged at that corner.
 
 <!-- results table, written by scripts/results_table.py; do not edit by hand -->
+Made by the clean-clone CI of commit 7e20c2a on 24 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5`, then `signoff run signoff/array.toml -j 5`), which ended SIGNOFF PASS for both.
+
+| Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 | Source |
+|---|---|---|---|---|---|---|---|
+| function_typical: pattern read errors at the typical corner | at most 0 | 0 |  |  |  |  | extracted array, schematic periphery |
+| pattern_errors: checkerboard and inverse row, read errors, extracted array | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
+| pattern_reads: words read and compared by the pattern | at least 68 | 72 | 72 | 72 | 72 | 72 | extracted array, schematic periphery |
+| half_select_kept: half-selected cells that lost their data during the pattern | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
+| pattern_0v9: pattern read errors at 0.9 V, 25 MHz, typical, 25 C | at most 0 (stretch) | 1 (0.9 V) |  |  |  |  | extracted array, schematic periphery |
+| read_access: read access from CLK to valid Q at 1.08 V, slow corner | at most 15 ns |  | 12.38 (0 C), 6.985 (85 C) |  |  |  | extracted array, schematic periphery |
+| read_snm: dynamic read SNM with the CL/CR pulse, mean minus 3 sigma at 1.08 V | at least 100 mV | 378.8 (1.08 V) | 386 (1.08 V) | 356.2 (1.08 V) | 381.1 (1.08 V) | 354.3 (1.08 V) | extracted cell, schematic drivers |
+| write_margin: write margin, mean minus 3 sigma at 1.08 V, slow corner, 0 C | at least 100 mV |  | 244.2 |  |  |  | extracted cell |
+| sa_offset: sense amplifier input offset, sigma, untrimmed | none (stretch) | 22.82 |  |  |  |  | schematic |
+| wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 210 | 199.4 | 212.3 | 202.4 | extracted array, schematic periphery |
+| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.706 |  |  | extracted array, schematic periphery |
+| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 66.61 |  |  |  |  | extracted array, schematic periphery |
+| model_access: read access of the model against the extracted transistors | at most 20 % | 3.24 | 0.0566 | 1.31 | 0.77 | 3.37 | model against the extracted macro |
+| seq_bench: failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  |  | RTL and model, Icarus |
+| seq_reset: unknown sequencer outputs after reset, Icarus | at most 0 | 0 |  |  |  |  | kit-cell netlist, Icarus |
+| seq_routed: routing and DRC violations of the sequencer after the stock flow | at most 0 | 0 |  |  |  |  | stock OpenROAD flow, kit Liberty |
+| seq_setup: worst setup slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.64 |  |  |  |  | stock OpenROAD flow, kit Liberty |
+| seq_hold: worst hold slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.293 |  |  |  |  | stock OpenROAD flow, kit Liberty |
+| clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.524 | 1.778 | 0.297 | 1.92 | 0.679 | extracted array, schematic periphery |
+| wake_wordline: highest RWL or WWL from sleep to the clamp release, periphery rail from 0 V, a write asked for | at most 100 mV |  | 10.52 | 24.21 |  |  | schematic, cells loaded from the cell netlist |
+| wake_cells_kept: cells of the four simulated rows whose data changed through the wake | at most 0 |  | 0 | 0 |  |  | schematic, cells loaded from the cell netlist |
+| bitline_split: RWL15 at 50% at its driver to a 120 mV split of BL15 and BLB15 at the column end, the column's other 15 cells holding the opposite data, worse of a read of 1 and of 0 | at most 0.6 ns | 0.168 | 0.581 | 0.0706 | 0.423 | 0.258 | extracted array |
 <!-- end of results table -->
 
 The mismatch rows (read_snm, write_margin, sa_offset) use 200 fixed seeds. The sense amplifier
@@ -205,20 +231,20 @@ model in Icarus, and reads the whole extracted macro at the same corner.
 An access taken before both rails are ready gives unknown data. Data is kept while VDDA is at
 least VRET's level. Dynamic current is not modelled.
 
-The model against the transistors, from the model bench at each corner (`signoff sim
-signoff/gundar.toml model`, the same command bench that CI runs). The transistor access is the
+The model against the transistors, from the model bench at each corner in the clean-clone CI of
+commit 7e20c2a. The transistor access is the
 whole macro with the extracted array, and the transistor wake and sleep figures are the pattern
 and sleep rows of the characteristics table.
 
 | Figure | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 |
 |---|---|---|---|---|---|
 | model CLK to Q (ns) | 4.094 | 12.38 | 2.117 | 14.56 | 5.242 |
-| transistor CLK to Q (ns) | 4.233 | 12.41 | 2.145 | 14.53 | 5.425 |
-| access_error_pct (limit 20%) | 3.28 | 0.169 | 1.31 | 0.158 | 3.37 |
+| transistor CLK to Q (ns) | 4.231 | 12.38 | 2.145 | 14.67 | 5.425 |
+| access_error_pct (limit 20%) | 3.24 | 0.057 | 1.31 | 0.77 | 3.37 |
 | model WAKE to first correct read (ns) | 201.1 | 209.4 | 199.1 | 211.6 | 202.2 |
 | transistor WAKE to first correct read (ns) | 201.4 | 210.0 | 199.4 | 212.3 | 202.4 |
 | model sleep current, VDD and VRET (uA) | 0.129 | 0.096 | 1.023 | 0.097 | 0.398 |
-| transistor sleep current (uA) | | | 0.707 | | |
+| transistor sleep current (uA) | | | 0.706 | | |
 | model sleep current of VRET (uA) | 0.0012 | 0.0011 | 0.0113 | 0.0012 | 0.0034 |
 | model idle current, CLK stopped (uA) | 0.040 | 0.037 | 3.07 | 0.032 | 1.09 |
 
@@ -254,7 +280,7 @@ The kit has no sky130_fd_sc_hd Liberty between 1.08 and 1.32 V, so the flow uses
 corners, and the sequencer's function at 1.08 V is covered by the transistor benches, which
 simulate its kit-cell netlist. The worst setup path is WAKE into the clock gate's enable against
 its 5 ns bound, and the worst hold path is the synchroniser's first stage into its second at the
-fast corner. These figures are from `signoff sim signoff/gundar.toml seq_bench seq_reset seq_flow`.
+fast corner. These figures are from the clean-clone CI of commit 7e20c2a.
 
 ## Layout
 
