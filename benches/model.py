@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from rsnm import BenchError, neighbour_load, subcircuit  # noqa: E402
+from rsnm import BenchError, neighbour_load, ngspice_errors, subcircuit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -101,16 +101,12 @@ def pwl(name, node, levels, vdd, edge=0.1):
     return f"V{name} {node} 0 PWL({text})"
 
 
-def clock(stop, vdd, start=FIRST_EDGE, period=PERIOD):
+def clock(stop, start=FIRST_EDGE, period=PERIOD):
     levels, time = [(0.0, 0)], start
     while time < stop:
         levels += [(time, 1), (time + period / 2, 0)]
         time += period
     return levels
-
-
-def word_columns(word):
-    return [BITS * bit + word for bit in range(BITS)]
 
 
 # periphery deck
@@ -146,7 +142,7 @@ def periphery_deck(header, netlist_path, netlist, cell_caps, array_caps, vdd, vr
     # inputs
     stop = IDLE_WINDOW[1]
     last_read = READS[-1][0]
-    inputs = {"CLK": [level for level in clock(last_read + PERIOD, vdd)],
+    inputs = {"CLK": clock(last_read + PERIOD),
               "CE": [(0, 0), (READS[0][0] - 15, 1), (last_read + 25, 0)], "WE": [(0, 0)]}
     for index in range(6):
         levels = [(0, 0)]
@@ -191,9 +187,8 @@ def periphery_deck(header, netlist_path, netlist, cell_caps, array_caps, vdd, vr
 
     lines += ["", "* extracted wire of every line less the part inside the read row's cells"]
     for net, total in sorted(array_caps.items()):
-        inside = cell_caps[line_port(net)] * (COLUMNS if net.lower().endswith(f"wl{READ_ROW}") else 1)
-        if re.fullmatch(r"[rw]wl\d+", net.lower()) and not net.lower().endswith(f"wl{READ_ROW}"):
-            inside = 0.0
+        kind, cells = real_cells(net)
+        inside = cell_caps[kind] * cells
         # The array is the cell tiled, with shared edges, so a row line's whole wire is already in its
         # 16 cells, give or take the few percent that neighbouring cells share.
         value = total - inside
@@ -209,11 +204,16 @@ def periphery_deck(header, netlist_path, netlist, cell_caps, array_caps, vdd, vr
     return "\n".join(lines) + "\n"
 
 
-def line_port(net):
-    match = re.fullmatch(r"(blb|bl|cl|cr|rwl|wwl)\d+", net.lower())
+def real_cells(net):
+    """The cell port that an array line meets, and how many of the deck's extracted cells sit on it:
+    the read row's 16 on its wordlines, none on other wordlines, one on every column line."""
+    match = re.fullmatch(r"(blb|bl|cl|cr|rwl|wwl)(\d+)", net.lower())
     if not match:
         raise BenchError(f"{net} is not a line of the array")
-    return match.group(1)
+    kind, index = match.group(1), int(match.group(2))
+    if kind in ("rwl", "wwl"):
+        return kind, COLUMNS if index == READ_ROW else 0
+    return kind, 1
 
 
 def periphery_measures(vdd):
@@ -302,7 +302,7 @@ def sleep_deck(header, netlist_path, vdd, vret, kit):
 
     lines += ["", "* sequencer: reset, sleep with CLK running, wake, then CLK stopped",
               f"Vq_vdd q_vdd 0 {vdd:g}"]
-    stimulus = {"clk": clock(SEQ_CLOCK_STOP, vdd), "rst_n": [(0, 0), (SEQ_RESET_END, 1)], "wake": [(0, 0), (SEQ_WAKE, 1)]}
+    stimulus = {"clk": clock(SEQ_CLOCK_STOP), "rst_n": [(0, 0), (SEQ_RESET_END, 1)], "wake": [(0, 0), (SEQ_WAKE, 1)]}
     for node, levels in stimulus.items():
         lines += [pwl(f"q_{node}", f"q_{node}_src", levels, vdd), f"xq_{node} q_{node}_src 0 0 VIO VIO q_{node} sky130_fd_sc_hd__buf_2"]
     outputs = ("hdr_en1", "hdr_en2", "rsel", "clamp", "pre_hold", "ready")
@@ -388,8 +388,7 @@ def simulate(folder, text, name, wanted):
 
 
 def read_measures(output, wanted, code=0, log="the log"):
-    errors = [line.strip() for line in output.splitlines()
-              if re.match(r"\s*(error|fatal)\b|.*(timestep too small|simulation\(s\) aborted|meas\w*.*fail)", line, re.I)]
+    errors = ngspice_errors(output)
     if code or errors:
         raise BenchError(f"ngspice failed (exit code {code}): {errors[0] if errors else 'see ' + str(log)}")
     values = {}

@@ -351,6 +351,12 @@ def deck(header, netlist_path, netlist, vdd, stored, bounds=None):
 
 # run
 
+def ngspice_errors(output):
+    """The lines of an ngspice log that void its run: errors, aborts, missing vectors and failed measures."""
+    return [line.strip() for line in output.splitlines()
+            if re.match(r"\s*(error|fatal)\b|.*(timestep too small|simulation\(s\) aborted|no such vector|is not available|meas\w*.*fail)", line, re.I)]
+
+
 def simulate(folder, text, name):
     """Runs one deck in folder and returns its log."""
     deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
@@ -358,8 +364,7 @@ def simulate(folder, text, name):
     with open(log_path, "w") as log:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     output = log_path.read_text(errors="replace")
-    errors = [line.strip() for line in output.splitlines()
-              if re.match(r"\s*(error|fatal)\b|.*(timestep too small|simulation\(s\) aborted|no such vector|is not available|meas\w*.*fail)", line, re.I)]
+    errors = ngspice_errors(output)
     if done.returncode or errors:
         raise BenchError(f"ngspice failed (exit code {done.returncode}): {errors[0] if errors else 'see ' + str(log_path)}")
     if not re.search(r"(?m)^rsnm_done\s*$", output):
