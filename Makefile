@@ -66,12 +66,25 @@ pytest: netlists
 seq-sim: $(SEQ_NETLIST)
 	bash scripts/sim_seq.sh
 
+# The array's and the bitcell's configurations run beside the macro's on cores of their own,
+# and their logs are printed once all have ended, so the last line is still a verdict.
 signoff-run: netlists layout
-	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS)
-	$(SIGNOFF) run signoff/array.toml -j $(SIGNOFF_JOBS)
+	mkdir -p build
+	$(SIGNOFF) run signoff/array.toml -j $(ARRAY_JOBS) > build/signoff-array.log 2>&1 & array=$$!; \
+	$(SIGNOFF) run signoff/bitcell.toml -j $(BITCELL_JOBS) > build/signoff-bitcell.log 2>&1 & bitcell=$$!; \
+	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS); macro=$$?; \
+	wait $$bitcell; bitcell_status=$$?; \
+	wait $$array; array_status=$$?; \
+	cat build/signoff-bitcell.log build/signoff-array.log; \
+	test $$macro -eq 0 && test $$bitcell_status -eq 0 && test $$array_status -eq 0
 
 # A whole-macro deck holds about 3.5 GB, so no more than five run at once on 24 GB.
 SIGNOFF_JOBS ?= 5
+
+# An extracted array deck holds 2.4 GB, which fits beside five whole-macro decks only alone.
+# The bitcell's retention samples are small, so they take the last two cores.
+ARRAY_JOBS ?= 1
+BITCELL_JOBS ?= 2
 
 clean:
 	rm -rf build
@@ -129,4 +142,51 @@ datasheet-plots:
 RESULTS_RUN ?= the last signoff run of this tree
 results-table:
 	$(PYTHON) scripts/results_table.py --config signoff/gundar.toml --values build/signoff/gundar/spec/values.csv \
-		--config signoff/array.toml --values build/signoff/array/spec/values.csv --run "$(RESULTS_RUN)" README.md doc/datasheet.md
+		--config signoff/array.toml --values build/signoff/array/spec/values.csv \
+		--config signoff/bitcell.toml --values build/signoff/bitcell/spec/values.csv --run "$(RESULTS_RUN)" README.md doc/datasheet.md
+
+# Retention records outside CI, extracted cell, 200 seeds at every corner, 0 and 85 C: the hold margin
+# at 0.8 V (the conditions of the retention_hold row) and at the lowest VRET of the datasheet (0.8 V
+# less 5%), and the data-retention voltage of each seed. Each run writes its table beside it.
+RETENTION := build/records/retention
+RETENTION_CORNERS := tt_025C_1v20,ss_000C_1v08,ff_085C_1v32,sf_000C_1v08,fs_085C_1v08
+RETENTION_LOW_VRET := 0.76
+RETENTION_RUN := $(SIGNOFF) sim signoff/bitcell.toml
+RETENTION_TABLE := $(PYTHON) benches/retention_table.py --samples 200 --corners $(RETENTION_CORNERS)
+
+.PHONY: retention-records retention-0v8 retention-low retention-drv
+
+retention-records: retention-0v8 retention-low retention-drv
+
+retention-0v8: layout
+	$(RETENTION_RUN) retention --corner $(RETENTION_CORNERS) --at temp=0,85 --samples 200 --out $(RETENTION)/vret_0v8 -j 2
+	$(RETENTION_TABLE) --figure retention_mv $(RETENTION)/vret_0v8/spec/retention > $(RETENTION)/vret_0v8.md
+
+retention-low: layout
+	$(RETENTION_RUN) retention --corner $(RETENTION_CORNERS) --at temp=0,85 --at vret=$(RETENTION_LOW_VRET) --samples 200 --out $(RETENTION)/vret_low -j 2
+	$(RETENTION_TABLE) --figure retention_mv $(RETENTION)/vret_low/spec/retention > $(RETENTION)/vret_low.md
+
+retention-drv: layout
+	$(RETENTION_RUN) retention_drv --corner $(RETENTION_CORNERS) --at temp=0,85 --samples 200 --out $(RETENTION)/drv -j 2
+	$(RETENTION_TABLE) --figure retention_drv_mv $(RETENTION)/drv/spec/retention_drv > $(RETENTION)/drv.md
+
+# Sleep current, recorded runs outside CI. The breakdown puts each block and device group of the
+# sleeping macro on a supply of its own. The sleep bench is a whole-macro deck of about 3.5 GB, so
+# two run at once, and clock_running=0 holds CLK low.
+.PHONY: sleep-breakdown sleep-corners sleep-checks
+
+sleep-breakdown: netlists layout
+	$(SIGNOFF) sim $(CONFIG) sleep_breakdown --corner ff_085C_1v32,tt_025C_1v20 --out build/records/sleep_breakdown -j 2
+
+SLEEP_CORNERS := ff_085C_1v32 tt_025C_1v20 fs_085C_1v08 ss_000C_1v08 sf_000C_1v08
+
+sleep-corners: netlists layout
+	for corner in $(SLEEP_CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) sleep --corner $$corner --at temp=0,85 --at clock_running=1,0 \
+			--out build/records/sleep_corners/$$corner -j 2 || exit 1; \
+	done
+
+# the wake and the active power again after a change to the header or the rail select
+sleep-checks: netlists layout
+	$(SIGNOFF) sim $(CONFIG) wake --corner ff_085C_1v32,ss_000C_1v08 --out build/records/sleep_checks/wake -j 2
+	$(SIGNOFF) sim $(CONFIG) power --corner tt_025C_1v20 --out build/records/sleep_checks/power

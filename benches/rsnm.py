@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Dynamic read SNM of one GUNDAR cell, bisected over Seevinck noise sources, one ngspice run for each stored value."""
+"""Dynamic read SNM of one GUNDAR cell, searched over Seevinck noise sources, both stored values in one ngspice run."""
 
 import argparse
 import os
@@ -18,8 +18,12 @@ NEIGHBOUR_COUNT = 15
 SCALED = ("w", "ad", "as", "pd", "ps")
 
 STEP_MV = 4
+TOLERANCE = (STEP_MV + 0.01) / 1e3
 CEILING_MV = 1024
 CASES = ("read", "hsw")
+# The half-selected write keeps about 360 to 410 mV at every corner at 1.08 V, so its first search
+# starts in the middle of that. A start far off costs trials but never moves the result.
+START_MV = {"hsw": 392}
 STORED = (1, 0)
 
 # bench time axis in ns
@@ -167,7 +171,7 @@ def neighbour_load(text, count=NEIGHBOUR_COUNT):
     return "\n".join(lines) + "\n"
 
 
-# bisection
+# search
 
 def trial_lines(case, stored, vdd, stop, check):
     """One transient at the noise level in the vector mid, leaving the outcome in $verdict.
@@ -194,21 +198,104 @@ def trial_lines(case, stored, vdd, stop, check):
     ]
 
 
-def bisection_lines(case, stored, vdd, stop, check, bound=None):
-    """Bisection of one stored value to within a step.
+def grid_lines(bound):
+    """Set count to the number of steps on which bisecting from 0 to bound ends."""
+    return ["let count = 1", f"let width = {bound}", f"while width gt {TOLERANCE:g}",
+            "  let width = width / 2", "  let count = 2 * count", "end"]
 
-    With a bound (V), the level of the other stored value, that level is tried first and bisected
-    below only if the cell fails there, since only the lower of the two is kept.
+
+def level_lines(bound):
+    """Set mid to the level of step rung (0 to count - 1) as bisecting from 0 to bound computes it.
+
+    $&mid prints six digits, and the noise source gets the printed value, so a level must come out of
+    the same sums as in the bisection, bit for bit, or a last digit may round the other way.
     """
-    trial = ["  " + line for line in trial_lines(case, stored, vdd, stop, check)]
-    loop = [f"while hi - lo gt {(STEP_MV + 0.01) / 1e3:g}", "  let mid = (lo + hi) / 2", *trial,
-            "  if $verdict", "    let lo = mid", "  else", "    let hi = mid", "  end", "end"]
-    zero = ["if lo eq 0", "  let mid = 0", *trial, "end"]
-    if bound is None:
-        return ["let lo = 0", f"let hi = {CEILING_MV / 1e3:g}", *loop, *zero]
-    again = ["  " + line for line in loop + zero]
-    return [f"let mid = {bound:g}", *[line.strip() for line in trial],
-            "if $verdict eq 0", f"  let hi = {bound:g}", "  let lo = 0", *again, "end"]
+    return ["let low_rung = 0", "let high_rung = count", "let low_level = 0", f"let high_level = {bound}",
+            "while high_rung - low_rung gt 1",
+            "  let middle_rung = (low_rung + high_rung) / 2",
+            "  let middle_level = (low_level + high_level) / 2",
+            "  if rung ge middle_rung",
+            "    let low_rung = middle_rung",
+            "    let low_level = middle_level",
+            "  else",
+            "    let high_rung = middle_rung",
+            "    let high_level = middle_level",
+            "  end",
+            "end",
+            "let mid = low_level"]
+
+
+def indent(lines, depth=1):
+    return ["  " * depth + line for line in lines]
+
+
+def search_lines(case, stored, vdd, stop, check, bound, start=None):
+    """The highest level on the grid of a bisection from 0 to bound that the cell survives, left in kept.
+
+    bound is a number or a control-language variable. The first trial is at step start, an expression
+    for a step from 1 to count - 1. From there we step up while the cell survives, or down while it
+    fails, doubling the step each time, and then bisect the last gap. Without a start this is the
+    bisection itself. The bound is never tried, and 0 only if the cell fails everywhere above, as in the
+    bisection. For a cell that survives every level below one and no level above it, this ends where
+    the bisection does.
+    """
+    trial = level_lines(bound) + trial_lines(case, stored, vdd, stop, check)
+    return [
+        *grid_lines(bound),
+        "let lo = 0",
+        "let hi = count",
+        "let kept = 0",
+        f"let rung = {'count / 2' if start is None else start}",
+        "let gap = 1",
+        f"let heading = {2 if start is None else 0}",
+        "while hi - lo gt 1",
+        *indent(trial),
+        "  if $verdict",
+        "    let lo = rung",
+        "    let kept = mid",
+        "  else",
+        "    let hi = rung",
+        "  end",
+        "  if heading eq 0",
+        "    let heading = 2 * $verdict - 1",
+        "  end",
+        "  if heading eq 1",
+        "    if $verdict",
+        "      let rung = lo + gap",
+        "    else",
+        "      let heading = 2",
+        "    end",
+        "  end",
+        "  if heading eq -1",
+        "    if $verdict",
+        "      let heading = 2",
+        "    else",
+        "      let rung = hi - gap",
+        "    end",
+        "  end",
+        "  let gap = 2 * gap",
+        "  let outside = (heading eq 2) + (rung le lo) + (rung ge hi)",
+        "  if outside",
+        "    let heading = 2",
+        "    let rung = floor((lo + hi) / 2)",
+        "  end",
+        "end",
+        "if lo eq 0",
+        "  let mid = 0",
+        *indent(trial_lines(case, stored, vdd, stop, check)),
+        "end",
+    ]
+
+
+def descent_lines(case, stored, vdd, stop, check, bound):
+    """The search of one stored value below a bound, the level that the other stored value kept.
+
+    The bound is tried first, and the search goes on below it only if the cell fails there, since only
+    the lower of the two is kept. The two stored values of a sample are usually a step or two apart, so
+    the search starts one step under the bound.
+    """
+    return [f"let mid = {bound}", *trial_lines(case, stored, vdd, stop, check),
+            "if $verdict eq 0", *indent(search_lines(case, stored, vdd, stop, check, bound, start="count - 1")), "end"]
 
 
 def stimulus_lines(case, vdd):
@@ -221,14 +308,27 @@ def stimulus_lines(case, vdd):
     return [f"alter @vrdstart[pwl] = {rdstart}", f"alter @vwren[pwl] = {wren}", f"alter @vpren[pwl] = {falling}"]
 
 
-def control_lines(vdd, stored, bounds=None, cases=CASES):
+def control_lines(vdd, cases=CASES):
+    """Both stored values in one run. In each case the first stored value is searched from 0 to the
+    ceiling, and the level it keeps is the bound of the second, whose .ic is set by alterparam and reset.
+    A reset keeps the seed's mismatch. The bound is handed on as printed, to six digits, like every
+    level in the log."""
     timing = {"read": (READ_STOP, READ_STOP - 0.5), "hsw": (HSW_STOP, HSW_STOP - 0.5)}
+    first, second = STORED
     lines = [".control", "set num_threads=1", "save v(xcell.q) v(xcell.qb)"]
     for case in cases:
-        lines += stimulus_lines(case, vdd)
         stop, check = timing[case]
-        bound = None if bounds is None else bounds[case] / 1e3
-        lines += bisection_lines(case, stored, vdd, stop, check, bound)
+        lines += stimulus_lines(case, vdd)
+        start = START_MV[case] // STEP_MV if case in START_MV else None
+        lines += search_lines(case, first, vdd, stop, check, f"{CEILING_MV / 1e3:g}", start)
+        lines.append(f'set bound_{case} = "$&kept"')
+
+    q, qb = start_levels(second, vdd)
+    lines += [f"alterparam q_start={q:g}", f"alterparam qb_start={qb:g}", "reset", "save v(xcell.q) v(xcell.qb)"]
+    for case in cases:
+        stop, check = timing[case]
+        lines += stimulus_lines(case, vdd)
+        lines += descent_lines(case, second, vdd, stop, check, f"$bound_{case}")
     return lines + ["echo rsnm_done", ".endc"]
 
 
@@ -275,8 +375,13 @@ def read_trials(log, vdd):
 
 # deck
 
-def deck(header, netlist_path, netlist, vdd, stored, bounds=None):
-    q, qb = (vdd, 0) if stored else (0, vdd)
+def start_levels(stored, vdd):
+    """q and qb at the start of a trial on a cell holding stored."""
+    return (vdd, 0) if stored else (0, vdd)
+
+
+def deck(header, netlist_path, netlist, vdd):
+    q, qb = start_levels(STORED[0], vdd)
     lines = [
         "GUNDAR dynamic read SNM of one cell with its wordline, CL/CR, pulse and precharge circuits",
         f'.include "{header}"',
@@ -317,7 +422,9 @@ def deck(header, netlist_path, netlist, vdd, stored, bounds=None):
         "",
         "* the cell, the rest of its column and row, and their wire",
         f"xcell BL BLB RWL WWL CL CR VDDA 0 VN {NOISY}",
-        f".ic v(xcell.q)={q:g} v(xcell.qb)={qb:g}",
+        f".param q_start={q:g} qb_start={qb:g}",
+        ".ic v(xcell.q)={q_start}",
+        ".ic v(xcell.qb)={qb_start}",
         f"xneighbours BL BLB RWL WWL CL CR VDDA 0 {NEIGHBOURS}",
         "Cwire_bl BL 0 12f",
         "Cwire_blb BLB 0 12f",
@@ -343,7 +450,7 @@ def deck(header, netlist_path, netlist, vdd, stored, bounds=None):
         "* Seevinck noise, set by the control section",
         "Vnoise VN 0 pwl(0 0)",
         "",
-        *control_lines(vdd, stored, bounds),
+        *control_lines(vdd),
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -372,22 +479,19 @@ def simulate(folder, text, name):
     return output
 
 
-def margins(log, vdd, cases=CASES):
+def margins(log, vdd, cases=CASES, stored=STORED):
     trials = read_trials(log, vdd)
     if missing := [case for case in cases if case not in trials]:
         raise BenchError(f"no trial of {missing[0]} in the log")
-    return {case: lower_bracket(trials[case]) for case in cases}
+    return {case: lower_bracket([trial for trial in trials[case] if trial[0] in stored]) for case in cases}
 
 
 def measure(header, netlist_path, folder, vdd):
-    """Both stored values, each from its own .ic in its own run. The netlists differ only in the .ic
-    card, so the seed gives both runs the same mismatch. The second run starts at the first one's levels.
-    """
-    netlist = netlist_path.read_text()
-    first = simulate(folder, deck(header, netlist_path, netlist, vdd, STORED[0]), f"rsnm_q{STORED[0]}")
-    bounds = margins(first, vdd)
-    second = simulate(folder, deck(header, netlist_path, netlist, vdd, STORED[1], bounds), f"rsnm_q{STORED[1]}")
-    return margins(first + second, vdd)
+    """Both stored values of one sample in one run. The first stored value alone must give a closed
+    bracket in each case, since its levels are the bounds of the second."""
+    log = simulate(folder, deck(header, netlist_path, netlist_path.read_text(), vdd), "rsnm")
+    margins(log, vdd, stored=STORED[:1])
+    return margins(log, vdd)
 
 
 def main():

@@ -21,7 +21,7 @@ xsa SD SDB SAE out outn VDDP VSS gundar_sa
 xset outn qlb VDDP ql VDDP VSS gundar_nand3 wn=0.64 wp=0.64    $ a NAND3 like xrst, so OUT and OUTN carry equal gate loads
 xrst out ql CLAMPN qlb VDDP VSS gundar_nand3 wn=0.64 wp=0.64
 xiso ql ISON qn VDD VSS gundar_nand2 wn=0.64 wp=1.26    $ raises qn into the 3 um pin driver
-xdrv qn Q VDD VSS gundar_inv wn=1 wp=2    $ output pin, an inverter and 10 fF outside
+xdrv qn Q VDD VSS gundar_inv wn=1 wp=2    $ output pin into an inverter and 10 fF, standard threshold since a high-threshold PMOS took the read at sf_000C_1v08 and 0 C to 16.3 ns
 .ends gundar_sensebit
 
 .subckt gundar_sense SD0 SDB0 SD1 SDB1 SD2 SDB2 SD3 SDB3 RWLR CLAMP CLAMPN READYI Q0 Q1 Q2 Q3 READY VDDP VDD VSS
@@ -45,5 +45,5 @@ xb3 SD3 SDB3 SAE CLAMPN ISON Q3 VDDP VDD VSS gundar_sensebit
 
 * READY pin driver, always on
 xr1 READYI readyn VDD VSS gundar_inv
-xr2 readyn READY VDD VSS gundar_inv wn=1 wp=2
+xr2 readyn READY VDD VSS gundar_inv_hvt wn=1 wp=2    $ READY is low through sleep, so high threshold
 .ends gundar_sense

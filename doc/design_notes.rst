@@ -147,9 +147,11 @@ gives:
      - 17.7 mV
      - 167.7 mV
 
-(``signoff sim signoff/gundar.toml wm --corner C --samples 200``, schematic.) Hold at 0.8 V and
-the half-selected write were checked again with the rsnm bench, which holds at least 348.8 mV at
-every corner.
+(``signoff sim signoff/gundar.toml wm --corner C --samples 200``, schematic.) The half-selected
+write was checked again with the rsnm bench, which holds at least 348.8 mV at every corner. That
+bench runs the cell at 1.08 V, so it did not check hold at 0.8 V. Hold on the retention rail is
+checked with mismatch by the retention bench and its row retention_hold in signoff/bitcell.toml (see
+"Latch solved from scratch at every point of a DC sweep" below).
 
 Write modes compared
 --------------------
@@ -344,3 +346,130 @@ signoff/gundar.toml sleep`, extracted array). The row was met both times, but it
 on a figure that was partly the start-up. The access and power benches had the same start, so
 `benches/gen_stimulus.py` now writes the checkerboard .ic into all three stimulus files. The read
 access at ss_000C_1v08 and 0 C moved from 12.405 to 12.377 ns.
+
+Floating ground in the first retention deck
+-------------------------------------------
+
+The first retention deck named the cell's VSS port but never tied that net to ground, so the
+sources and bodies of every NMOS floated. At sf_000C_1v08 qb sat at 0.31 V while q held 0.8 V,
+which no cell in sleep does. The deck now drives VSS from a source of its own, and the deck test
+looks for that line.
+
+Latch solved from scratch at every point of a DC sweep
+------------------------------------------------------
+
+The first retention bench copied the cell with the rsnm bench's noise sources in series with the
+latch gates and swept the noise in DC, up from -VRET for a stored 1 and down from +VRET for a
+stored 0. Each sweep so started where the cell has a single state and was meant to follow that
+state to its flip. Run by hand it gave 248 mV at sf_000C_1v08 and 85 C. Under signoff the same
+deck at sf_000C_1v08 lost the stored 1 at -234 mV, a level of noise that helps it, found it again
+further up, and logged more than a thousand rounds of gmin stepping. The bench's own check (a
+value that flips back is an error) stopped the run.
+
+signoff's ngspice init sets HSPICE compatibility (``ngbehavior=hsa``), and in that mode ngspice
+solves every point of a DC sweep from scratch instead of starting from the point before. A latch
+inside its bistable range then lands on any of its three solutions, the metastable one included.
+We kept signoff's init and changed the method. The bench now cuts the latch loop in its copy of
+the cell, sweeps both halves together as two separate inverters, whose every point has a single
+solution, and takes the hold margin from the butterfly. Moving the curve of one inverter by
+(vn, vn) against the other is exactly what the two series sources do, so the figure is Seevinck's
+noise margin. The tests hold the two methods together on the schematic cell at tt and 85 C,
+outside compatibility mode, where the DC sweep of the closed latch flips within 2 mV of the
+butterfly's figure. Each sample costs 0.7 s of CPU through signoff.
+
+The sleep-current row added the rails with their signs
+------------------------------------------------------
+
+The sleep bench printed -(IVDD + IVRET). At ff_085C_1v32 the 60 um standard-threshold rail select
+leaked more from VDD into the array rail than the array draws, so VDDA sat above VRET and pushed
+current back into it. The row then read 0.706 uA where the two rails drew 0.833 uA in magnitude
+(VDD 0.769 uA, VRET -0.064 uA, CLK running, sleep bench on the earlier netlist). A retention
+regulator that can only source would have been pushed up by that current. The bench now prints
+each rail as drawn current (ivdd_ua, and ivret_ua positive when VRET sources) and judges the sum
+of the magnitudes, and the row vret_sourcing holds VRET's current at zero or above at
+ff_085C_1v32. With the rail select on high-threshold PMOS (below), VRET sources at every corner.
+
+Most of the sleep current was leakage of short standard PMOS and the clock gate
+-------------------------------------------------------------------------------
+
+The breakdown bench (``make sleep-breakdown``) put each block and device group of the sleeping
+macro on a supply of its own. At ff_085C_1v32 with CLK running, on the earlier netlist, the two
+header stages drew 0.536 uA with VDDP held at 0 V, the rail select 0.080 uA, their drivers and the
+clamp inverters 0.123 uA, and the sequencer's clock gate 0.141 uA. At 1.32 V and 85 C a 0.15 um
+standard PMOS of the fast corner leaks about 10 nA/um, while the NMOS and the kit cells (which use
+high-threshold PMOS) leak well under a hundredth of that. The header stages and the rail select are now
+high-threshold PMOS, and so are the PMOS of the power block's gates that sit off through sleep
+(xnr, xdv1, xdr2, xic1, xic3). The clock gate's internal clock nodes toggled with CLK even while
+it was closed, so CLK now enters through an OR gate that parks the gate's input high once the gate
+has latched a 0 (see the sequencer's header comment).
+
+A high-threshold um of PMOS carries a third of a standard one
+-------------------------------------------------------------
+
+The first high-threshold rail select and header were sized from a device bench on the kit's binned
+ngspice library, run without the start-up file that signoff writes (``set ngbehavior=hsa``). It
+gave a 4 um high-threshold PMOS 78% of a standard one's current at ff, 85 C and 50 mV of drop, so
+both devices were drawn twice as wide (120 um). The inrush bench at ff_085C_1v32 then showed the
+array rail 139 mV down during the read, against 107 mV before. Signoff simulates the kit's
+continuous models with that start-up file, and there 120 um of high-threshold PMOS in 5 um fingers
+passes 0.43 mA at 50 mV against 0.63 mA for the 60 um standard device at ff and 85 C, a third per
+um, and 0.41 of a standard um at ss and 0 C. The rail select and the strong header stage are now
+180 um and the weak stage 10 um, and the inrush bench gives 101.8 mV of droop at ff_085C_1v32. A
+device bench outside signoff must use the same models and start-up file.
+
+WAKE's bound ran through the clock entry into the tree
+------------------------------------------------------
+
+With the OR gate ahead of the clock gate, the stock flow's first timing after clock-tree synthesis
+reported -4.99 ns at a clock-tree load cell. WAKE's 5 ns bound (set_max_delay from WAKE) followed
+WAKE through the OR gate's enable input and down the clock tree, and OpenROAD's repair_timing then
+stopped with a segmentation fault while trying to mend that path. The enable only changes while
+CLK is high or with WAKE, which the clock gate's latch resolves, so the constraints now declare a
+false path through the OR gate's output. seq_flow then passed with no violation, a worst setup
+slack of 0.321 ns (WAKE into the clock gate's enable, slow corner) and a worst hold slack of
+0.304 ns (fast corner).
+
+The synthesis check named the clock entry without its module
+------------------------------------------------------------
+
+The new check in ``scripts/synth_seq.tcl`` that there is exactly one OR gate called clock_entry
+first matched nothing, because Yosys reads a bare name in a selection as a module. It now selects
+``*/clock_entry``.
+
+The sequencer returns CLK's charge to VDD in sleep
+--------------------------------------------------
+
+With the clock entry parked, the sequencer's sleep current with CLK running is so small that the
+charge which CLK's edges couple through the OR gate's input into VDD shows. The model bench's
+block run at tt_025C_1v20 read -0.27 nA for the sequencer and stopped, because it checks that every
+block draws from its rail. The model bench now counts a sequencer that returns less than 1 nA in
+sleep as drawing nothing, and the breakdown allows the same 1 nA back from its clock-entry group.
+In the breakdown the input pins, with the control block's periphery rail held at 0 V, also push a
+fraction of a nanoampere into that rail from their drivers. Their figure is printed with its sign
+and counted in neither rail.
+
+Retention voltage read across the knee
+--------------------------------------
+
+The first search for a cell's data-retention voltage took the margin at every 20 mV of VRET and
+placed the crossing on the line between the last level that failed and the first that held. Below
+the retention voltage the margin does not go negative but stays within microvolts of zero, because
+neither inverter swings any more, and above it the margin rises almost linearly. The line across
+that knee put the nominal cell at fs_085C_1v08 and 85 C at 163 mV, where a 5 mV grid gave 171 mV.
+The search now extends the line through the two lowest levels that hold down to 1 mV of margin,
+which gives 172 mV there, and counts a level as held only from 1 mV up, since the flat tail
+takes either sign. A direct run of the retention bench at 420 and 440 mV with the same 200 seeds at
+sf_000C_1v08 and 0 C agreed with the search seed by seed.
+
+A high-threshold Q driver slowed the read
+-----------------------------------------
+
+Once the header and the rail select were cut, the four Q pin drivers and the Q isolation drew
+0.103 uA of the 0.142 uA left at ff_085C_1v32 in sleep, because Q sits low and each driver's 2 um
+PMOS is off. The same inverter with a high-threshold PMOS brought the sleep bench there to
+0.041 uA, but the access bench at 0 C (extracted array) then gave 13.73 ns at ss_000C_1v08 against
+12.38 ns, and 16.29 ns at sf_000C_1v08 against 14.53 ns, since Q rose 4.3 ns after SAE. The Q
+drivers keep their standard PMOS. A wider high-threshold PMOS would load the isolation gate and
+slow the clamp path, whose row is at 1.91 ns of 2 ns at sf_000C_1v08, so the Q path needs a change
+of its own. The READY driver, which no read waits for, kept its high-threshold PMOS (25.2 nA to
+0.02 nA in the breakdown).

@@ -151,8 +151,8 @@ and short decks were run on it.
      - Pull-ups with a 0.35 um channel, the access stack widened (PGL1 0.84 um, SWL and PGL2 0.64
        um) and PDL at 2.0 um to keep the half-select ratio.
      - wm at ss_000C_1v08, 200 seeds (write_margin): 239.2 mV. Recorded wm at fs_085C_1v08, 200
-       seeds: 167.7 mV. rsnm at every corner for hold and half-select. The pattern at
-       fs_085C_1v08 without bypass: no error.
+       seeds: 167.7 mV. rsnm at every corner for the half-selected write, and retention_hold
+       for hold at 0.8 V. The pattern at fs_085C_1v08 without bypass: no error.
    * - R2
      - The corner comments had the skews backwards: the kit's sf section is fast NMOS and slow
        PMOS, and fs slow NMOS and fast PMOS.
@@ -206,3 +206,76 @@ and short decks were run on it.
      - serious
      - No bench uses bypass, and every figure was made again without it.
      - every bench, in CI
+
+Review of the finished specification
+------------------------------------
+
+The whole macro was read again once every row of the specification was met, with the sense
+amplifier's offset rerun in both latch states, the write margin at fs_085C_1v08 with 200 seeds,
+the write path's timing from a copy of the access bench, and each rail of the sleep bench. A
+finding marked open stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R9
+     - The sense amplifier's offset depends on the last read, because the output latch's gates
+       hang on OUT and OUTN (seed 1 at fs_085C_1v08: -3.5 mV with the latch at 0, -37.5 mV with
+       it at 1). The SAE chain is PMOS-limited, so SAE comes 4.4 ns after the 120 mV split at
+       sf_000C_1v08 and only 0.18 ns after it at fs_085C_1v08.
+     - serious
+     - open
+     - open (pending review_R9)
+   * - R10
+     - No periphery net carries a wire load. Read access at sf_000C_1v08 and 0 C (14.53 ns) and
+       clamp_q_low at sf_000C_1v08 (1.92 ns) sit close to their limits without them.
+     - serious
+     - open
+     - open (pending review_R10)
+   * - R11
+     - The write drivers turn on 0.77 ns before the precharge turns off at ss_000C_1v08, and
+       the write margin is measured with the undriven bitline held by an ideal source.
+     - minor
+     - open
+     - open (pending review_R11)
+   * - R12
+     - Retention at 0.8 V was never checked with mismatch, and a design note claimed the rsnm
+       bench had checked hold at 0.8 V, although it runs at 1.08 V.
+     - serious
+     - A retention bench of its own, and the note corrected.
+     - retention_hold in signoff/bitcell.toml: hold noise margin of the extracted cell in its
+       sleep state, 200 seeds at every corner, 0 and 85 C, at least 100 mV of mean minus 3
+       sigma. The lowest is 204.7 mV at sf_000C_1v08 and 0 C. Recorded at 0.76 V (186.9 mV
+       there) and the data-retention voltage of each corner, at most 438.5 mV (datasheet, Data
+       retention).
+   * - R13
+     - The sleep-current row added the two rails with their signs, and VRET sank 0.064 uA at
+       ff_085C_1v32 because the rail select leaked VDD into the array rail.
+     - minor
+     - The sleep bench prints each rail and the row takes the sum of the magnitudes. The header
+       stages and the rail select are high-threshold PMOS, three times as wide (XMSV leaks 0.1
+       nA at ff_085C_1v32 and 85 C), the power block's gates that sit off in sleep and the READY
+       driver take high-threshold PMOS, and CLK reaches the sequencer's clock gate through an OR
+       gate that is parked once the gate has closed.
+     - sleep_current and vret_sourcing (VRET at least 0 uA) at ff_085C_1v32: 0.142 uA, VRET
+       sourcing 0.030 uA (schematic periphery, extracted array). The breakdown and every corner
+       at 0 and 85 C, CLK running and stopped, are recorded in the datasheet. ``make inrush``
+       after the change: 1.49 mA at E2 and 101.8 mV of read droop at ff_085C_1v32.
+   * - R14
+     - The 0.9 V stretch row fails (1 error in the last run) and was not listed.
+     - serious
+     - Listed as pattern_0v9 in the pending list until it passes. The cause is still open.
+     - open (pending pattern_0v9)
+   * - R15
+     - The README did not open with the block diagram and the results, and a reset while awake
+       drops the header, rail select and clamps in one step, which nothing covered.
+     - minor
+     - The README opens with what the macro is, its block diagram and the results table. The
+       datasheet states that RST_N is asserted only at power-up or while the macro sleeps.
+     - none needed (no bench runs a reset while awake, as the datasheet says)

@@ -2,7 +2,9 @@
 // synchroniser, then the FSM turns on the weak header and the VDD rail select,
 // then the strong header, and finally releases the clamps. It undoes this in
 // reverse order when WAKE falls. The sequencer runs on a gated copy of CLK, and
-// every output comes from a flop or from a hazard-free OR of flops.
+// every output comes from a flop or from a hazard-free OR of flops. In sleep an
+// OR gate holds the clock gate's input high, so a running CLK toggles nothing
+// but that gate's one input.
 //
 // Edges are rising CLK edges unless noted. E1 is the first one after WAKE rises,
 // J the last one before WAKE falls.
@@ -54,6 +56,8 @@ module gundar_seq (
   logic   sync2_held;
   logic   armed;
   logic   gate;
+  logic   entry_open;
+  logic   entry_clock;
   logic   gated_clock;
   logic   early_power;
 
@@ -62,8 +66,27 @@ module gundar_seq (
   // entry and armed is set again before it stops.
   assign gate = WAKE | sync1 | sync2 | (state != SLEEP);
 
+  // clock entry
+  // A closed clock gate still draws 0.14 uA at the fast hot corner
+  // from its internal clock nodes, so an OR gate parks its CLK input high once
+  // the gate has closed. entry_open takes gate at a rising edge, so the entry
+  // shuts while CLK is high, one edge after the gate latched its 0, and GCLK
+  // stays low. WAKE reopens it at once through gate; a WAKE that lands right at
+  // a CLK edge can then give the same runt as the clock gate's own latch. Reset
+  // sets entry_open, so the gate latches WAKE and the entry shuts one edge later.
+  sky130_fd_sc_hd__or2_1 clock_entry (
+    .A (CLK),
+    .B (!(gate | entry_open)),
+    .X (entry_clock)
+  );
+
+  always_ff @(posedge entry_clock or negedge RST_N) begin
+    if (!RST_N) entry_open <= 1'b1;
+    else        entry_open <= gate;
+  end
+
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
-    .CLK  (CLK),
+    .CLK  (entry_clock),
     .GATE (gate),
     .GCLK (gated_clock)
   );

@@ -29,6 +29,7 @@ SOURCES = {
     "seq_reset": "kit-cell netlist, Icarus",
     "seq_flow": "stock OpenROAD flow, kit Liberty",
     "array_split": "extracted array",
+    "retention": "extracted cell",
 }
 
 

@@ -46,6 +46,7 @@ hierarchy -check -top gundar_seq
 check -assert
 select -assert-none {t:$*}
 select -assert-count 1 t:sky130_fd_sc_hd__dlclkp_1
+select -assert-count 1 t:sky130_fd_sc_hd__or2_1 */clock_entry %i
 
 # write
 # Short cell and net names, the same in both netlists.

@@ -120,6 +120,19 @@ def test_current_of_the_wrong_sign_fails():
         bench.sleep_figures(values, 1.2)
 
 
+def test_sequencer_returning_clock_charge_counts_as_zero():
+    values = sleep_values()
+    values["i_seq_sleep"] = 3e-10
+    assert bench.sleep_figures(values, 1.2)["i_sleep_seq_ua"] == 0.0
+    values["i_seq_sleep"] = 3e-9
+    with pytest.raises(BenchError, match="i_seq_sleep"):
+        bench.sleep_figures(values, 1.2)
+    values["i_seq_idle"] = 3e-10
+    values["i_seq_sleep"] = -1e-7
+    with pytest.raises(BenchError, match="i_seq_idle"):
+        bench.sleep_figures(values, 1.2)
+
+
 def test_sequencer_not_awake_fails():
     values = sleep_values()
     values["seq_ready"] = 0.0

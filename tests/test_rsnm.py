@@ -168,6 +168,17 @@ def test_stale_measure_raises():
         rsnm.read_trials(trial("read", 1, 0.4, 1, 1e9, 1e9), VDD)
 
 
+def test_margins_of_one_stored_value():
+    # the cell holding 1 survives up to the ceiling, which leaves its bracket open, while the one
+    # holding 0 closes a lower one
+    log = "".join(trial("read", 1, volts / 1e3, 1, 1.08, 0) for volts in (512, 768, 1020))
+    log += "".join(trial("read", 0, volts / 1e3, survived, q, qb) for volts, survived, q, qb in
+                   ((1020, 0, 1.08, 0), (500, 1, 0, 1.08), (504, 0, 1.08, 0)))
+    assert rsnm.margins(log, VDD, cases=("read",)) == {"read": 500}
+    with pytest.raises(rsnm.BenchError, match="not closed"):
+        rsnm.margins(log, VDD, cases=("read",), stored=(1,))
+
+
 def test_missing_case_raises():
     log = (CASES / "rsnm_trials.log").read_text()
     with pytest.raises(rsnm.BenchError, match="no trial of hsw"):
@@ -178,20 +189,28 @@ def test_missing_case_raises():
 
 # deck and control section
 
-def test_control_section_bisects_to_the_step():
-    lines = rsnm.control_lines(VDD, 1)
+def test_control_section_bisects_the_first_stored_value():
+    lines = rsnm.control_lines(VDD)
+    stripped = [line.strip() for line in lines]
     assert lines[0] == ".control" and lines[-1] == ".endc"
-    assert "let hi = 1.024" in lines
-    assert any(re.fullmatch(r"\s*while hi - lo gt 0\.00401", line) for line in lines)
+    assert "let width = 1.024" in stripped and "let rung = count / 2" in stripped and "let rung = 98" in stripped
+    assert any(re.fullmatch(r"\s*while width gt 0\.00401", line) for line in lines)
     assert sum("echo rsnm_trial read 1" in line for line in lines) == 2
     assert sum("echo rsnm_trial hsw 1" in line for line in lines) == 2
+    assert 'set bound_read = "$&kept"' in lines and 'set bound_hsw = "$&kept"' in lines
 
 
-def test_control_section_starts_at_the_bound():
-    lines = rsnm.control_lines(VDD, 0, {"read": 488, "hsw": 396})
-    assert "let mid = 0.488" in lines and "let mid = 0.396" in lines
-    assert "  let hi = 0.396" in lines
+def test_control_section_starts_the_second_stored_value_at_the_bound():
+    lines = rsnm.control_lines(VDD)
+    stripped = [line.strip() for line in lines]
+    reset = lines.index("reset")
+    assert lines[reset - 2:reset] == ["alterparam q_start=0", "alterparam qb_start=1.08"]
+    assert lines.index('set bound_hsw = "$&kept"') < reset < lines.index("let mid = $bound_read")
+    assert "let mid = $bound_hsw" in lines and "let width = $bound_hsw" in stripped
+    assert "let rung = count - 1" in stripped
+    assert sum("echo rsnm_trial read 0" in line for line in lines) == 3
     assert "let level = -1 * mid" in lines
+    assert lines[-2:] == ["echo rsnm_done", ".endc"]
 
 
 def test_stimulus_of_each_case():
@@ -204,12 +223,167 @@ def test_stimulus_of_each_case():
     assert read[2] == hsw[2] == "alter @vpren[pwl] = [ 0 1.08 1n 1.08 1.1n 0 ]"
 
 
-@pytest.mark.parametrize("stored, q, qb", [(1, "1.08", "0"), (0, "0", "1.08")])
-def test_deck_starts_the_cell_in_its_stored_value(stored, q, qb):
-    text = rsnm.deck(Path("header.spice"), Path("cells.spice"), (CASES / "rsnm_cell.spice").read_text(), VDD, stored)
-    assert f".ic v(xcell.q)={q} v(xcell.qb)={qb}" in text.splitlines()
-    assert text.splitlines()[0].startswith("GUNDAR")
+def test_deck_starts_the_cell_holding_one():
+    text = rsnm.deck(Path("header.spice"), Path("cells.spice"), (CASES / "rsnm_cell.spice").read_text(), VDD)
+    lines = text.splitlines()
+    assert ".param q_start=1.08 qb_start=0" in lines
+    assert ".ic v(xcell.q)={q_start}" in lines and ".ic v(xcell.qb)={qb_start}" in lines
+    assert lines[0].startswith("GUNDAR")
     assert "bypass" not in text
+
+
+# the searches, run in ngspice with a stand-in for the transient
+
+def printed(volts):
+    """A level in mV as the log gives it: six digits from ngspice, read back to 1 uV."""
+    return round(float(f"{volts:.6g}") * 1e3, 3)
+
+
+def bisection_levels(bound):
+    """{step: level} of every mid that bisecting from 0 to bound can try, with the bisection's sums."""
+    count, width = 1, bound
+    while width > rsnm.TOLERANCE:
+        count, width = 2 * count, width / 2
+    levels = {0: 0.0, count: bound}
+    span = count
+    while span > 1:
+        for rung in range(span // 2, count, span):
+            levels[rung] = (levels[rung - span // 2] + levels[rung + span // 2]) / 2
+        span //= 2
+    return levels
+
+
+def bisected(bound, threshold):
+    """The level in mV that bisecting from 0 to bound keeps for a cell that survives every level up to
+    threshold, or None if it survives none."""
+    lo, hi = 0.0, bound
+    while hi - lo > rsnm.TOLERANCE:
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if mid <= threshold else (lo, mid)
+    return printed(lo) if lo > 0 or threshold >= 0 else None
+
+
+def bisection_lines(case, stored, vdd, stop, check):
+    """The bisection from 0 to the ceiling that the bench ran before its search, as reference."""
+    trial = ["  " + line for line in rsnm.trial_lines(case, stored, vdd, stop, check)]
+    return ["let lo = 0", "let hi = 1.024", "while hi - lo gt 0.00401", "  let mid = (lo + hi) / 2", *trial,
+            "  if $verdict", "    let lo = mid", "  else", "    let hi = mid", "  end", "end",
+            "if lo eq 0", "  let mid = 0", *trial, "end"]
+
+
+def stand_in(case, stored, vdd, stop, check, threshold="threshold"):
+    """Trial lines for a cell that survives every level up to the vector threshold."""
+    held, lost = ("survived", "(1 - survived)") if stored else ("(1 - survived)", "survived")
+    return [f"let survived = mid le {threshold}", 'set verdict = "$&survived"',
+            f"let q_end = {held} * {vdd:g}", f"let qb_end = {lost} * {vdd:g}",
+            f"echo rsnm_trial {case} {stored} $&mid $verdict $&q_end $&qb_end"]
+
+
+def searched(tmp_path, monkeypatch, thresholds, search):
+    """{threshold: (levels tried in mV, level kept in mV or None)} of the control lines that search()
+    gives, run in ngspice for a cell that survives every level up to each threshold."""
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+
+    monkeypatch.setattr(rsnm, "trial_lines", stand_in)
+    lines = ["search with a stand-in trial", "V1 a 0 1", "R1 a 0 1", ".control"]
+    for threshold in thresholds:
+        lines += [f"let threshold = {threshold}", "echo rsnm_case", *search()]
+    lines += ["echo rsnm_done", "quit", ".endc", ".end"]
+    tmp_path.mkdir(exist_ok=True)
+    log = rsnm.simulate(tmp_path, "\n".join(lines) + "\n", "search")
+    results = {}
+    for threshold, block in zip(thresholds, log.split("rsnm_case\n")[1:]):
+        trials = rsnm.read_trials(block, VDD)["read"]
+        passed = [mv for _, mv, survived in trials if survived]
+        results[threshold] = ([mv for _, mv, _ in trials], max(passed) if passed else None)
+    return results
+
+
+def descent(bound):
+    return lambda: ["set bound = 0.488", *rsnm.descent_lines("read", 0, VDD, 14, 13.5, bound)]
+
+
+def test_search_without_a_start_is_the_bisection(tmp_path, monkeypatch):
+    thresholds = [-0.01, 0.0021, 0.3999, 0.4, 0.6, 1.1]
+    old = searched(tmp_path / "old", monkeypatch, thresholds, lambda: bisection_lines("read", 1, VDD, 14, 13.5))
+    new = searched(tmp_path / "new", monkeypatch, thresholds, lambda: rsnm.search_lines("read", 1, VDD, 14, 13.5, "1.024"))
+    assert new == old
+    assert old[0.4] == ([512, 256, 384, 448, 416, 400, 408, 404], 400)
+
+
+@pytest.mark.parametrize("start, tried", [
+    ("100", [400, 404, 412, 408]),
+    ("103", [412, 408, 400, 404]),
+])
+def test_search_from_a_start_both_ways(tmp_path, monkeypatch, start, tried):
+    search = lambda: rsnm.search_lines("read", 1, VDD, 14, 13.5, "1.024", start)  # noqa: E731
+    results = searched(tmp_path, monkeypatch, [0.4059, 0.0021, 1.1], search)
+    assert results[0.4059] == (tried, 404)
+    assert results[0.0021][1] == 0
+    assert results[1.1][1] == 1020
+
+
+def test_descent_ends_where_the_bisection_does(tmp_path, monkeypatch):
+    thresholds = [0.0, 0.1, 0.2476, 0.4079, 0.4079375, 0.45, 0.4841, 0.4842, 0.487, 0.5]
+    results = searched(tmp_path, monkeypatch, thresholds, descent("$bound"))
+    levels = {printed(level) for level in bisection_levels(0.488).values()}
+    for threshold in thresholds:
+        tried, kept = results[threshold]
+        assert kept == (488 if threshold >= 0.488 else bisected(0.488, threshold)), threshold
+        assert set(tried) <= levels
+
+
+def test_bisection_levels_round_both_ways():
+    # the step at 461.3125 mV prints as 461.313 and the one at 484.1875 mV as 484.187, so a search
+    # must compute each level as the bisection does
+    levels = bisection_levels(0.488)
+    assert printed(levels[121]) == 461.313 and printed(levels[127]) == 484.187
+
+
+def test_descent_known_trials(tmp_path, monkeypatch):
+    # 0.4842 V survives, one step of 3.8125 mV under the bound
+    results = searched(tmp_path, monkeypatch, [0.4842, 0.4079375, 0.5], descent("$bound"))
+    assert results[0.4842] == ([488, 484.187], 484.187)
+    assert results[0.4079375][0] == [488, 484.187, 480.375, 472.75, 457.5, 427, 366, 396.5, 411.75, 404.125, 407.937]
+    assert results[0.4079375][1] == bisected(0.488, 0.4079375)
+    assert results[0.5] == ([488], 488)
+
+
+def test_descent_tries_zero_last(tmp_path, monkeypatch):
+    results = searched(tmp_path, monkeypatch, [-0.01, 0.001], descent("$bound"))
+    tried = [488, 484.187, 480.375, 472.75, 457.5, 427, 366, 244, 122, 61, 30.5, 15.25, 7.625, 3.812, 0]
+    assert results[-0.01] == (tried, None)
+    assert results[0.001][0][-1] == 0 and results[0.001][1] == 0
+
+
+@pytest.mark.parametrize("bound, count", [("0.008", 2), ("0.004", 1), ("0", 1)])
+def test_descent_on_a_short_grid(tmp_path, monkeypatch, bound, count):
+    search = lambda: rsnm.descent_lines("read", 0, VDD, 14, 13.5, bound) + ["echo rsnm_count $&count"]  # noqa: E731
+    results = searched(tmp_path, monkeypatch, [-0.01, 0.0041], search)
+    assert results[0.0041][1] == (4 if bound == "0.008" else float(bound) * 1e3)
+    assert results[-0.01][0][-1] == 0 and results[-0.01][1] is None
+    assert f"rsnm_count {count}" in (tmp_path / "search.log").read_text()
+
+
+@pytest.mark.parametrize("levels, expected", [
+    ({"read 1": 0.4921, "read 0": 0.5, "hsw 1": 0.389, "hsw 0": 0.3801}, {"read": 492, "hsw": bisected(0.388, 0.3801)}),
+    ({"read 1": 0.4921, "read 0": 0.4899, "hsw 1": 0.389, "hsw 0": 0.389}, {"read": bisected(0.492, 0.4899), "hsw": 388}),
+])
+def test_control_section_hands_the_bound_over(tmp_path, monkeypatch, levels, expected):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    monkeypatch.setattr(rsnm, "trial_lines", lambda case, stored, *rest: stand_in(case, stored, *rest, f"threshold_{case}_{stored}"))
+    lines = ["control section with a stand-in trial", ".param q_start=1.08 qb_start=0", "V1 a 0 {q_start}", "R1 a 0 1",
+             *[f"V{name} {name} 0 pwl(0 0)" for name in ("rdstart", "wren", "pren")],
+             ".control", *[f"let threshold_{name.replace(' ', '_')} = {level}" for name, level in levels.items()]]
+    lines += [*rsnm.control_lines(VDD)[1:-1], "quit", ".endc", ".end"]
+    log = rsnm.simulate(tmp_path, "\n".join(lines) + "\n", "control")
+    trials = rsnm.read_trials(log, VDD)
+    first = {case: next(trial for trial in trials[case] if trial[0] == 0) for case in rsnm.CASES}
+    assert first == {"read": (0, 492, levels["read 0"] >= 0.492), "hsw": (0, 388, levels["hsw 0"] >= 0.388)}
+    assert [mv for stored, mv, _ in trials["hsw"] if stored] == [392, 388]
+    assert rsnm.margins(log, VDD) == pytest.approx(expected, abs=1e-3)
 
 
 # failures of the command
@@ -269,6 +443,6 @@ def test_nominal_run(tmp_path):
     # without mismatch both stored values give the same bracket, and the half-selected write,
     # with the bitline pulling on the low node, is the weaker case
     for case in rsnm.CASES:
-        trials = rsnm.read_trials((tmp_path / "rsnm_q0.log").read_text(), VDD)[case]
+        trials = rsnm.read_trials((tmp_path / "rsnm.log").read_text(), VDD)[case]
         assert (0, result[case], True) in trials
     assert 100 < result["hsw"] < result["read"] < VDD * 1e3 / 2 + 50

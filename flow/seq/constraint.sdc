@@ -32,6 +32,13 @@ set_input_delay 0 -clock clk [get_ports WAKE]
 set_false_path -hold -from [get_ports WAKE]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports WAKE]
 
+# clock entry
+# The OR gate ahead of the clock gate passes CLK to it. Its other input changes
+# only while CLK is high (it comes from flops of the rising edge) or with WAKE,
+# which the clock gate's latch resolves, so no data path runs through its output
+# into the tree. Without this, WAKE's 5 ns bound reached the leaves of the tree.
+set_false_path -through [get_pins clock_entry/X]
+
 # derate
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

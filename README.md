@@ -7,11 +7,103 @@ bit interleaving, organised as 64 words of 4 bits. A read pulses the cells' colu
 and CR) off, so the storage nodes never see the bitline, and a write sets CL and CR from the data
 so that the side that must rise loses its pull-down.
 
+In sleep the macro draws 0.142 uA from VDD and VRET together at ff_085C_1v32 with CLK running (sleep
+bench, schematic periphery and extracted array), against 0.83 uA before its header and rail select
+took high-threshold devices. 256 of the kit's latches on an always-on 1.32 V rail leak 0.035 uA
+there, and the four Q pin drivers are most of the difference (datasheet, Sleep current).
+
 Every block is a SPICE subcircuit of sky130_fd_pr devices in `cells/`, except the input latches
 and the wake-up sequencer, which are kit standard cells (the sequencer is synthesised from
 `rtl/gundar_seq.sv`).
 
-The datasheet (`doc/datasheet.md`) gives the block diagram, the pins, the operating conditions,
+## Block diagram
+
+```
+              VDD ──────────────┬──────────────────────────┬────────── VRET
+                                │                          │
+ WAKE, RST_N ──> gundar_seq ──> gundar_power: header VDD->VDDP, rail select VDD|VRET -> VDDA
+ CLK ─────────┬─────────────────────────────────────────────────────────────
+              v
+ CE WE A D ─> gundar_ctrl ──> RA ──> gundar_rowdec ──> RWL[15:0] WWL[15:0] ─┐
+ (latches     │  CLKB, CLKD    CA,DL ─> gundar_clcr ──> CL[15:0] CR[15:0] ──┤ (VDDA)
+ open while   │  PREN, RDSTART,  WREN     (pulse generator, column drivers) │
+ CLK is low)  └─────────────────────> gundar_column ──> BL/BLB[15:0] ───── gundar_array
+                                     (precharge, 4:1 mux, write drivers)  16 x 16 PNN-10T
+                                         │ SD/SDB[3:0]
+                                         v
+                                     gundar_sense ──> Q[3:0], READY (isolated by CLAMP)
+```
+
+VDDP is the gated periphery rail behind the two-stage PMOS header. VDDA is the array rail, which
+the rail select connects to VDD when awake and to VRET in sleep.
+
+## Results
+
+The table below is written by `make results-table` from the `spec/values.csv` files of a whole
+signoff run, and the same table stands in the datasheet. The array and the bitcell are simulated
+from their extracted layouts (capacitance only) and every other block from its schematic, so
+signoff reports the rows of signoff/gundar.toml as met on the schematic.
+
+<!-- results table, written by scripts/results_table.py; do not edit by hand -->
+Made by the clean-clone CI of commit 7e20c2a on 24 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5`, then `signoff run signoff/array.toml -j 5`), which ended SIGNOFF PASS for both.
+
+| Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 | Source |
+|---|---|---|---|---|---|---|---|
+| function_typical: pattern read errors at the typical corner | at most 0 | 0 |  |  |  |  | extracted array, schematic periphery |
+| pattern_errors: checkerboard and inverse row, read errors, extracted array | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
+| pattern_reads: words read and compared by the pattern | at least 68 | 72 | 72 | 72 | 72 | 72 | extracted array, schematic periphery |
+| half_select_kept: half-selected cells that lost their data during the pattern | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
+| pattern_0v9: pattern read errors at 0.9 V, 25 MHz, typical, 25 C | at most 0 (stretch) | 1 (0.9 V) |  |  |  |  | extracted array, schematic periphery |
+| read_access: read access from CLK to valid Q at 1.08 V, slow corner | at most 15 ns |  | 12.38 (0 C), 6.985 (85 C) |  |  |  | extracted array, schematic periphery |
+| read_snm: dynamic read SNM with the CL/CR pulse, mean minus 3 sigma at 1.08 V | at least 100 mV | 378.8 (1.08 V) | 386 (1.08 V) | 356.2 (1.08 V) | 381.1 (1.08 V) | 354.3 (1.08 V) | extracted cell, schematic drivers |
+| write_margin: write margin, mean minus 3 sigma at 1.08 V, slow corner, 0 C | at least 100 mV |  | 244.2 |  |  |  | extracted cell |
+| sa_offset: sense amplifier input offset, sigma, untrimmed | none (stretch) | 22.82 |  |  |  |  | schematic |
+| wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 210 | 199.4 | 212.3 | 202.4 | extracted array, schematic periphery |
+| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.706 |  |  | extracted array, schematic periphery |
+| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 66.61 |  |  |  |  | extracted array, schematic periphery |
+| model_access: read access of the model against the extracted transistors | at most 20 % | 3.24 | 0.0566 | 1.31 | 0.77 | 3.37 | model against the extracted macro |
+| seq_bench: failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  |  | RTL and model, Icarus |
+| seq_reset: unknown sequencer outputs after reset, Icarus | at most 0 | 0 |  |  |  |  | kit-cell netlist, Icarus |
+| seq_routed: routing and DRC violations of the sequencer after the stock flow | at most 0 | 0 |  |  |  |  | stock OpenROAD flow, kit Liberty |
+| seq_setup: worst setup slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.64 |  |  |  |  | stock OpenROAD flow, kit Liberty |
+| seq_hold: worst hold slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.293 |  |  |  |  | stock OpenROAD flow, kit Liberty |
+| clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.524 | 1.778 | 0.297 | 1.92 | 0.679 | extracted array, schematic periphery |
+| wake_wordline: highest RWL or WWL from sleep to the clamp release, periphery rail from 0 V, a write asked for | at most 100 mV |  | 10.52 | 24.21 |  |  | schematic, cells loaded from the cell netlist |
+| wake_cells_kept: cells of the four simulated rows whose data changed through the wake | at most 0 |  | 0 | 0 |  |  | schematic, cells loaded from the cell netlist |
+| bitline_split: RWL15 at 50% at its driver to a 120 mV split of BL15 and BLB15 at the column end, the column's other 15 cells holding the opposite data, worse of a read of 1 and of 0 | at most 0.6 ns | 0.168 | 0.581 | 0.0706 | 0.423 | 0.258 | extracted array |
+<!-- end of results table -->
+
+The mismatch rows use 200 fixed seeds on the extracted cell. In every seed the half-selected
+write is the lower case of the read SNM bench. The row pattern_0v9 is a stretch row and gates
+nothing, and the design notes give what is known of its misses. `signoff run signoff/array.toml`
+passed DRC and LVS of both cells. The four planted faults were each caught in that run:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| low_vt_header | the second header stage a low-threshold device | sleep_current, 4.14 uA against 1.5 uA at ff_085C_1v32 |
+| sae_chain_long_gates | the SAE chain's delay stages with 0.5 um gates | read_access, 15.48 ns against 15 ns at ss_000C_1v08 and 0 C |
+| ready_on_rising_edge | READY registered on the rising edge | seq_bench, 578 failures |
+| bitline_contact_one_side | the bitline contact on the left half of the cell only | LVS of the array |
+
+The clean-clone CI of commit 7e20c2a took 5,815 s (97 minutes) of wall time on 8 cores, with at
+most five whole-macro decks at once, and the machine used 18.3 GB at its peak. The spec check of
+`signoff/gundar.toml` took 78 minutes, its faults 9 minutes and `signoff/array.toml` about 8. Each
+run uses one thread, so its wall time is close to its CPU time:
+
+| Bench | Runs | Time |
+|---|---|---|
+| pattern | 6 | 33 to 50 minutes each (sf_000C_1v08 the longest) |
+| rsnm | 1,000 | about 4 s a sample |
+| sa_offset, wm | 200 each | about 9 minutes each in all |
+| model | 5 | 6 to 7 minutes each, 4 to 5 of them in the whole-macro read |
+| access | 2 | 5 to 6 minutes each |
+| sleep, power | 1 each | 5 and 6 minutes |
+| wake | 2 | 3 minutes each |
+| clamp | 5 | under 1 minute each |
+| seq_flow, seq_bench, seq_reset | 1 each | 86 s, and under 1 s each |
+| array_split (array configuration) | 5 | about 6 minutes each |
+
+The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions,
 power sequencing, timing, every row at every corner and the main curves.
 
 ## Drawn array
@@ -93,73 +185,7 @@ row catches it (15.48 ns against 15 ns at 0 C and 8.33 ns at 85 C in the faults 
 below). The model figure is from `signoff sim signoff/gundar.toml model --corner ss_000C_1v08` on a
 patched copy.
 
-## Results
-
-The table below is written by `make results-table` from the `spec/values.csv` files of a whole
-signoff run, and the same table stands in the datasheet. The array and the bitcell are simulated
-from their extracted layouts (capacitance only) and every other block from its schematic, so
-signoff reports the rows of signoff/gundar.toml as met on the schematic.
-
-<!-- results table, written by scripts/results_table.py; do not edit by hand -->
-Made by the clean-clone CI of commit 7e20c2a on 24 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5`, then `signoff run signoff/array.toml -j 5`), which ended SIGNOFF PASS for both.
-
-| Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 | Source |
-|---|---|---|---|---|---|---|---|
-| function_typical: pattern read errors at the typical corner | at most 0 | 0 |  |  |  |  | extracted array, schematic periphery |
-| pattern_errors: checkerboard and inverse row, read errors, extracted array | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
-| pattern_reads: words read and compared by the pattern | at least 68 | 72 | 72 | 72 | 72 | 72 | extracted array, schematic periphery |
-| half_select_kept: half-selected cells that lost their data during the pattern | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
-| pattern_0v9: pattern read errors at 0.9 V, 25 MHz, typical, 25 C | at most 0 (stretch) | 1 (0.9 V) |  |  |  |  | extracted array, schematic periphery |
-| read_access: read access from CLK to valid Q at 1.08 V, slow corner | at most 15 ns |  | 12.38 (0 C), 6.985 (85 C) |  |  |  | extracted array, schematic periphery |
-| read_snm: dynamic read SNM with the CL/CR pulse, mean minus 3 sigma at 1.08 V | at least 100 mV | 378.8 (1.08 V) | 386 (1.08 V) | 356.2 (1.08 V) | 381.1 (1.08 V) | 354.3 (1.08 V) | extracted cell, schematic drivers |
-| write_margin: write margin, mean minus 3 sigma at 1.08 V, slow corner, 0 C | at least 100 mV |  | 244.2 |  |  |  | extracted cell |
-| sa_offset: sense amplifier input offset, sigma, untrimmed | none (stretch) | 22.82 |  |  |  |  | schematic |
-| wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 210 | 199.4 | 212.3 | 202.4 | extracted array, schematic periphery |
-| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.706 |  |  | extracted array, schematic periphery |
-| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 66.61 |  |  |  |  | extracted array, schematic periphery |
-| model_access: read access of the model against the extracted transistors | at most 20 % | 3.24 | 0.0566 | 1.31 | 0.77 | 3.37 | model against the extracted macro |
-| seq_bench: failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  |  | RTL and model, Icarus |
-| seq_reset: unknown sequencer outputs after reset, Icarus | at most 0 | 0 |  |  |  |  | kit-cell netlist, Icarus |
-| seq_routed: routing and DRC violations of the sequencer after the stock flow | at most 0 | 0 |  |  |  |  | stock OpenROAD flow, kit Liberty |
-| seq_setup: worst setup slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.64 |  |  |  |  | stock OpenROAD flow, kit Liberty |
-| seq_hold: worst hold slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.293 |  |  |  |  | stock OpenROAD flow, kit Liberty |
-| clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.524 | 1.778 | 0.297 | 1.92 | 0.679 | extracted array, schematic periphery |
-| wake_wordline: highest RWL or WWL from sleep to the clamp release, periphery rail from 0 V, a write asked for | at most 100 mV |  | 10.52 | 24.21 |  |  | schematic, cells loaded from the cell netlist |
-| wake_cells_kept: cells of the four simulated rows whose data changed through the wake | at most 0 |  | 0 | 0 |  |  | schematic, cells loaded from the cell netlist |
-| bitline_split: RWL15 at 50% at its driver to a 120 mV split of BL15 and BLB15 at the column end, the column's other 15 cells holding the opposite data, worse of a read of 1 and of 0 | at most 0.6 ns | 0.168 | 0.581 | 0.0706 | 0.423 | 0.258 | extracted array |
-<!-- end of results table -->
-
-The mismatch rows use 200 fixed seeds on the extracted cell. In every seed the half-selected
-write is the lower case of the read SNM bench. The row pattern_0v9 is a stretch row and gates
-nothing, and the design notes give what is known of its misses. `signoff run signoff/array.toml`
-passed DRC and LVS of both cells. The four planted faults were each caught in that run:
-
-| Fault | Slip | Caught by |
-|---|---|---|
-| low_vt_header | the second header stage a low-threshold device | sleep_current, 4.14 uA against 1.5 uA at ff_085C_1v32 |
-| sae_chain_long_gates | the SAE chain's delay stages with 0.5 um gates | read_access, 15.48 ns against 15 ns at ss_000C_1v08 and 0 C |
-| ready_on_rising_edge | READY registered on the rising edge | seq_bench, 578 failures |
-| bitline_contact_one_side | the bitline contact on the left half of the cell only | LVS of the array |
-
-The clean-clone CI of commit 7e20c2a took 5,815 s (97 minutes) of wall time on 8 cores, with at
-most five whole-macro decks at once, and the machine used 18.3 GB at its peak. The spec check of
-`signoff/gundar.toml` took 78 minutes, its faults 9 minutes and `signoff/array.toml` about 8. Each
-run uses one thread, so its wall time is close to its CPU time:
-
-| Bench | Runs | Time |
-|---|---|---|
-| pattern | 6 | 33 to 50 minutes each (sf_000C_1v08 the longest) |
-| rsnm | 1,000 | about 4 s a sample |
-| sa_offset, wm | 200 each | about 9 minutes each in all |
-| model | 5 | 6 to 7 minutes each, 4 to 5 of them in the whole-macro read |
-| access | 2 | 5 to 6 minutes each |
-| sleep, power | 1 each | 5 and 6 minutes |
-| wake | 2 | 3 minutes each |
-| clamp | 5 | under 1 minute each |
-| seq_flow, seq_bench, seq_reset | 1 each | 86 s, and under 1 s each |
-| array_split (array configuration) | 5 | about 6 minutes each |
-
-### Bitcell sizes
+## Bitcell sizes
 
 | Devices | W/L (um) | Why |
 |---|---|---|
@@ -175,7 +201,7 @@ so the write is a contest of the pull-up against the access stack. The first cel
 devices, missed the write margin by a wide margin (about 30 mV of mean minus 3 sigma at
 ss_000C_1v08), and the design notes give the steps from there.
 
-### Recorded runs
+## Recorded runs
 
 These runs are too long or too special for CI, and each is a make target whose output goes to
 `build/records/`. Write-modes, vret-lead, inrush and crossings ran on the schematic before the
@@ -189,7 +215,11 @@ mismatch unless a sample count is given.
 |---|---|---|
 | `make write-modes` | wm_window (highest BLB that writes inside a 20 ns window), 30 seeds, Table 1's mode against WWL held low | ss_000C_1v08: 234.6 mV against 105.9 mV (mean minus 3 sigma). fs_085C_1v08: 165.5 mV against 29.5 mV. Table 1's mode is kept |
 | `make vret-lead` | power-up with VRET reaching 0.8 V while VDD is still 0 V | peak VRET current 0.043 mA at tt_025C_1v20 and 0.242 mA at ff_085C_1v32, 0.158 mA of it through one p+ junction of the rail select at ff |
-| `make inrush` | wake from a discharged periphery rail, then a read | ff_085C_1v32: 1.59 mA at E2, 0.33 mA at E3, VDDA 107 mV down during the read. ss_000C_1v08: 0.26 mA, 0.16 mA and 46 mV. No cell changed |
+| `make inrush` | wake from a discharged periphery rail, then a read | with the high-threshold header and rail select: ff_085C_1v32 1.49 mA at E2, 0.26 mA at E3, VDDA 101.8 mV down during the read. ss_000C_1v08: 0.20 mA, 0.24 mA and 34.0 mV. No cell changed. Before the change: 1.59 mA, 0.33 mA and 107 mV at ff |
+| `make sleep-breakdown` | each block of the sleeping macro on a supply of its own, CLK running and stopped, ff_085C_1v32 and tt_025C_1v20 | ff_085C_1v32, CLK running: 0.118 uA, 0.103 uA of it the Q pin drivers and Q isolation. tt_025C_1v20: 0.0018 uA. The datasheet gives every block |
+| `make sleep-corners` | the sleep bench at every corner, 0 and 85 C, CLK running and stopped | at most 0.142 uA (ff_085C_1v32, 85 C, CLK running), VRET sourcing at every point. The datasheet gives every point |
+| `make sleep-checks` | wake and active power after a change to the header or the rail select | wake_wordline 11.1 mV at ff_085C_1v32 and 6.9 mV at ss_000C_1v08 with no cell changed, 67.45 uW at tt_025C_1v20 |
+| `make retention-records` | the retention bench at 0.8 V and at 0.76 V, and the data-retention voltage, 200 seeds at every corner, 0 and 85 C, extracted cell | at least 186.9 mV of mean minus 3 sigma at 0.76 V (sf_000C_1v08, 0 C), data-retention voltage at most 438.5 mV |
 | `make setup-hold` | setup and hold of A, D, CE and WE at the pins, one direction each | ss_000C_1v08: setup 3.22 to 4.18 ns (D the longest), hold 0.44 ns. ff_085C_1v32: setup 0.07 to 0.13 ns, hold 0.19 ns |
 | `make access-corners` | access at every corner, 0 and 85 C, extracted array | read access 2.15 to 14.53 ns (sf_000C_1v08 and 0 C the slowest), split at SAE 247 mV at fs_085C_1v08 and 85 C, 383 mV or more elsewhere |
 | `make datasheet-runs` | access at ss_000C_1v08, tt_025C_1v20 and ff_085C_1v32, sleep at ff_085C_1v32 and tt_025C_1v20, each at 0, 25, 50 and 85 C, and wm and rsnm with 200 seeds at ss_000C_1v08, extracted array and cell | the curves of the datasheet, drawn by `make datasheet-plots` (which needs matplotlib) into `doc/`, with every point in `doc/datasheet_curves.csv` |
@@ -233,4 +263,4 @@ table of this README and of the datasheet.
 | `benches/` | ngspice decks, their stimulus generators, the pattern check, the model bench and the sequencer's benches |
 | `signoff/` | the configuration, the locked limits and corners, and the pending list |
 | `tests/` | unit tests, the sequencer testbench, and their cases |
-| `doc/` | datasheet, design review and design notes, pictures |
+| `doc/` | datasheet, design review, design notes, attempts at open aims, pictures |

@@ -40,7 +40,7 @@ the rail select connects to VDD when awake and to VRET in sleep.
 | VRET | supply | retention rail, 0.8 V, never more than 0.3 V above VDD |
 | VSS | ground | |
 | CLK | input | 25 MHz, 50% duty, may run or stop in sleep |
-| RST_N | input | asynchronous reset of the sequencer, low active, leaves the macro asleep |
+| RST_N | input | asynchronous reset of the sequencer, low active, leaves the macro asleep, asserted only at power-up or in sleep |
 | WAKE | input | high requests the awake state, asynchronous to CLK |
 | CE, WE | input | access and write enables, taken at a rising CLK edge while READY is high |
 | A[5:0], D[3:0] | input | word address (A[5:2] row, A[1:0] word) and write data, latched at the rising edge |
@@ -73,8 +73,12 @@ power-up with VRET at 0.8 V and VDD at 0 V (`make vret-lead`, schematic) drew a 
 from VRET at ff_085C_1v32.
 
 RST_N low puts the sequencer in sleep: headers off, the array on VRET, wordlines clamped, CL and CR
-forced high and Q isolated. The macro leaves reset asleep and wakes only on WAKE. CLK may run
-through sleep, because only the sequencer's clock-gate cell sees it there.
+forced high and Q isolated. The macro leaves reset asleep and wakes only on WAKE. RST_N must be
+asserted only at power-up or while the macro sleeps, that is at least five CLK edges after WAKE
+fell. Asserted while the macro is awake, it turns the header off, moves the array to VRET and
+clamps the wordlines in one step, without the three-edge sleep entry, so an access in flight is
+lost. No bench runs a reset while the macro is awake. CLK may run
+through sleep, because only the OR gate at the sequencer's clock entry sees it there.
 
 ## Operation
 
@@ -179,6 +183,54 @@ Made by the clean-clone CI of commit 7e20c2a on 24 December 2026 (`make test`: `
 The mismatch rows (read_snm, write_margin, sa_offset) use 200 fixed seeds. The sense amplifier
 has no trim, and its offset is given untrimmed.
 
+## Data retention
+
+In sleep the array sits on VRET. The column drivers hold CL and CR at VDDA, so both column switches
+conduct and each pull-down reaches its storage node. The clamps hold RWL and WWL at VSS, and the
+bitlines sit discharged at about 0 V because their precharge runs from the gated periphery rail.
+Each cell is then a plain cross-coupled latch whose high node is held up by a 0.42/0.35 um pull-up
+against the leakage of the off pull-down and of the read access device into the grounded bitline.
+
+VRET must stay within 5% of 0.8 V, that is 0.76 to 0.84 V. The hold margin rises with VRET, so
+retention was run at 0.8 V and at the low end, 0.76 V. Nothing was run at 0.84 V, the sleep current
+included.
+
+The hold margin is Seevinck's static noise margin of the cell in that state: the DC noise, in series
+with the latch gates and of the worse polarity, that flips it, taken for a stored 1 and a stored 0
+and the lower kept. The retention bench (`benches/retention.py`) takes it from the butterfly of the
+extracted cell, whose latch loop it cuts in a copy, with 200 fixed seeds. The row retention_hold of
+`signoff/bitcell.toml` holds mean minus 3 sigma at 0.8 V to at least 100 mV at every corner, at 0 and
+85 C. The data-retention voltage is the lowest VRET at which every one of the 200 seeds keeps both
+values against 1 mV of noise. The bench's search finds it for each seed from its margin at every
+20 mV of VRET between 60 and 700 mV, and the table gives the greatest over the seeds, with their
+mean in parentheses.
+
+| Corner | Temperature | Margin at 0.8 V: mean, sigma, mean minus 3 sigma (mV) | Margin at 0.76 V (mV) | Data-retention voltage (mV) |
+|---|---|---|---|---|
+| tt_025C_1v20 | 0 C | 298.3, 8.0, 274.5 | 281.5, 8.0, 257.6 | 353.1 (309.8) |
+| tt_025C_1v20 | 85 C | 308.3, 7.3, 286.4 | 292.5, 7.2, 270.9 | 181.6 (136.7) |
+| ss_000C_1v08 | 0 C | 311.7, 7.9, 288.0 | 294.0, 7.9, 270.2 | 381.0 (339.4) |
+| ss_000C_1v08 | 85 C | 319.5, 7.0, 298.5 | 303.5, 6.9, 282.9 | 179.5 (138.6) |
+| ff_085C_1v32 | 0 C | 283.4, 7.9, 259.6 | 267.2, 8.0, 243.3 | 322.3 (278.2) |
+| ff_085C_1v32 | 85 C | 295.9, 7.5, 273.5 | 280.3, 7.4, 258.1 | 196.7 (145.9) |
+| sf_000C_1v08 | 0 C | 229.2, 8.2, 204.7 | 211.6, 8.2, 186.9 | 438.5 (399.7) |
+| sf_000C_1v08 | 85 C | 243.0, 8.0, 219.0 | 227.2, 8.0, 203.2 | 317.2 (270.3) |
+| fs_085C_1v08 | 0 C | 350.5, 4.9, 335.9 | 332.3, 4.7, 318.2 | 306.3 (255.8) |
+| fs_085C_1v08 | 85 C | 343.0, 4.2, 330.4 | 324.1, 4.2, 311.5 | 265.8 (192.8) |
+
+All figures come from the extracted cell (capacitance only). The margins at 0.8 V are from
+`signoff sim signoff/bitcell.toml retention --corner` with all five corners `--at temp=0,85 --samples
+200 -j 2`, the run that `make retention-0v8` repeats. Those at 0.76 V are from `make retention-low`
+and the data-retention voltages from `make retention-drv`. Each target writes its table to
+`build/records/retention/`. The corner's own temperature is replaced by 0 and 85 C in each run.
+
+The margin is lowest with slow PMOS and fast NMOS in the cold (sf_000C_1v08 at 0 C), where it is
+204.7 mV of mean minus 3 sigma at 0.8 V and 186.9 mV at 0.76 V. The data-retention voltage is higher
+at 0 C than at 85 C at every corner, and highest at sf_000C_1v08 and 0 C, at 438.5 mV, which leaves
+the low end of VRET 320 mV above it. A direct run of the retention bench there with the same seeds
+(`--at vret=0.42,0.44`) agreed seed by seed. Every seed held at 440 mV (least margin 1.7 mV), and
+at 420 mV exactly the 18 seeds whose search gave more than 420 mV failed.
+
 ## Curves
 
 The curves are drawn by `scripts/datasheet_plots.py` from the runs of `make datasheet-runs`
@@ -206,6 +258,110 @@ At ss_000C_1v08 and 200 seeds, the write margin has a mean of 296.9 mV and a sig
 mean minus 3 sigma is 244.2 mV against 100 mV. The dynamic read SNM at 1.08 V has a mean of
 403.0 mV and a sigma of 5.7 mV (386.0 mV mean minus 3 sigma). Its bisection step is 4 mV, which
 is close to that sigma, so the sigma is known only roughly. It does not matter against 100 mV.
+
+
+## Sleep current
+
+In sleep the header and the rail select are off, the array sits on VRET through XMSR, and the
+wordline, CL/CR and Q clamps hold. What stays on VDD is the sequencer, the CLAMP buffer, the gate
+drivers of the power block, the Q isolation with the Q and READY pin drivers, and the leakage of the
+off header and rail select. VRET feeds the 256 cells and the CL/CR drivers. The header stages and
+the rail select are high-threshold PMOS (sky130_fd_pr__pfet_01v8_hvt), and so are the PMOS of the
+power block's gates that sit off through sleep. At 1.32 V and 85 C a 0.15 um standard PMOS of the
+fast corner leaks about 10 nA/um and a high-threshold one a few pA/um. The sequencer's
+clock reaches its clock gate through an OR gate that parks the gate's input high once the gate has
+closed, so CLK can run through sleep at no cost. A closed clock gate alone draws 0.14 uA at
+ff_085C_1v32 from its internal clock nodes.
+
+| Device | W/L (um) | Why |
+|---|---|---|
+| XMH1, weak header stage | 10/0.15, high threshold | about the drive of the 4 um standard device before it, so the inrush at E2 stays |
+| XMH2, strong header stage | 180/0.15, 36 fingers, high threshold | a high-threshold um carries a third of a standard one at ff and 85 C, so three times the 60 um before it |
+| XMSV, rail select to VDD | 180/0.15, 36 fingers, high threshold | leaks 0.1 nA into VDDA at ff and 85 C, far under the array's draw, so VRET only sources, and holds the read droop |
+| XMSR, rail select to VRET | 4/0.15 | unchanged, on in sleep |
+| PMOS of xnr, xdv1, xdr2, xic1, xic3 | as before, high threshold | these gates hold their output low through sleep |
+| PMOS of the READY driver xr2 (sense block) | 2/0.15, high threshold | READY is low through sleep |
+
+The breakdown below puts each block and device group of the sleeping macro on a supply of its own
+(`make sleep-breakdown` on the netlist of this datasheet, schematic periphery, two extracted cells
+standing for the array, CLK at 25 MHz and then held low). The header runs with VDDP held at 0 V and the rail select with VDDA held at
+VRET, so both are upper bounds. The input pins' figure is what their drivers push into the
+control block's periphery rail, held at 0 V, and counts in neither rail. Figures are in nA.
+
+| Block | ff_085C_1v32, CLK running | ff_085C_1v32, CLK stopped | tt_025C_1v20, CLK running | tt_025C_1v20, CLK stopped | earlier netlist, ff_085C_1v32, CLK running |
+|---|---|---|---|---|---|
+| Header stages XMH1, XMH2 (VDDP at 0 V) | 0.44 | 0.44 | 0.003 | 0.003 | 536 |
+| Header gate inverters | 0.036 | 0.036 | 0.003 | 0.003 | 0.036 |
+| Rail select XMSV, XMSR (VDDA at VRET) | 0.12 | 0.12 | 0.001 | 0.001 | 80.1 |
+| Rail-select drivers | 0.11 | 0.11 | 0.010 | 0.010 | 73.2 |
+| Clamp inverters of the power block | 0.068 | 0.068 | 0.004 | 0.004 | 49.8 |
+| CLAMP buffer (buf_2) | 0.049 | 0.049 | 0.004 | 0.004 | 0.049 |
+| Sequencer flops and gates | 2.04 | 2.03 | 0.26 | 0.25 | 1.68 |
+| Clock entry and clock gate | 0.69 | 0.21 | -0.054 | 0.081 | 141 |
+| Input pins into the control block (signed) | -0.77 | 0.31 | -0.63 | -0.009 | -0.15 |
+| Q isolation and Q pin drivers | 103 | 103 | 0.32 | 0.32 | 103 |
+| READY driver | 0.021 | 0.021 | 0.0024 | 0.0024 | 25.2 |
+| CL/CR drivers (VRET) | 0.46 | 0.46 | 0.031 | 0.031 | 0.46 |
+| Array, 256 cells (VRET) | 10.9 | 10.9 | 1.20 | 1.20 | 10.9 |
+| **VDD total** | 107 | 106 | 0.56 | 0.68 | 1010 |
+| **VRET total** | 11.3 | 11.3 | 1.23 | 1.23 | 11.3 |
+| **Both rails** | 118 | 117 | 1.79 | 1.91 | 1022 |
+
+The sleep bench runs the whole macro with the extracted array (`make sleep-corners`, CLK at 25 MHz
+or held low with clock_running=0). It prints the current drawn from each rail, with VRET positive
+when it sources, and the row sleep_current judges the sum of the magnitudes at ff_085C_1v32 and
+85 C with CLK running. The rows at 85 C of ff_085C_1v32 and
+fs_085C_1v08 are from `signoff sim signoff/gundar.toml sleep --corner ff_085C_1v32,fs_085C_1v08
+--at temp=85 --at clock_running=1,0` on the netlist of this datasheet. The other rows are from
+`make sleep-corners` before the READY driver took its high-threshold PMOS, which moves VDD by
+less than 0.1 nA at those corners in the breakdown.
+
+| Corner | Temperature | CLK | VDD (uA) | VRET (uA) | both (uA) |
+|---|---|---|---|---|---|
+| tt_025C_1v20 | 0 C | running | 0.0005 | 0.0233 | 0.0238 |
+| tt_025C_1v20 | 0 C | stopped | 0.0004 | 0.0233 | 0.0237 |
+| tt_025C_1v20 | 85 C | running | 0.0189 | 0.0202 | 0.0391 |
+| tt_025C_1v20 | 85 C | stopped | 0.0186 | 0.0199 | 0.0385 |
+| ss_000C_1v08 | 0 C | running | -0.0004 | 0.0415 | 0.0418 |
+| ss_000C_1v08 | 0 C | stopped | -0.0005 | 0.0414 | 0.0419 |
+| ss_000C_1v08 | 85 C | running | 0.0028 | 0.0166 | 0.0194 |
+| ss_000C_1v08 | 85 C | stopped | 0.0032 | 0.0165 | 0.0197 |
+| ff_085C_1v32 | 0 C | running | 0.0048 | 0.0130 | 0.0178 |
+| ff_085C_1v32 | 0 C | stopped | 0.0023 | 0.0130 | 0.0153 |
+| ff_085C_1v32 | 85 C | running | 0.1118 | 0.0298 | 0.1415 |
+| ff_085C_1v32 | 85 C | stopped | 0.1078 | 0.0298 | 0.1376 |
+| sf_000C_1v08 | 0 C | running | -0.0003 | 0.0399 | 0.0402 |
+| sf_000C_1v08 | 0 C | stopped | -0.0013 | 0.0657 | 0.0670 |
+| sf_000C_1v08 | 85 C | running | 0.0048 | 0.0197 | 0.0245 |
+| sf_000C_1v08 | 85 C | stopped | 0.0052 | 0.0196 | 0.0249 |
+| fs_085C_1v08 | 0 C | running | 0.0006 | 0.0125 | 0.0131 |
+| fs_085C_1v08 | 0 C | stopped | 0.0011 | 0.0125 | 0.0137 |
+| fs_085C_1v08 | 85 C | running | 0.0442 | 0.0252 | 0.0693 |
+| fs_085C_1v08 | 85 C | stopped | 0.0436 | 0.0251 | 0.0686 |
+
+At ff_085C_1v32 and 85 C the whole macro draws 0.030 uA from VRET, against 0.011 uA for the
+breakdown's cells and CL/CR drivers, and at tt_025C_1v20 it draws 0.020 to 0.023 uA against
+0.0012 uA. At tt it draws more at 0 C than at 85 C, so this is not leakage alone. The breakdown
+holds the bitlines and the periphery rail at 0 V and stands for the array with two cells, and the
+difference has not been traced yet. At ss_000C_1v08 and sf_000C_1v08 and 0 C the macro draws
+0.04 to 0.066 uA from VRET, more than at 85 C, and sf at 0 C gives 0.040 uA with CLK running and
+0.066 uA with it stopped. Part of these cold figures is therefore likely a slow settling inside
+the bench's window (1.5 to 2.5 us) rather than a steady current. There VDD also returns 0.3 to
+1.3 nA, with CLK running or stopped, which has not been traced either. VRET sources at every corner run, so a regulator that can only source holds it.
+
+At ff_085C_1v32 and 85 C with CLK running the macro draws 0.142 uA, 0.112 uA of it from VDD. It
+is set by the four Q pin drivers and the Q isolation in the sense block, which draw 0.103 uA of
+VDD there (breakdown). Q sits low through sleep, so each driver's 2 um standard-threshold PMOS is
+off and leaks. A high-threshold PMOS of the same width there brought the macro to 0.041 uA
+(VDD 0.011 uA, VRET 0.030 uA) but slowed the rise of Q so much that the read access at
+sf_000C_1v08 and 0 C went from 14.5 to 16.3 ns and at ss_000C_1v08 and 0 C from 12.4 to 13.7 ns
+(access bench, extracted array), so the drivers keep their standard PMOS for now. The READY
+driver, which no read waits for, took its high-threshold PMOS and went from 25.2 to 0.02 nA. 256
+of the kit's latches on an always-on 1.32 V rail leak 0.035 uA at ff_085C_1v32, so the macro
+draws about four times that today, and the Q drivers are what stands between the two. On the
+earlier netlist the same bench gave 0.833 uA (VDD 0.769 uA, VRET -0.064 uA) at ff_085C_1v32 with
+CLK running, and 0.677 uA with CLK stopped. The sleep curve above was drawn on that earlier
+netlist.
 
 ## Model
 
