@@ -3,8 +3,6 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from rsnm import CELL, INNER, PORTS, BenchError, cell_devices, ngspice_errors  # noqa: E402
+from rsnm import CELL, INNER, PORTS, BenchError, cell_devices  # noqa: E402
+from rsnm import simulate as run_deck  # noqa: E402
 
 OPEN = "gundar_bitcell_open"
 DONE = "retention_done"
@@ -192,17 +191,7 @@ def simulate(folder, text, name):
     """Runs one deck in folder and returns its log. Old sweep files are removed first, so none is read twice."""
     for old in Path(folder).glob("butterfly_*.txt"):
         old.unlink()
-    deck_path, log_path = Path(folder) / f"{name}.sp", Path(folder) / f"{name}.log"
-    deck_path.write_text(text)
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = log_path.read_text(errors="replace")
-    errors = ngspice_errors(output)
-    if done.returncode or errors:
-        raise BenchError(f"ngspice failed (exit code {done.returncode}): {errors[0] if errors else 'see ' + str(log_path)}")
-    if not re.search(rf"(?m)^{DONE}\s*$", output):
-        raise BenchError(f"ngspice stopped before the last sweep, see {log_path}")
-    return output
+    return run_deck(folder, text, name, marker=DONE, last="sweep")
 
 
 def measure(header, netlist_path, folder, vrets, points=POINTS):

@@ -464,9 +464,9 @@ def ngspice_errors(output):
             if re.match(r"\s*(error|fatal)\b|.*(timestep too small|simulation\(s\) aborted|no such vector|is not available|meas\w*.*fail)", line, re.I)]
 
 
-def simulate(folder, text, name):
-    """Runs one deck in folder and returns its log."""
-    deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+def simulate(folder, text, name, marker="rsnm_done", last="trial"):
+    """Runs one deck in folder and returns its log, which must end its control section with marker."""
+    deck_path, log_path = Path(folder) / f"{name}.sp", Path(folder) / f"{name}.log"
     deck_path.write_text(text)
     with open(log_path, "w") as log:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -474,8 +474,8 @@ def simulate(folder, text, name):
     errors = ngspice_errors(output)
     if done.returncode or errors:
         raise BenchError(f"ngspice failed (exit code {done.returncode}): {errors[0] if errors else 'see ' + str(log_path)}")
-    if not re.search(r"(?m)^rsnm_done\s*$", output):
-        raise BenchError(f"ngspice stopped before the last trial, see {log_path}")
+    if not re.search(rf"(?m)^{re.escape(marker)}\s*$", output):
+        raise BenchError(f"ngspice stopped before the last {last}, see {log_path}")
     return output
 
 
