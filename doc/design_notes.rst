@@ -473,3 +473,11 @@ drivers keep their standard PMOS. A wider high-threshold PMOS would load the iso
 slow the clamp path, whose row is at 1.91 ns of 2 ns at sf_000C_1v08, so the Q path needs a change
 of its own. The READY driver, which no read waits for, kept its high-threshold PMOS (25.2 nA to
 0.02 nA in the breakdown).
+
+A sampled row ran at the typical corner only
+--------------------------------------------
+
+The first retention_hold row named no corners. A row with samples and no corners runs at the
+typical corner alone, so the first clean-clone run of the bitcell's configuration judged 400
+samples at tt_025C_1v20 (0 and 85 C) instead of 2,000 at every corner, and took 121 s. The row
+now lists all five corners, as the read SNM row does.

@@ -77,3 +77,10 @@ figure of the post check and every Q edge of a read, on the deck's 1 ns output g
 
 The setting was therefore not adopted, since it must leave every figure of the pattern unchanged
 at every corner.
+
+Result: the clean-clone CI of commit 0236829 took 5,784 s (96 minutes), against 97 for 7e20c2a.
+The array's and the bitcell's checks ended inside the macro's, but the macro's spec check took 85
+minutes, because its runs were slower with five decks and the array's deck sharing the machine
+(rsnm 4.2 s a sample, the pattern 36 to 52 minutes a run). The macro's check stays CPU-bound at
+five slots and its faults follow it, so the next attempt must cut CPU time of the macro's own
+benches.

@@ -45,7 +45,7 @@ from their extracted layouts (capacitance only) and every other block from its s
 signoff reports the rows of signoff/gundar.toml as met on the schematic.
 
 <!-- results table, written by scripts/results_table.py; do not edit by hand -->
-Made by the clean-clone CI of commit 7e20c2a on 24 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5`, then `signoff run signoff/array.toml -j 5`), which ended SIGNOFF PASS for both.
+Made by the clean-clone CI of commit 0236829 on 25 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
 
 | Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 | Source |
 |---|---|---|---|---|---|---|---|
@@ -54,23 +54,25 @@ Made by the clean-clone CI of commit 7e20c2a on 24 December 2026 (`make test`: `
 | pattern_reads: words read and compared by the pattern | at least 68 | 72 | 72 | 72 | 72 | 72 | extracted array, schematic periphery |
 | half_select_kept: half-selected cells that lost their data during the pattern | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
 | pattern_0v9: pattern read errors at 0.9 V, 25 MHz, typical, 25 C | at most 0 (stretch) | 1 (0.9 V) |  |  |  |  | extracted array, schematic periphery |
-| read_access: read access from CLK to valid Q at 1.08 V, slow corner | at most 15 ns |  | 12.38 (0 C), 6.985 (85 C) |  |  |  | extracted array, schematic periphery |
+| read_access: read access from CLK to valid Q at 1.08 V, slow corner | at most 15 ns |  | 11.93 (0 C), 6.547 (85 C) |  |  |  | extracted array, schematic periphery |
 | read_snm: dynamic read SNM with the CL/CR pulse, mean minus 3 sigma at 1.08 V | at least 100 mV | 378.8 (1.08 V) | 386 (1.08 V) | 356.2 (1.08 V) | 381.1 (1.08 V) | 354.3 (1.08 V) | extracted cell, schematic drivers |
 | write_margin: write margin, mean minus 3 sigma at 1.08 V, slow corner, 0 C | at least 100 mV |  | 244.2 |  |  |  | extracted cell |
 | sa_offset: sense amplifier input offset, sigma, untrimmed | none (stretch) | 22.82 |  |  |  |  | schematic |
-| wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 210 | 199.4 | 212.3 | 202.4 | extracted array, schematic periphery |
-| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.706 |  |  | extracted array, schematic periphery |
-| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 66.61 |  |  |  |  | extracted array, schematic periphery |
-| model_access: read access of the model against the extracted transistors | at most 20 % | 3.24 | 0.0566 | 1.31 | 0.77 | 3.37 | model against the extracted macro |
+| wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 210.1 | 199.4 | 212.2 | 202.4 | extracted array, schematic periphery |
+| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.142 |  |  | extracted array, schematic periphery |
+| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 67.47 |  |  |  |  | extracted array, schematic periphery |
+| model_access: read access of the model against the extracted transistors | at most 20 % | 1.69 | 3.45 | 2.84 | 0.473 | 1.49 | model against the extracted macro |
 | seq_bench: failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  |  | RTL and model, Icarus |
 | seq_reset: unknown sequencer outputs after reset, Icarus | at most 0 | 0 |  |  |  |  | kit-cell netlist, Icarus |
 | seq_routed: routing and DRC violations of the sequencer after the stock flow | at most 0 | 0 |  |  |  |  | stock OpenROAD flow, kit Liberty |
-| seq_setup: worst setup slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.64 |  |  |  |  | stock OpenROAD flow, kit Liberty |
-| seq_hold: worst hold slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.293 |  |  |  |  | stock OpenROAD flow, kit Liberty |
-| clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.524 | 1.778 | 0.297 | 1.92 | 0.679 | extracted array, schematic periphery |
-| wake_wordline: highest RWL or WWL from sleep to the clamp release, periphery rail from 0 V, a write asked for | at most 100 mV |  | 10.52 | 24.21 |  |  | schematic, cells loaded from the cell netlist |
+| seq_setup: worst setup slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.321 |  |  |  |  | stock OpenROAD flow, kit Liberty |
+| seq_hold: worst hold slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.303 |  |  |  |  | stock OpenROAD flow, kit Liberty |
+| vret_sourcing: current drawn from VRET in sleep, CLK running | at least 0 uA |  |  | 0.0298 |  |  | extracted array, schematic periphery |
+| clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.524 | 1.778 | 0.297 | 1.915 | 0.679 | extracted array, schematic periphery |
+| wake_wordline: highest RWL or WWL from sleep to the clamp release, periphery rail from 0 V, a write asked for | at most 100 mV |  | 6.868 | 11.11 |  |  | schematic, cells loaded from the cell netlist |
 | wake_cells_kept: cells of the four simulated rows whose data changed through the wake | at most 0 |  | 0 | 0 |  |  | schematic, cells loaded from the cell netlist |
 | bitline_split: RWL15 at 50% at its driver to a 120 mV split of BL15 and BLB15 at the column end, the column's other 15 cells holding the opposite data, worse of a read of 1 and of 0 | at most 0.6 ns | 0.168 | 0.581 | 0.0706 | 0.423 | 0.258 | extracted array |
+| retention_hold: hold noise margin in sleep at VRET, CL and CR at VDDA, wordlines clamped, bitlines at 0 V, lower of a stored 1 and 0, mean minus 3 sigma | at least 100 mV | 274.5 (0 C), 286.4 (85 C) | 288 (0 C), 298.5 (85 C) | 259.6 (0 C), 273.5 (85 C) | 204.7 (0 C), 219 (85 C) | 335.9 (0 C), 330.4 (85 C) | extracted cell |
 <!-- end of results table -->
 
 The mismatch rows use 200 fixed seeds on the extracted cell. In every seed the half-selected
@@ -80,28 +82,32 @@ passed DRC and LVS of both cells. The four planted faults were each caught in th
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| low_vt_header | the second header stage a low-threshold device | sleep_current, 4.14 uA against 1.5 uA at ff_085C_1v32 |
-| sae_chain_long_gates | the SAE chain's delay stages with 0.5 um gates | read_access, 15.48 ns against 15 ns at ss_000C_1v08 and 0 C |
+| low_vt_header | the second header stage a low-threshold device | sleep_current, 5.85 uA against 1.5 uA at ff_085C_1v32 |
+| sae_chain_long_gates | the SAE chain's delay stages with 0.5 um gates | read_access, 15.02 ns against 15 ns at ss_000C_1v08 and 0 C, a narrow catch, since the read access there fell from 12.38 to 11.93 ns with the new header and rail select |
 | ready_on_rising_edge | READY registered on the rising edge | seq_bench, 578 failures |
 | bitline_contact_one_side | the bitline contact on the left half of the cell only | LVS of the array |
 
-The clean-clone CI of commit 7e20c2a took 5,815 s (97 minutes) of wall time on 8 cores, with at
-most five whole-macro decks at once, and the machine used 18.3 GB at its peak. The spec check of
-`signoff/gundar.toml` took 78 minutes, its faults 9 minutes and `signoff/array.toml` about 8. Each
-run uses one thread, so its wall time is close to its CPU time:
+The clean-clone CI of commit 0236829 took 5,784 s (96 minutes) of wall time on 8 cores, with at most five
+whole-macro decks at once, and the machine used 20.9 GB at its peak. The spec check of
+`signoff/gundar.toml` took 85 minutes and its faults 10 minutes. `signoff/array.toml` (one
+core, about 40 minutes) and `signoff/bitcell.toml` (two cores, about 12 minutes) ran beside it and ended
+first. The aim of 75 minutes is not reached yet (signoff/pending, and the attempts in
+`doc/attempts/ci_time.rst`). Each run uses one thread, and the times below are the wall time of
+each run in that CI, where five to eight runs shared the machine:
 
 | Bench | Runs | Time |
 |---|---|---|
-| pattern | 6 | 33 to 50 minutes each (sf_000C_1v08 the longest) |
-| rsnm | 1,000 | about 4 s a sample |
-| sa_offset, wm | 200 each | about 9 minutes each in all |
-| model | 5 | 6 to 7 minutes each, 4 to 5 of them in the whole-macro read |
-| access | 2 | 5 to 6 minutes each |
-| sleep, power | 1 each | 5 and 6 minutes |
+| pattern | 6 | 36 to 52 minutes each, 242 in all (sf_000C_1v08 the longest) |
+| rsnm | 1,000 | 4.2 s a sample, 70 minutes in all |
+| wm, sa_offset | 200 each | 18 and 16 minutes in all |
+| model | 5 | 33 minutes in all, at most 7.1 each |
+| access | 2 | 6 minutes each |
+| sleep, power | 1 each | 7 and 9 minutes |
 | wake | 2 | 3 minutes each |
 | clamp | 5 | under 1 minute each |
-| seq_flow, seq_bench, seq_reset | 1 each | 86 s, and under 1 s each |
-| array_split (array configuration) | 5 | about 6 minutes each |
+| seq_flow, seq_bench, seq_reset | 1 each | 1.7 minutes, and under 1 s each |
+| array_split (array configuration) | 5 | 69 minutes in all, at most 17 each |
+| retention (bitcell configuration) | 2,000 | 0.6 s a sample, 20 minutes in all |
 
 The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions,
 power sequencing, timing, every row at every corner and the main curves.
