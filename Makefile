@@ -12,7 +12,7 @@ GENERATED := cells/gundar_array.spice benches/pattern_stimulus.spice benches/pat
 LAYOUT := build/layout/gundar_bitcell.gds build/layout/gundar_array.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout layout-png access-corners pattern test pytest seq-sim signoff-run clean vret-lead inrush crossings write-modes setup-hold results-table
+.PHONY: all netlists layout layout-png access-corners pattern test pytest seq-sim signoff-run clean vret-lead inrush q-path crossings write-modes setup-hold results-table
 
 all: netlists layout
 
@@ -58,7 +58,10 @@ pattern: netlists layout
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt_025C_1v20
 
 # tests
-test: pytest seq-sim signoff-run
+# The unit tests and the sequencer's logic benches run beside the sign-off, which sets CI's length,
+# and their output is printed once they end, before the sign-off's own last lines.
+test:
+	$(MAKE) --no-print-directory signoff-run WITH_UNIT_TESTS=1
 
 pytest: netlists
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -68,15 +71,20 @@ seq-sim: $(SEQ_NETLIST)
 
 # The array's and the bitcell's configurations run beside the macro's on cores of their own,
 # and their logs are printed once all have ended, so the last line is still a verdict.
+WITH_UNIT_TESTS ?=
 signoff-run: netlists layout
 	mkdir -p build
+	unit=; \
+	if [ -n "$(WITH_UNIT_TESTS)" ]; then $(MAKE) --no-print-directory pytest seq-sim > build/unit-tests.log 2>&1 & unit=$$!; fi; \
 	$(SIGNOFF) run signoff/array.toml -j $(ARRAY_JOBS) > build/signoff-array.log 2>&1 & array=$$!; \
 	$(SIGNOFF) run signoff/bitcell.toml -j $(BITCELL_JOBS) > build/signoff-bitcell.log 2>&1 & bitcell=$$!; \
 	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS); macro=$$?; \
+	unit_status=0; \
+	if [ -n "$$unit" ]; then wait $$unit; unit_status=$$?; cat build/unit-tests.log; fi; \
 	wait $$bitcell; bitcell_status=$$?; \
 	wait $$array; array_status=$$?; \
 	cat build/signoff-bitcell.log build/signoff-array.log; \
-	test $$macro -eq 0 && test $$bitcell_status -eq 0 && test $$array_status -eq 0
+	test $$unit_status -eq 0 && test $$macro -eq 0 && test $$bitcell_status -eq 0 && test $$array_status -eq 0
 
 # A whole-macro deck holds about 3.5 GB, so no more than five run at once on 24 GB.
 SIGNOFF_JOBS ?= 5
@@ -95,6 +103,10 @@ vret-lead:
 
 inrush:
 	$(SIGNOFF) sim $(CONFIG) inrush --corner ff_085C_1v32,ss_000C_1v08 --out build/records/inrush -j 2
+
+# the Q pins' read edge, clamp and clamped leakage of the sense block alone
+q-path: netlists
+	$(SIGNOFF) sim $(CONFIG) q_path --corner tt_025C_1v20,ss_000C_1v08,ff_085C_1v32,sf_000C_1v08,fs_085C_1v08 --out build/records/q_path -j 5
 
 # Each block's shortest bench at the crossings of the specification's ranges: the ff section at
 # 85 C and 1.08 V, the fs section at 0 C and the sf section at 85 C (ss_000C_1v08 runs in CI).

@@ -50,6 +50,9 @@ Rvret vret_src VRET 1
 .meas tran split_sae0 find par('v(xdut.sdb3)-v(xdut.sd3)') when v(xdut.xsense.sae)='vdd/2' rise=1 td=495n
 .meas tran split_sae_mv param='1000*min(split_sae1,split_sae0)'
 
+* save only what the measures read
+.save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(xdut.rdstart) v(xdut.cl14) v(xdut.rwl15) v(xdut.sdb3) v(xdut.sd3) v(xdut.xsense.sae)
+
 .option klu
 .tran 0.1n 560n 0 0.5n
 .end

@@ -70,6 +70,27 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
+def without_subcircuit(text, name):
+    """The netlist with every definition of one subcircuit taken out, for decks that never instantiate it."""
+    kept, inside, found = [], False, False
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and inside:
+            raise BenchError(f"the subcircuit {name} has no .ends")
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            inside = found = True
+        elif not inside:
+            kept.append(line)
+        elif keyword == ".ends":
+            inside = False
+    if not found:
+        raise BenchError(f"the netlist has no subcircuit {name}")
+    if inside:
+        raise BenchError(f"the subcircuit {name} has no .ends")
+    return "".join(kept)
+
+
 def kit_cells(netlist, pdk_root):
     """The kit cells that the bench's own drivers and loads use, where the netlist has none of them."""
     have = {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist)}
@@ -476,11 +497,15 @@ def main():
         array_caps = line_capacitance(netlist, "gundar_array", nets)
         array_caps = {net: array_caps[net.lower()] for net in nets}
 
-        periphery = periphery_figures(simulate(folder, periphery_deck(header, netlist_path, netlist, cell_caps, array_caps, vdd, vret, kit),
+        # The block decks read the netlist without the extracted array, which neither instantiates and
+        # whose parse took about 6 s of each deck's set-up.
+        blocks_path = folder / "blocks_cells.spice"
+        blocks_path.write_text(without_subcircuit(netlist, "gundar_array"))
+        periphery = periphery_figures(simulate(folder, periphery_deck(header, blocks_path, netlist, cell_caps, array_caps, vdd, vret, kit),
                                                "periphery", periphery_names()))
         sleep_names = [f"i_cell_{name}" for name in ("s1", "s0", "a1", "a0")]
         sleep_names += ["i_power", "i_clcr", "i_other", "i_seq_sleep", "i_seq_idle", "seq_ready", "seq_clamp"]
-        blocks = sleep_figures(simulate(folder, sleep_deck(header, netlist_path, vdd, vret, kit), "blocks", sleep_names), vdd)
+        blocks = sleep_figures(simulate(folder, sleep_deck(header, blocks_path, vdd, vret, kit), "blocks", sleep_names), vdd)
 
         # The cells are shown to hold at the retention rail's own level, and the model claims no lower one.
         params = {"vdd": vdd, "vret": vret, "v_retain_min": vret, **blocks,

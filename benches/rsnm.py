@@ -21,9 +21,18 @@ STEP_MV = 4
 TOLERANCE = (STEP_MV + 0.01) / 1e3
 CEILING_MV = 1024
 CASES = ("read", "hsw")
-# The half-selected write keeps about 360 to 410 mV at every corner at 1.08 V, so its first search
-# starts in the middle of that. A start far off costs trials but never moves the result.
-START_MV = {"hsw": 392}
+# First trial of each search by corner, the median at 1.08 V of seeds 1 to 40 at tt and ss and 1 to 10
+# at the other corners. Samples spread over a few steps around it, so a search from there takes about
+# four trials against the eight of a bisection. A start far off costs trials but never moves the result.
+START_MV = {
+    "tt_025C_1v20": {"read": 496, "hsw": 396},
+    "ss_000C_1v08": {"read": 632, "hsw": 404},
+    "ff_085C_1v32": {"read": 452, "hsw": 372},
+    "sf_000C_1v08": {"read": 580, "hsw": 396},
+    "fs_085C_1v08": {"read": 484, "hsw": 372},
+}
+# other corners: the read bisected, the half-selected write from the middle of its 360 to 410 mV
+OTHER_START_MV = {"hsw": 392}
 STORED = (1, 0)
 
 # bench time axis in ns
@@ -308,18 +317,19 @@ def stimulus_lines(case, vdd):
     return [f"alter @vrdstart[pwl] = {rdstart}", f"alter @vwren[pwl] = {wren}", f"alter @vpren[pwl] = {falling}"]
 
 
-def control_lines(vdd, cases=CASES):
+def control_lines(vdd, cases=CASES, corner=None):
     """Both stored values in one run. In each case the first stored value is searched from 0 to the
     ceiling, and the level it keeps is the bound of the second, whose .ic is set by alterparam and reset.
     A reset keeps the seed's mismatch. The bound is handed on as printed, to six digits, like every
     level in the log."""
     timing = {"read": (READ_STOP, READ_STOP - 0.5), "hsw": (HSW_STOP, HSW_STOP - 0.5)}
     first, second = STORED
+    starts = START_MV.get(corner, OTHER_START_MV)
     lines = [".control", "set num_threads=1", "save v(xcell.q) v(xcell.qb)"]
     for case in cases:
         stop, check = timing[case]
         lines += stimulus_lines(case, vdd)
-        start = START_MV[case] // STEP_MV if case in START_MV else None
+        start = starts[case] // STEP_MV if case in starts else None
         lines += search_lines(case, first, vdd, stop, check, f"{CEILING_MV / 1e3:g}", start)
         lines.append(f'set bound_{case} = "$&kept"')
 
@@ -380,7 +390,7 @@ def start_levels(stored, vdd):
     return (vdd, 0) if stored else (0, vdd)
 
 
-def deck(header, netlist_path, netlist, vdd):
+def deck(header, netlist_path, netlist, vdd, corner=None):
     q, qb = start_levels(STORED[0], vdd)
     lines = [
         "GUNDAR dynamic read SNM of one cell with its wordline, CL/CR, pulse and precharge circuits",
@@ -450,7 +460,7 @@ def deck(header, netlist_path, netlist, vdd):
         "* Seevinck noise, set by the control section",
         "Vnoise VN 0 pwl(0 0)",
         "",
-        *control_lines(vdd),
+        *control_lines(vdd, corner=corner),
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -486,10 +496,10 @@ def margins(log, vdd, cases=CASES, stored=STORED):
     return {case: lower_bracket([trial for trial in trials[case] if trial[0] in stored]) for case in cases}
 
 
-def measure(header, netlist_path, folder, vdd):
+def measure(header, netlist_path, folder, vdd, corner=None):
     """Both stored values of one sample in one run. The first stored value alone must give a closed
     bracket in each case, since its levels are the bounds of the second."""
-    log = simulate(folder, deck(header, netlist_path, netlist_path.read_text(), vdd), "rsnm")
+    log = simulate(folder, deck(header, netlist_path, netlist_path.read_text(), vdd, corner), "rsnm")
     margins(log, vdd, stored=STORED[:1])
     return margins(log, vdd)
 
@@ -503,7 +513,7 @@ def main():
     except KeyError as error:
         sys.exit(f"rsnm: {error.args[0]} is not set; run this through signoff")
     try:
-        result = measure(header, netlist, folder, vdd)
+        result = measure(header, netlist, folder, vdd, os.environ.get("SIGNOFF_CORNER"))
     except (BenchError, OSError) as error:
         sys.exit(f"rsnm: {error}")
     print(f"rsnm_read_mv = {result['read']:g}")

@@ -26,7 +26,7 @@ POWER_GROUPS = {
     "clamp_drive": ("xic1", "xic2", "xic3"),
 }
 SENSE_GROUPS = {
-    "q_isolation": ("xison", "xb0", "xb1", "xb2", "xb3"),
+    "q_isolation": ("xison", "xqclamp", "xb0", "xb1", "xb2", "xb3"),
     "ready_drive": ("xr1", "xr2"),
 }
 SEQ_GROUPS = {"seq_clock": ("Xclock_gate",)}

@@ -19,7 +19,30 @@ Vblb BLB 0 {vdd}
 xcell BL BLB RWL WWL CL CR VDD 0 gundar_bitcell
 
 .nodeset v(xcell.q)=0 v(xcell.qb)={vdd}
-.dc Vblb {vdd} 0 -1m
-.meas dc wm_v find v(BLB) when v(xcell.q)=v(xcell.qb)
-.meas dc wm_mv param='wm_v*1e3'
+
+* The sweep first stops at 0.25 V. The points past the flip need gmin stepping and cost about 40%
+* of a sweep to 0 V, and they can't move the first crossing. At ss_000C_1v08 the first 40 seeds flip
+* at 298 mV with a sigma of 19 mV. A cell that still holds at 0.25 V is swept again from VDD to 0 V
+* after a reset, as one whole sweep.
+.param sweep_end=0.25
+.dc Vblb {vdd} {sweep_end} -1m
+
+.control
+run
+if vecmax(v(xcell.q) - v(xcell.qb)) le 0
+  alterparam sweep_end=0
+  reset
+  run
+end
+meas dc wm_v find v(BLB) when v(xcell.q)=v(xcell.qb)
+
+* The vector that meas leaves keeps only the seven digits that it prints, which can round wm_mv
+* the other way, so the crossing is interpolated again from the sweep at full precision.
+let split = v(xcell.q) - v(xcell.qb)
+let after = vecmin(vector(length(split)) + 1e9 * (split le 0))
+let before = after - 1
+let crossing = v(BLB)[before] + (v(BLB)[after] - v(BLB)[before]) * split[before] / (split[before] - split[after])
+let wm_mv = crossing * 1e3
+echo "wm_mv = $&wm_mv"
+.endc
 .end

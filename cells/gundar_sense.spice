@@ -16,12 +16,13 @@ XMP8 x2 SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 .ends gundar_sa
 
 * one bit: amplifier, set-reset output latch cleared while clamped, AND isolation on VDD
-.subckt gundar_sensebit SD SDB SAE CLAMPN ISON Q VDDP VDD VSS
+.subckt gundar_sensebit SD SDB SAE CLAMPN ISON QCLAMP Q VDDP VDD VSS
 xsa SD SDB SAE out outn VDDP VSS gundar_sa
-xset outn qlb VDDP ql VDDP VSS gundar_nand3 wn=0.64 wp=0.64    $ a NAND3 like xrst, so OUT and OUTN carry equal gate loads
-xrst out ql CLAMPN qlb VDDP VSS gundar_nand3 wn=0.64 wp=0.64
-xiso ql ISON qn VDD VSS gundar_nand2 wn=0.64 wp=1.26    $ raises qn into the 3 um pin driver
-xdrv qn Q VDD VSS gundar_inv wn=1 wp=2    $ output pin into an inverter and 10 fF, standard threshold since a high-threshold PMOS took the read at sf_000C_1v08 and 0 C to 16.3 ns
+xset outn qlb VDDP ql VDDP VSS gundar_nand3 wn=0.64 wp=1    $ a NAND3 like xrst, so OUT and OUTN carry equal gate loads; wide PMOS for ql rising at sf
+xrst out ql CLAMPN qlb VDDP VSS gundar_nand3 wn=0.64 wp=1
+xiso ql ISON qn VDD VSS gundar_nand2 wn=0.64 wp=1.26    $ raises qn into the 5.5 um pin driver
+xdrv qn Q VDD VSS gundar_inv_hvt wn=1 wp=4.5    $ Q is low through sleep, so high threshold, and wide for the read edge at sf and 0 C
+XMQC Q QCLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ pulls Q low at sleep entry before the wider driver's gate has turned
 .ends gundar_sensebit
 
 .subckt gundar_sense SD0 SDB0 SD1 SDB1 SD2 SDB2 SD3 SDB3 RWLR CLAMP CLAMPN READYI Q0 Q1 Q2 Q3 READY VDDP VDD VSS
@@ -36,12 +37,13 @@ xs6 saen SAE VDDP VSS gundar_inv wn=2 wp=4    $ four tails and precharge gates
 
 * Q isolation has an enable of its own, because the shared CLAMPN carries the 32 column drivers
 * and let Q fall more than 2 ns after CLAMP at sf and 0 C
-xison CLAMP ISON VDD VSS gundar_inv wn=2 wp=0.42    $ low threshold, so ISON falls early on the flop's slow CLAMP edge; 5.9 um of NAND2 gates
+xison CLAMP ISON VDD VSS gundar_inv_hvt wn=2 wp=0.42    $ low switching point, so ISON falls early on the flop's slow CLAMP edge; a wider NMOS loads CLAMP and is slower at sf
+xqclamp ISON QCLAMP VDD VSS gundar_inv wn=0.42 wp=2    $ four 1 um Q clamps
 
-xb0 SD0 SDB0 SAE CLAMPN ISON Q0 VDDP VDD VSS gundar_sensebit
-xb1 SD1 SDB1 SAE CLAMPN ISON Q1 VDDP VDD VSS gundar_sensebit
-xb2 SD2 SDB2 SAE CLAMPN ISON Q2 VDDP VDD VSS gundar_sensebit
-xb3 SD3 SDB3 SAE CLAMPN ISON Q3 VDDP VDD VSS gundar_sensebit
+xb0 SD0 SDB0 SAE CLAMPN ISON QCLAMP Q0 VDDP VDD VSS gundar_sensebit
+xb1 SD1 SDB1 SAE CLAMPN ISON QCLAMP Q1 VDDP VDD VSS gundar_sensebit
+xb2 SD2 SDB2 SAE CLAMPN ISON QCLAMP Q2 VDDP VDD VSS gundar_sensebit
+xb3 SD3 SDB3 SAE CLAMPN ISON QCLAMP Q3 VDDP VDD VSS gundar_sensebit
 
 * READY pin driver, always on
 xr1 READYI readyn VDD VSS gundar_inv

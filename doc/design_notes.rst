@@ -469,10 +469,65 @@ Once the header and the rail select were cut, the four Q pin drivers and the Q i
 PMOS is off. The same inverter with a high-threshold PMOS brought the sleep bench there to
 0.041 uA, but the access bench at 0 C (extracted array) then gave 13.73 ns at ss_000C_1v08 against
 12.38 ns, and 16.29 ns at sf_000C_1v08 against 14.53 ns, since Q rose 4.3 ns after SAE. The Q
-drivers keep their standard PMOS. A wider high-threshold PMOS would load the isolation gate and
-slow the clamp path, whose row is at 1.91 ns of 2 ns at sf_000C_1v08, so the Q path needs a change
-of its own. The READY driver, which no read waits for, kept its high-threshold PMOS (25.2 nA to
+drivers kept their standard PMOS until the Q path was changed around them (see Q pin drivers on
+high-threshold PMOS). The READY driver, which no read waits for, kept its high-threshold PMOS (25.2 nA to
 0.02 nA in the breakdown).
+
+Q pin drivers on high-threshold PMOS
+------------------------------------
+
+With the header and rail select cut, the Q path was the largest sleep draw. The Q pin bench
+(``make q-path``: the sense block, its CLAMP flop and the clamp buffers, the Q pins into a kit
+inverter and 10 fF, the block's VDD pin on a source of its own) gave 103.0 nA at ff_085C_1v32,
+since each 2 um standard PMOS of the four pin drivers sits off with Q low through sleep.
+
+A high-threshold header in series with each driver's PMOS, turned off by an inverter from CLAMPN,
+was tried first. It kept the standard drivers, but its leakage grew with its width in that bench
+(6.1, 15.2 and 29.6 nA at 4, 12 and 24 um a bit), while the read edge gained 1.4, 0.41 and 0.20 ns
+at ss_000C_1v08, so no width gave both. The drivers now take a high-threshold PMOS of 4.5 um
+instead. A wider driver loads qn, whose rise ends the clamp at sleep entry, and the clamp row was
+already at 1.91 of 2 ns at sf_000C_1v08. So each Q pin also gets an NMOS clamp of its own (XMQC,
+1 um), driven by an inverter from ISON, which pulls Q low before the driver's gate has turned. A
+clamp driven through two inverters straight from CLAMP was slower (2.05 ns at sf), because the
+CLAMP flop is weak and every gate on CLAMP slows its edge, and a wider xison NMOS was slower for
+the same reason. The output latch's NAND3 gates take 1 um PMOS for the ql edge at sf.
+
+.. list-table:: Q pin bench, sense block alone, schematic
+   :header-rows: 1
+
+   * - Corner
+     - SAE to Q at 90%, before (ns)
+     - after (ns)
+     - CLAMP to Q at 10%, before (ns)
+     - after (ns)
+     - clamped leakage, before (nA)
+     - after (nA)
+   * - ss_000C_1v08
+     - 2.48
+     - 3.23
+     - 1.85
+     - 1.82
+     - 0.013
+     - 0.013
+   * - sf_000C_1v08
+     - 2.33
+     - 2.92
+     - 1.96
+     - 1.96
+     - 0.014
+     - 0.013
+   * - ff_085C_1v32
+     - 0.58
+     - 0.67
+     - 0.37
+     - 0.34
+     - 103.0
+     - 0.11
+
+In the access bench (whole macro, extracted array, 0 C) the read access became 12.70 ns at
+ss_000C_1v08 against 11.93 ns in the clean-clone CI of commit 0236829, and 14.92 ns at
+sf_000C_1v08. The clamp bench gives 1.914 ns at sf_000C_1v08 as before. The sleep bench at
+ff_085C_1v32 on the netlist before the NAND3 change drew 8.8 nA from VDD against 112 nA.
 
 A sampled row ran at the typical corner only
 --------------------------------------------

@@ -262,9 +262,11 @@ finding marked open stands on the pending list.
        stages and the rail select are high-threshold PMOS, three times as wide (XMSV leaks 0.1
        nA at ff_085C_1v32 and 85 C), the power block's gates that sit off in sleep and the READY
        driver take high-threshold PMOS, and CLK reaches the sequencer's clock gate through an OR
-       gate that is parked once the gate has closed.
+       gate that is parked once the gate has closed. The Q pin drivers take high-threshold
+       PMOS with an NMOS clamp beside each.
      - sleep_current and vret_sourcing (VRET at least 0 uA) at ff_085C_1v32: 0.142 uA, VRET
-       sourcing 0.030 uA (schematic periphery, extracted array). The breakdown and every corner
+       sourcing 0.030 uA (schematic periphery, extracted array), and 0.0386 uA once the Q pin
+       drivers changed (``signoff sim``). The breakdown and every corner
        at 0 and 85 C, CLK running and stopped, are recorded in the datasheet. ``make inrush``
        after the change: 1.49 mA at E2 and 101.8 mV of read droop at ff_085C_1v32.
    * - R14

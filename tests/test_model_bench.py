@@ -42,6 +42,40 @@ def test_garbled_capacitor_fails():
         bench.line_capacitance(NETLIST.replace("2f", "twof"), "gundar_bitcell", ["BL"])
 
 
+ARRAY_NETLIST = """.subckt gundar_bitcell BL BLB
+C1 BL 0 2f
+.ends gundar_bitcell
+.subckt gundar_array BL0 BLB0
++ RWL0
+xcell_0_0 BL0 BLB0 gundar_bitcell
+C2 BL0 0 5f
+.ends gundar_array
+.subckt gundar_array_spare A
+R1 A 0 1k
+.ends
+.subckt gundar_sense SD SDB
+R2 SD SDB 1k
+.ends gundar_sense
+"""
+
+
+def test_block_netlist_leaves_out_only_the_array():
+    trimmed = bench.without_subcircuit(ARRAY_NETLIST, "gundar_array")
+    assert "xcell_0_0" not in trimmed and "C2 BL0" not in trimmed and "+ RWL0" not in trimmed
+    assert trimmed == ARRAY_NETLIST.replace(ARRAY_NETLIST[ARRAY_NETLIST.index(".subckt gundar_array "):
+                                                          ARRAY_NETLIST.index(".subckt gundar_array_spare")], "")
+    assert ".subckt gundar_array_spare A" in trimmed and "C1 BL 0 2f" in trimmed and trimmed.endswith(".ends gundar_sense\n")
+
+
+def test_block_netlist_needs_a_whole_array():
+    with pytest.raises(BenchError, match="no subcircuit gundar_array"):
+        bench.without_subcircuit(ARRAY_NETLIST.replace("gundar_array ", "gundar_arr "), "gundar_array")
+    # a lost .ends must not take the next subcircuit with it
+    for text in (ARRAY_NETLIST.replace(".ends gundar_array\n", ""), ARRAY_NETLIST.split(".ends gundar_array\n")[0]):
+        with pytest.raises(BenchError, match="no .ends"):
+            bench.without_subcircuit(text, "gundar_array")
+
+
 def test_spice_numbers():
     assert bench.spice_number("2f") == pytest.approx(2e-15)
     assert bench.spice_number("1.5e-15") == pytest.approx(1.5e-15)

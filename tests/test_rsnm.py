@@ -200,6 +200,23 @@ def test_control_section_bisects_the_first_stored_value():
     assert 'set bound_read = "$&kept"' in lines and 'set bound_hsw = "$&kept"' in lines
 
 
+@pytest.mark.parametrize("corner, read, hsw", [("tt_025C_1v20", "124", "99"), ("ss_000C_1v08", "158", "101"),
+                                                ("ff_085C_1v32", "113", "93"), (None, "count / 2", "98")])
+def test_control_section_starts_each_search_near_its_corner(corner, read, hsw):
+    # starts are steps of 4 mV on the grid from 0 to 1.024 V, so 496 mV is step 124
+    lines = [line.strip() for line in rsnm.control_lines(VDD, corner=corner)]
+    starts = [line.split("= ", 1)[1] for line in lines if line.startswith("let rung = ") and "gap" not in line
+              and "floor" not in line]
+    assert starts[:2] == [read, hsw]
+    assert starts[2:] == ["count - 1", "count - 1"]
+
+
+def test_every_listed_start_is_inside_the_grid():
+    for corner, starts in rsnm.START_MV.items():
+        assert set(starts) == set(rsnm.CASES), corner
+        assert all(0 < mv < rsnm.CEILING_MV and mv % rsnm.STEP_MV == 0 for mv in starts.values()), corner
+
+
 def test_control_section_starts_the_second_stored_value_at_the_bound():
     lines = rsnm.control_lines(VDD)
     stripped = [line.strip() for line in lines]

@@ -25,7 +25,7 @@ def run_deck(folder, cell):
         deck = deck.replace(f".include {include}\n", f'.include "{target}"\n')
     title, body = deck.split("\n", 1)
     folder.mkdir()
-    (folder / "run.sp").write_text(f'{title}\n.lib "{LIBRARY}" tt\n.control\nset num_threads=1\nrun\nquit\n.endc\n{body}')
+    (folder / "run.sp").write_text(f'{title}\n.lib "{LIBRARY}" tt\n.control\nset num_threads=1\n.endc\n{body}')
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     return done.stdout + done.stderr
 
@@ -39,7 +39,8 @@ def figure(output, name):
 @pytest.fixture(scope="module")
 def outputs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("wm")
-    cases = {"divider": CASES / "wm_divider_cell.spice", "stuck": CASES / "wm_stuck_cell.spice"}
+    cases = {"divider": CASES / "wm_divider_cell.spice", "low": CASES / "wm_low_divider_cell.spice",
+             "stuck": CASES / "wm_stuck_cell.spice"}
     with ThreadPoolExecutor(len(cases)) as pool:
         runs = {name: pool.submit(run_deck, folder / name, cell) for name, cell in cases.items()}
     return {name: run.result() for name, run in runs.items()}
@@ -49,6 +50,15 @@ def test_known_trip(outputs):
     # q = 1.2 V / 4, and the sweep runs from VDD down
     assert figure(outputs["divider"], "wm_mv") == pytest.approx(300, abs=2)
     assert figure(outputs["divider"], "wm_v") == pytest.approx(0.3, abs=0.002)
+    # wm_mv comes from a crossing of its own, which must agree with the measure of wm_v
+    assert figure(outputs["divider"], "wm_mv") == pytest.approx(1e3 * figure(outputs["divider"], "wm_v"), abs=1e-3)
+
+
+def test_trip_under_the_first_sweep(outputs):
+    # q = 1.2 V / 8 is under the end of the first sweep, so only the second one, to 0 V, finds it
+    assert figure(outputs["low"], "wm_mv") == pytest.approx(150, abs=2)
+    assert figure(outputs["low"], "wm_v") == pytest.approx(0.15, abs=0.002)
+    assert figure(outputs["low"], "wm_mv") == pytest.approx(1e3 * figure(outputs["low"], "wm_v"), abs=1e-3)
 
 
 def test_no_trip_prints_no_margin(outputs):

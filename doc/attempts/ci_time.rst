@@ -84,3 +84,38 @@ minutes, because its runs were slower with five decks and the array's deck shari
 (rsnm 4.2 s a sample, the pattern 36 to 52 minutes a run). The macro's check stays CPU-bound at
 five slots and its faults follow it, so the next attempt must cut CPU time of the macro's own
 benches.
+
+Attempt 2: fewer trials in the sampled benches, unit tests beside the sign-off
+------------------------------------------------------------------------------
+
+The sampled benches were timed one at a time and cut where the result could not move:
+
+- rsnm starts each search at a level taken per corner from the medians of seeds 1 to 40 at
+  tt_025C_1v20 and ss_000C_1v08 and 1 to 10 at the other corners, instead of bisecting the read
+  case. A start only changes the number of transient trials, which fell from 16.9 to 11.6 a
+  sample. The same 110 samples printed the same figures, and a sample took 6.46 s of CPU against
+  7.56 s side by side on a loaded machine.
+- wm sweeps BLB from VDD to 0.25 V first and sweeps the whole range after a reset only when the
+  cell still holds there. The points past the flip needed gmin stepping and took about 40% of the
+  Newton iterations. 40 seeds at ss_000C_1v08 printed the same write margin (seed 20 took the
+  second sweep), at 5.7 s of CPU a sample against 10.6 s. The crossing is interpolated from the
+  sweep at full precision, since the value that a control-mode meas leaves keeps only seven
+  digits and moved the printed figure by one digit in 3 of 40 samples.
+- The model bench's periphery and block decks read the netlist without the extracted array,
+  which they do not use. That saved about 1% of a run. Its macro deck, 881 of the 1,080 CPU
+  seconds of a run at tt, is unchanged.
+- sa_offset was not changed. Its bisection on a 1 mV grid is close to the least number of trials,
+  and its last trial at tt, seed 1, was still undecided at the end of its window, so a shorter
+  window cannot be shown to give the same figure.
+
+The unit tests and the sequencer's logic benches (about three minutes) now run beside the
+sign-off instead of before it.
+
+These cut the second wave of the macro's check, not the pattern. Its six runs on five slots
+still take two waves, so the pattern's own CPU sets CI's length.
+
+The access bench also saves only the nodes that its measures read. At tt_025C_1v20, 0 and 85 C,
+it printed the same 31 measures as before, in 769 s against 861 s of wall time side by side with
+five whole-macro decks on the machine. Its memory stayed at 3.6 GB, which is the kit's model bins
+and not the saved waveforms. The model bench's macro deck and the sleep and power benches still
+save every node, and the same change there is not yet compared.

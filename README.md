@@ -7,10 +7,12 @@ bit interleaving, organised as 64 words of 4 bits. A read pulses the cells' colu
 and CR) off, so the storage nodes never see the bitline, and a write sets CL and CR from the data
 so that the side that must rise loses its pull-down.
 
-In sleep the macro draws 0.142 uA from VDD and VRET together at ff_085C_1v32 with CLK running (sleep
-bench, schematic periphery and extracted array), against 0.83 uA before its header and rail select
-took high-threshold devices. 256 of the kit's latches on an always-on 1.32 V rail leak 0.035 uA
-there, and the four Q pin drivers are most of the difference (datasheet, Sleep current).
+In sleep the macro draws 0.039 uA from VDD and VRET together at ff_085C_1v32 with CLK running in the
+sleep bench (schematic periphery and extracted array, `signoff sim`), against 0.83 uA before its
+header, rail select and Q pin drivers took high-threshold devices. Most of that is VRET still
+settling in the bench's window, and the breakdown by block, with the rails at their settled
+levels, gives 0.015 uA. 256 of the kit's latches on an always-on 1.32 V rail leak 0.035 uA there
+(datasheet, Sleep current).
 
 Every block is a SPICE subcircuit of sky130_fd_pr devices in `cells/`, except the input latches
 and the wake-up sequencer, which are kit standard cells (the sequencer is synthesised from
@@ -83,7 +85,7 @@ passed DRC and LVS of both cells. The four planted faults were each caught in th
 | Fault | Slip | Caught by |
 |---|---|---|
 | low_vt_header | the second header stage a low-threshold device | sleep_current, 5.85 uA against 1.5 uA at ff_085C_1v32 |
-| sae_chain_long_gates | the SAE chain's delay stages with 0.5 um gates | read_access, 15.02 ns against 15 ns at ss_000C_1v08 and 0 C, a narrow catch, since the read access there fell from 12.38 to 11.93 ns with the new header and rail select |
+| sae_chain_long_gates | the SAE chain's delay stages with 0.5 um gates (now 0.7 um) | read_access, 15.02 ns against 15 ns at ss_000C_1v08 and 0 C, a narrow catch, since the read access there fell from 12.38 to 11.93 ns with the new header and rail select |
 | ready_on_rising_edge | READY registered on the rising edge | seq_bench, 578 failures |
 | bitline_contact_one_side | the bitline contact on the left half of the cell only | LVS of the array |
 
@@ -185,11 +187,11 @@ benches and the hazard check of `tests/seq/tb_gundar_seq.sv` use.
 
 The planted logic fault `ready_on_rising_edge` registers READY on the rising edge, so the first
 access moves to E6 and an access at J+4 is taken while the clamps return. The planted circuit fault
-`sae_chain_long_gates` draws the four delay stages of the SAE chain with 0.5 um gates instead of
-0.35 um. It moves the model's access at ss_000C_1v08 from 12.38 to 15.46 ns, and the read_access
-row catches it (15.48 ns against 15 ns at 0 C and 8.33 ns at 85 C in the faults check of the CI
-below). The model figure is from `signoff sim signoff/gundar.toml model --corner ss_000C_1v08` on a
-patched copy.
+`sae_chain_long_gates` draws the four delay stages of the SAE chain with 0.7 um gates instead of
+0.35 um. The access bench at ss_000C_1v08 and 0 C on a patched copy gave 19.91 ns against 12.83 ns
+unpatched (`signoff sim`, before the output latch's NAND3 gates took 1 um PMOS), so the read_access
+row catches it with a wide margin. At 0.5 um the catch had narrowed to 15.02 ns once the header
+and rail select made the read faster.
 
 ## Bitcell sizes
 
@@ -222,8 +224,9 @@ mismatch unless a sample count is given.
 | `make write-modes` | wm_window (highest BLB that writes inside a 20 ns window), 30 seeds, Table 1's mode against WWL held low | ss_000C_1v08: 234.6 mV against 105.9 mV (mean minus 3 sigma). fs_085C_1v08: 165.5 mV against 29.5 mV. Table 1's mode is kept |
 | `make vret-lead` | power-up with VRET reaching 0.8 V while VDD is still 0 V | peak VRET current 0.043 mA at tt_025C_1v20 and 0.242 mA at ff_085C_1v32, 0.158 mA of it through one p+ junction of the rail select at ff |
 | `make inrush` | wake from a discharged periphery rail, then a read | with the high-threshold header and rail select: ff_085C_1v32 1.49 mA at E2, 0.26 mA at E3, VDDA 101.8 mV down during the read. ss_000C_1v08: 0.20 mA, 0.24 mA and 34.0 mV. No cell changed. Before the change: 1.59 mA, 0.33 mA and 107 mV at ff |
-| `make sleep-breakdown` | each block of the sleeping macro on a supply of its own, CLK running and stopped, ff_085C_1v32 and tt_025C_1v20 | ff_085C_1v32, CLK running: 0.118 uA, 0.103 uA of it the Q pin drivers and Q isolation. tt_025C_1v20: 0.0018 uA. The datasheet gives every block |
-| `make sleep-corners` | the sleep bench at every corner, 0 and 85 C, CLK running and stopped | at most 0.142 uA (ff_085C_1v32, 85 C, CLK running), VRET sourcing at every point. The datasheet gives every point |
+| `make sleep-breakdown` | each block of the sleeping macro on a supply of its own, CLK running and stopped, ff_085C_1v32 and tt_025C_1v20 | ff_085C_1v32, CLK running: 0.0150 uA, 0.0109 uA of it the 256 cells (0.118 uA before the Q pin drivers took high-threshold PMOS). tt_025C_1v20: 0.0015 uA. The datasheet gives every block |
+| `make q-path` | the sense block alone: SAE to Q, CLAMP to Q low and the clamped leakage of its VDD pin, every corner | ss_000C_1v08: 3.23 ns, 1.82 ns. sf_000C_1v08: 2.92 ns, 1.96 ns. ff_085C_1v32: 0.11 nA |
+| `make sleep-corners` | the sleep bench at every corner, 0 and 85 C, CLK running and stopped | before the Q pin change: at most 0.142 uA (ff_085C_1v32, 85 C, CLK running), VRET sourcing at every point. The datasheet gives every point |
 | `make sleep-checks` | wake and active power after a change to the header or the rail select | wake_wordline 11.1 mV at ff_085C_1v32 and 6.9 mV at ss_000C_1v08 with no cell changed, 67.45 uW at tt_025C_1v20 |
 | `make retention-records` | the retention bench at 0.8 V and at 0.76 V, and the data-retention voltage, 200 seeds at every corner, 0 and 85 C, extracted cell | at least 186.9 mV of mean minus 3 sigma at 0.76 V (sf_000C_1v08, 0 C), data-retention voltage at most 438.5 mV |
 | `make setup-hold` | setup and hold of A, D, CE and WE at the pins, one direction each | ss_000C_1v08: setup 3.22 to 4.18 ns (D the longest), hold 0.44 ns. ff_085C_1v32: setup 0.07 to 0.13 ns, hold 0.19 ns |

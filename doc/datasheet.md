@@ -127,10 +127,10 @@ Q       ______________________<data>      <data>______ (low with CLAMP)
 
 | Parameter | Value | Corner | Run and source |
 |---|---|---|---|
-| CLK to Q, read | 12.38 ns at 0 C, 6.99 ns at 85 C (limit 15 ns) | ss_000C_1v08 | CI of 7e20c2a, access bench, extracted array |
-| CLK to Q, read, slowest corner seen | 14.67 ns | sf_000C_1v08, 0 C | CI of 7e20c2a, model bench, extracted array |
+| CLK to Q, read | 12.70 ns at 0 C, 6.65 ns at 85 C (limit 15 ns) | ss_000C_1v08 | access bench, `signoff sim` on this netlist, extracted array |
+| CLK to Q, read, slowest corner seen | 14.92 ns | sf_000C_1v08, 0 C | access bench, `signoff sim` on this netlist, extracted array |
 | WAKE to first correct read | 212.3 ns at most (limit 250 ns) | sf_000C_1v08 | CI of 7e20c2a, pattern bench, extracted array |
-| CLAMP to Q low at sleep entry | 1.92 ns at most (limit 2 ns) | sf_000C_1v08 | CI of 7e20c2a, clamp bench, extracted array |
+| CLAMP to Q low at sleep entry | 1.914 ns at most (limit 2 ns) | sf_000C_1v08 | clamp bench, `signoff sim` on this netlist, schematic |
 | sleep entry, WAKE falling to header off | 5 edges | all | sequencer RTL and seq_bench |
 | input setup to the rising CLK edge, required | 4.5 ns | all | the measured rows below, rounded up |
 | input setup, measured | 3.22 (CE) to 4.18 ns (D) | ss_000C_1v08 | `make setup-hold`, schematic |
@@ -243,7 +243,7 @@ Every plotted point and the run that made it is in `datasheet_curves.csv`.
 
 Read access falls as the temperature rises at all three corners. At 1.08 V the slow corner's
 transistors run close to their threshold, where the falling threshold outweighs the falling
-mobility, so the slow corner at 0 C is the slowest case of the three (12.38 ns at 0 C, 6.99 ns at 85 C; 4.23 ns at tt and 25 C; 2.15 ns at ff and 85 C).
+mobility, so the slow corner at 0 C is the slowest case of the three (12.38 ns at 0 C, 6.99 ns at 85 C; 4.23 ns at tt and 25 C; 2.15 ns at ff and 85 C). These points were run before the Q pin drivers took high-threshold PMOS, which added 0.8 ns at ss_000C_1v08 and 0 C (Timing).
 
 ![sleep current against temperature](datasheet_sleep.png)
 
@@ -301,13 +301,13 @@ control block's periphery rail, held at 0 V, and counts in neither rail. Figures
 | Sequencer flops and gates | 2.04 | 2.03 | 0.26 | 0.25 | 1.68 |
 | Clock entry and clock gate | 0.69 | 0.21 | -0.054 | 0.081 | 141 |
 | Input pins into the control block (signed) | -0.77 | 0.31 | -0.63 | -0.009 | -0.15 |
-| Q isolation and Q pin drivers | 103 | 103 | 0.32 | 0.32 | 103 |
+| Q isolation, Q clamps and Q pin drivers | 0.089 | 0.089 | 0.012 | 0.012 | 103 |
 | READY driver | 0.021 | 0.021 | 0.0024 | 0.0024 | 25.2 |
 | CL/CR drivers (VRET) | 0.46 | 0.46 | 0.031 | 0.031 | 0.46 |
 | Array, 256 cells (VRET) | 10.9 | 10.9 | 1.20 | 1.20 | 10.9 |
-| **VDD total** | 107 | 106 | 0.56 | 0.68 | 1010 |
+| **VDD total** | 3.67 | 3.19 | 0.25 | 0.37 | 1010 |
 | **VRET total** | 11.3 | 11.3 | 1.23 | 1.23 | 11.3 |
-| **Both rails** | 118 | 117 | 1.79 | 1.91 | 1022 |
+| **Both rails** | 15.0 | 14.5 | 1.48 | 1.60 | 1022 |
 
 The sleep bench runs the whole macro with the extracted array (`make sleep-corners`, CLK at 25 MHz
 or held low with clock_running=0). It prints the current drawn from each rail, with VRET positive
@@ -341,29 +341,30 @@ less than 0.1 nA at those corners in the breakdown.
 | fs_085C_1v08 | 85 C | running | 0.0442 | 0.0252 | 0.0693 |
 | fs_085C_1v08 | 85 C | stopped | 0.0436 | 0.0251 | 0.0686 |
 
-At ff_085C_1v32 and 85 C the whole macro draws 0.030 uA from VRET, against 0.011 uA for the
-breakdown's cells and CL/CR drivers, and at tt_025C_1v20 it draws 0.020 to 0.023 uA against
-0.0012 uA. At tt it draws more at 0 C than at 85 C, so this is not leakage alone. The breakdown
-holds the bitlines and the periphery rail at 0 V and stands for the array with two cells, and the
-difference has not been traced yet. At ss_000C_1v08 and sf_000C_1v08 and 0 C the macro draws
-0.04 to 0.066 uA from VRET, more than at 85 C, and sf at 0 C gives 0.040 uA with CLK running and
-0.066 uA with it stopped. Part of these cold figures is therefore likely a slow settling inside
-the bench's window (1.5 to 2.5 us) rather than a steady current. There VDD also returns 0.3 to
-1.3 nA, with CLK running or stopped, which has not been traced either. VRET sources at every corner run, so a regulator that can only source holds it.
+Most of the VRET figure is the array rail and the periphery rail still settling in the bench's
+window. A copy of the sleep bench that prints each rail in shorter windows (same netlist, same
+stimulus) gave the following. At ff_085C_1v32 and 85 C, VRET drew 119, 65, 43, 32 and 27 nA in
+the windows ending at 0.5, 1, 1.5, 2 and 2.5 us, while the periphery rail VDDP fell from 0.099 to
+0.025 V and the bitlines from 0.072 to 0.038 V. At tt_025C_1v20 and 0 C, VRET drew 311, 203, 74,
+30 and 17 nA while VDDA climbed from 0.754 to 0.799 V through the 4 um retention switch, and VDDP
+stayed at 0.20 V. The breakdown holds VDDP and the bitlines at 0 V and VDDA at VRET, and gives the
+settled draw of each block under those levels. The cold figures at ss_000C_1v08 and sf_000C_1v08,
+where the macro draws more from VRET at 0 C than at 85 C, are likely the same settling. There VDD
+also returns 0.3 to 1.3 nA, with CLK running or stopped, which has not been traced. VRET sources
+at every corner run, so a regulator that can only source holds it.
 
-At ff_085C_1v32 and 85 C with CLK running the macro draws 0.142 uA, 0.112 uA of it from VDD. It
-is set by the four Q pin drivers and the Q isolation in the sense block, which draw 0.103 uA of
-VDD there (breakdown). Q sits low through sleep, so each driver's 2 um standard-threshold PMOS is
-off and leaks. A high-threshold PMOS of the same width there brought the macro to 0.041 uA
-(VDD 0.011 uA, VRET 0.030 uA) but slowed the rise of Q so much that the read access at
-sf_000C_1v08 and 0 C went from 14.5 to 16.3 ns and at ss_000C_1v08 and 0 C from 12.4 to 13.7 ns
-(access bench, extracted array), so the drivers keep their standard PMOS for now. The READY
-driver, which no read waits for, took its high-threshold PMOS and went from 25.2 to 0.02 nA. 256
-of the kit's latches on an always-on 1.32 V rail leak 0.035 uA at ff_085C_1v32, so the macro
-draws about four times that today, and the Q drivers are what stands between the two. On the
-earlier netlist the same bench gave 0.833 uA (VDD 0.769 uA, VRET -0.064 uA) at ff_085C_1v32 with
-CLK running, and 0.677 uA with CLK stopped. The sleep curve above was drawn on that earlier
-netlist.
+The Q pin drivers set the sleep current until they took high-threshold PMOS with an NMOS clamp
+beside each (design notes, Q pin drivers on high-threshold PMOS). Q sits low through sleep, and a
+standard 2 um PMOS of the fast corner leaks about 25 nA there at 1.32 V and 85 C. At
+ff_085C_1v32 and 85 C with CLK running the sleep bench now reads 0.0386 uA (VDD 0.0088 uA, VRET
+0.0298 uA) against 0.142 uA before, and the breakdown 0.0150 uA against 0.118 uA. 256 of the
+kit's latches on an always-on 1.32 V rail leak 0.035 uA there. The breakdown's settled figure is
+less than half of that, while the row's bench, whose window still holds the settling above, reads
+a little more. The corner table above was run before this change. On it the Q path moves VDD at
+ff_085C_1v32 and fs_085C_1v08 at 85 C (103 nA of VDD at ff in the breakdown), and by less than
+0.3 nA elsewhere. On the netlist before the header, rail select and Q path changes, the same bench
+gave 0.833 uA (VDD 0.769 uA, VRET -0.064 uA) at ff_085C_1v32 with CLK running, and 0.677 uA with
+CLK stopped. The sleep curve above was drawn on that earlier netlist.
 
 ## Model
 
