@@ -39,6 +39,9 @@ SEQ_SLEEP_RETURN_UA = 0.001
 STAGES = ("t_clk_rdstart_ns", "t_rdstart_clcr_ns", "t_clcr_rwl_ns", "t_rwl_split_ns", "t_rdstart_sae_ns", "t_sae_q_ns")
 SPLIT_V = 0.12
 
+# ngspice runs two threads unless told otherwise, and each run gets one core
+CONTROL = (".control", "set num_threads=1", "run", "quit", ".endc")
+
 
 # netlist
 
@@ -222,7 +225,7 @@ def periphery_deck(header, netlist_path, netlist, cell_caps, array_caps, vdd, vr
 
     lines += ["", "* sense line splits", "Bsplit3 split3 0 V=v(SD3)-v(SDB3)", "Bsplit2 split2 0 V=v(SDB2)-v(SD2)", ""]
     lines += periphery_measures(vdd)
-    lines += [".option klu", f".tran 0.05n {stop:g}n 0 0.5n", ".end"]
+    lines += [".option klu", f".tran 0.05n {stop:g}n 0 0.5n", *CONTROL, ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -341,7 +344,7 @@ def sleep_deck(header, netlist_path, vdd, vret, kit):
               f".meas tran i_seq_idle avg i(Vq_vdd) from={SEQ_IDLE_WINDOW[0]:g}n to={SEQ_IDLE_WINDOW[1]:g}n",
               f".meas tran seq_ready find v(q_ready) at={SEQ_IDLE_WINDOW[0]:g}n",
               f".meas tran seq_clamp find v(q_clamp) at={SEQ_SLEEP_WINDOW[1]:g}n",
-              f".tran 0.1n {SEQ_IDLE_WINDOW[1]:g}n 0 1n", ".end"]
+              f".tran 0.1n {SEQ_IDLE_WINDOW[1]:g}n 0 1n", *CONTROL, ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -387,7 +390,8 @@ def macro_deck(header, netlist_path, vdd, vret, kit):
     for name, cross, level, td in (("r", "rise", high, 455), ("f", "fall", low, 495)):
         lines.append(f".meas tran t_clk_{name} when v(CLK)={half:g} rise=1 td={td}n")
         lines += [f".meas tran t_q{bit}{name} when v(Q{bit})={level:g} {cross}=1 td={td}n" for bit in range(BITS)]
-    lines += [".option klu", ".tran 0.1n 560n 0 0.5n", ".end"]
+    lines += [f".save v(CLK) {' '.join(f'v(Q{bit})' for bit in range(BITS))}"]
+    lines += [".option klu", ".tran 0.1n 560n 0 0.5n", *CONTROL, ".end"]
     return "\n".join(lines) + "\n"
 
 

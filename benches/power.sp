@@ -18,6 +18,8 @@ Rvret vret_src VRET 1
 .meas tran pactive_uw param='-(idd*vdd+iret*vret)*1e6'
 .meas tran energy_pj param='-(idd*vdd+iret*vret)*40e-9*1e12'
 
+* only the supply currents are read
+.save i(VDDsrc) i(VRETsrc)
 .option klu
 .tran 0.1n 1025n 0 0.5n
 .end

@@ -21,6 +21,8 @@ Rvret vret_src VRET 1
 .meas tran ivret_ua param='-iret*1e6'
 .meas tran isleep_ua param='(abs(idd)+abs(iret))*1e6'
 
+* only the supply currents are read
+.save i(VDDsrc) i(VRETsrc)
 .option klu
 .tran 1n 2.5u 0 2n
 .end

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model import BenchError, clock, kit_cells, pwl, simulate  # noqa: E402
+from model import CONTROL, BenchError, clock, kit_cells, pwl, simulate  # noqa: E402
 
 ROWS = COLUMNS = 16
 RESET_END = 30.0
@@ -159,7 +159,7 @@ def deck(header, netlist_path, netlist, vdd, vret, kit):
             lines.append(f".meas tran i_{name}_{window} avg i({source}) from={start:g}n to={stop:g}n")
     lines += [f".meas tran seq_clamp find v(q_clamp) at={STOPPED[1]:g}n",
               f".meas tran seq_hdr_en1 find v(q_hdr_en1) at={STOPPED[1]:g}n",
-              f".tran 0.1n {STOPPED[1]:g}n 0 1n", ".end"]
+              f".tran 0.1n {STOPPED[1]:g}n 0 1n", *CONTROL, ".end"]
     return "\n".join(lines) + "\n"
 
 

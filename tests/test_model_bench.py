@@ -1,5 +1,7 @@
 """Figures of the model bench from its decks' measures."""
 
+import re
+
 import pytest
 
 from bench_modules import load
@@ -189,6 +191,49 @@ def test_read_measures():
 def test_missing_or_failed_measures_fail(log, code):
     with pytest.raises(BenchError):
         bench.read_measures(log, ["t_rwl", "idle_vdd"], code)
+
+
+RC_DECK = """RC step
+V1 a 0 PWL(0 0 1n 0 1.001n 1)
+R1 a b 1k
+C1 b 0 1p
+.meas tran t_half when v(b)=0.5 rise=1
+{extra}
+.tran 10p 6n 0 20p
+{control}
+.end
+"""
+
+
+def test_deck_run_gives_its_measures(tmp_path):
+    control = "\n".join(bench.CONTROL)
+    fast = bench.simulate(tmp_path, RC_DECK.format(control=control, extra=""), "fast", ["t_half"])
+    slow = bench.simulate(tmp_path, RC_DECK.replace("1k", "2k").format(control=control, extra=""), "slow", ["t_half"])
+    # a step through RC crosses half its height after RC ln 2
+    assert fast["t_half"] == pytest.approx(1.001e-9 + 0.693e-9, rel=0.02)
+    assert slow["t_half"] == pytest.approx(1.001e-9 + 1.386e-9, rel=0.02)
+
+
+def test_failed_measure_of_a_run_fails(tmp_path):
+    # v(b) never falls, so the measure fails in ngspice
+    extra = ".meas tran t_late when v(b)=0.5 fall=1"
+    with pytest.raises(BenchError):
+        bench.simulate(tmp_path, RC_DECK.format(control="\n".join(bench.CONTROL), extra=extra), "rc", ["t_half"])
+
+
+def test_every_deck_runs_on_one_thread():
+    deck = bench.macro_deck("header.spice", "cells.spice", 1.2, 0.8, "")
+    lines = deck.splitlines()
+    assert lines.index("set num_threads=1") < lines.index("run") < lines.index(".end")
+
+
+def test_macro_deck_saves_what_its_measures_read():
+    deck = bench.macro_deck("header.spice", "cells.spice", 1.2, 0.8, "")
+    saved = {line for line in deck.splitlines() if line.startswith(".save")}
+    assert len(saved) == 1
+    saved = set(re.findall(r"v\((\w+)\)", saved.pop()))
+    measured = set(re.findall(r"v\((\w+)\)", "\n".join(line for line in deck.splitlines() if line.startswith(".meas"))))
+    assert measured == saved == {"CLK", "Q0", "Q1", "Q2", "Q3"}
 
 
 def test_error_pct():

@@ -119,3 +119,81 @@ it printed the same 31 measures as before, in 769 s against 861 s of wall time s
 five whole-macro decks on the machine. Its memory stayed at 3.6 GB, which is the kit's model bins
 and not the saved waveforms. The model bench's macro deck and the sleep and power benches still
 save every node, and the same change there is not yet compared.
+
+Result: the clean-clone CI of commit 66065c3 ran on a machine about 1.8 times slower than the
+one before (rsnm 7.6 s a sample against 4.2 s, wm 10.6 s against 5.4 s). Its spec check took
+152 minutes and the run was stopped in the fault check, and the landing check of the next
+commit did not end within its 120 minutes. On that machine the pattern runs took 65 to 86
+minutes each, and set-up alone, before the first time point, took about 7 minutes of every
+whole-macro deck against 74 s on the quiet machine. The first wave of five pattern runs ended
+after 65 minutes and the 0.9 V run after 118. The five model runs started only after the
+sampled benches, whose rows come first in the specification, and took two waves at the end.
+
+Attempt 3: a longer maximum step in the pattern, one thread in the model bench
+------------------------------------------------------------------------------
+
+The pattern's maximum step went from 2 ns to 10 ns. Each run at 10 ns was compared with the
+run at 2 ns of the CI of commit 66065c3, on the same circuit, by ``benches/pattern_compare.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - errors, reads, flips
+     - twake_ns at 2 ns
+     - twake_ns at 10 ns
+     - largest Q edge shift
+     - CPU at 10 ns
+   * - tt_025C_1v20
+     - 0, 72, 0 in both
+     - 201.380
+     - 201.384
+     - 19.6 ps (cycle 329, Q3)
+     - 63 minutes
+   * - ss_000C_1v08
+     - 0, 72, 0 in both
+     - 210.264
+     - 210.293
+     - 89.5 ps (cycle 329, Q3)
+     - 59 minutes
+   * - ff_085C_1v32
+     - 0, 72, 0 in both
+     - 199.403
+     - 199.403
+     - 0.2 ps (cycle 384, Q3)
+     - 56 minutes
+   * - sf_000C_1v08
+     - 0, 72, 0 in both
+     - 212.283
+     - 212.279
+     - 812 ps (cycle 402, Q0)
+     - 88 minutes
+   * - fs_085C_1v08
+     - 0, 72, 0 in both
+     - 202.401
+     - 202.401
+     - 5.4 ps (cycle 339, Q3)
+     - 48 minutes
+
+Every run found the same 216 Q edges in the reads. At tt and ss the largest shift is at cycle
+329, the first read after the wake, where the rails come out of 9.5 us of stopped-clock
+retention that the longer step integrates more coarsely. twake_ns moved by at most 29 ps against
+its limit of 250 ns. At sf_000C_1v08 one edge moved by 0.81 ns: Q0 of the read at cycle 402,
+which falls about 15 ns after its CLK edge at 2 ns and 0.8 ns sooner at 10 ns. That read
+follows a write and three reads of alternating data, and at sf the sense amplifier fires 4.4 ns
+after a 120 mV split (review finding R9), so the time it takes to resolve follows small
+differences in the sense lines' state. The pattern samples Q 39 ns after the edge, so no figure
+moved, and the read access rows come from the access bench, whose maximum step stays 0.5 ns. The
+five runs shared the machine with little but each other, one core each, so their CPU times are
+the cost of a run at 10 ns on this machine. The saving against 2 ns was measured once, on one corner of an earlier
+circuit, at 15% of the CPU (first attempt). The runs at 2 ns of the CI shared the machine with
+eight processes, so their wall times are no measure of it.
+
+The model bench's three decks ran on two threads, since ngspice's default is two where a deck
+does not set num_threads. They now run on one, as every other run does, and the macro deck saves
+only the five nodes that its measures read. This costs the bench slot time in exchange for the
+cores it took from its neighbours. A model run cannot start its macro deck beside its block decks
+to save wall time, because five macro decks of 3.5 GB and five periphery decks of 1.5 GB at once
+would not fit in 24 GB. The sleep and power benches save only the two supply currents that they
+measure, which leaves their figures as they were, since a saved vector does not change the
+solution.
