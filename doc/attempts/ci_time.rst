@@ -197,3 +197,11 @@ to save wall time, because five macro decks of 3.5 GB and five periphery decks o
 would not fit in 24 GB. The sleep and power benches save only the two supply currents that they
 measure, which leaves their figures as they were, since a saved vector does not change the
 solution.
+
+Result: the clean-clone CI of commit 8726814 passed in 8,088 s (135 minutes) on the slower
+machine. Its spec check took 6,984 s (116 minutes) against 9,144 s for the same circuit in the CI
+of 66065c3 on the same machine, and its faults 18 minutes. The pattern runs took 41 to 80 minutes
+(sf_000C_1v08 the longest), and the model runs 12 to 13 minutes each on one thread, against 14 to
+16 on two. Every figure of the spec check is the same as in the CI of 66065c3 but twake_ns, which
+moved as in the table above, and the 0.9 V pattern kept its two read errors. The spec check still
+ends with the second wave of model runs, which start after the sampled benches.

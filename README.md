@@ -47,7 +47,7 @@ from their extracted layouts (capacitance only) and every other block from its s
 signoff reports the rows of signoff/gundar.toml as met on the schematic.
 
 <!-- results table, written by scripts/results_table.py; do not edit by hand -->
-Made by the clean-clone CI of commit 66065c3 on 25 December 2026, whose three sign-off checks printed every row before the run was stopped in the macro's fault check (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
+Made by the clean-clone CI of commit 8726814 on 25 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
 
 | Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 | Source |
 |---|---|---|---|---|---|---|---|
@@ -84,33 +84,34 @@ passed DRC and LVS of both cells. The four planted faults were each caught in th
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| low_vt_header | the second header stage a low-threshold device | sleep_current, 5.85 uA against 1.5 uA at ff_085C_1v32 |
-| sae_chain_long_gates | the SAE chain's delay stages with 0.5 um gates (now 0.7 um) | read_access, 15.02 ns against 15 ns at ss_000C_1v08 and 0 C, a narrow catch, since the read access there fell from 12.38 to 11.93 ns with the new header and rail select |
+| low_vt_header | the second header stage a low-threshold device | sleep_current, 5.80 uA against 1.5 uA at ff_085C_1v32 (CI of 8726814) |
+| sae_chain_long_gates | the SAE chain's delay stages with 0.7 um gates | read_access, 19.60 ns against 15 ns at ss_000C_1v08 and 0 C (CI of 8726814) |
 | ready_on_rising_edge | READY registered on the rising edge | seq_bench, 578 failures |
 | bitline_contact_one_side | the bitline contact on the left half of the cell only | LVS of the array |
 
 The clean-clone CI of commit 0236829 took 5,784 s (96 minutes) of wall time on 8 cores, with at most five
-whole-macro decks at once, and the machine used 20.9 GB at its peak. The spec check of
-`signoff/gundar.toml` took 85 minutes and its faults 10 minutes. `signoff/array.toml` (one
-core, about 40 minutes) and `signoff/bitcell.toml` (two cores, about 12 minutes) ran beside it and ended
-first. The aim of 75 minutes is not reached yet (signoff/pending, and the attempts in
-`doc/attempts/ci_time.rst`). Each run uses one thread, but for the model bench's decks, which ran on
-two in that CI. The times below are the wall time of each run in that CI, where five to eight runs
+whole-macro decks at once. Its spec check of `signoff/gundar.toml` took 85 minutes. The clean-clone CI of
+commit 8726814 ran on a slower machine, where set-up alone took about 7 minutes of each whole-macro deck
+against 74 s, and took 8,088 s (135 minutes) with rc 0. Its spec check took 6,984 s (116 minutes, against 152 for the same
+circuit before the changes of the third attempt), and its faults 18 minutes. `signoff/array.toml` (one core)
+and `signoff/bitcell.toml` (two cores) ran beside it and ended first. The aim of 75 minutes on a quiet
+machine is not reached (signoff/pending, and the attempts in `doc/attempts/ci_time.rst`). Every run uses
+one thread. The times below are the wall time of each run in the CI of 8726814, where five to eight runs
 shared the machine:
 
 | Bench | Runs | Time |
 |---|---|---|
-| pattern | 6 | 36 to 52 minutes each, 242 in all (sf_000C_1v08 the longest) |
-| rsnm | 1,000 | 4.2 s a sample, 70 minutes in all |
-| wm, sa_offset | 200 each | 18 and 16 minutes in all |
-| model | 5 | 33 minutes in all, at most 7.1 each |
-| access | 2 | 6 minutes each |
-| sleep, power | 1 each | 7 and 9 minutes |
-| wake | 2 | 3 minutes each |
-| clamp | 5 | under 1 minute each |
-| seq_flow, seq_bench, seq_reset | 1 each | 1.7 minutes, and under 1 s each |
-| array_split (array configuration) | 5 | 69 minutes in all, at most 17 each |
-| retention (bitcell configuration) | 2,000 | 0.6 s a sample, 20 minutes in all |
+| pattern | 6 | 41 to 80 minutes each, 325 in all (sf_000C_1v08 the longest) |
+| rsnm | 1,000 | 3.5 s a sample, 58 minutes in all |
+| wm, sa_offset | 200 each | 12 and 20 minutes in all |
+| model | 5 | 12 to 13 minutes each, 65 in all |
+| access | 2 | 12 minutes each |
+| sleep, power | 1 each | 12 and 14 minutes |
+| wake | 2 | 5 minutes each |
+| clamp | 5 | under 2 minutes each |
+| seq_flow, seq_bench, seq_reset | 1 each | 2.5 minutes, and under 1 s each |
+| array_split (array configuration) | 5 | 72 minutes in all for the configuration |
+| retention (bitcell configuration) | 2,000 | 23 minutes for the configuration |
 
 The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions,
 power sequencing, timing, every row at every corner and the main curves.
