@@ -221,9 +221,9 @@ def test_failed_measure_of_a_run_fails(tmp_path):
         bench.simulate(tmp_path, RC_DECK.format(control="\n".join(bench.CONTROL), extra=extra), "rc", ["t_half"])
 
 
-def test_every_deck_runs_on_one_thread():
-    deck = bench.macro_deck("header.spice", "cells.spice", 1.2, 0.8, "")
-    lines = deck.splitlines()
+@pytest.mark.parametrize("make_deck", [bench.macro_deck, bench.sleep_deck])
+def test_macro_and_block_decks_run_on_one_thread(make_deck):
+    lines = make_deck("header.spice", "cells.spice", 1.2, 0.8, "").splitlines()
     assert lines.index("set num_threads=1") < lines.index("run") < lines.index(".end")
 
 
