@@ -536,3 +536,15 @@ The first retention_hold row named no corners. A row with samples and no corners
 typical corner alone, so the first clean-clone run of the bitcell's configuration judged 400
 samples at tt_025C_1v20 (0 and 85 C) instead of 2,000 at every corner, and took 121 s. The row
 now lists all five corners, as the read SNM row does.
+
+A slow read after alternating data at sf
+----------------------------------------
+
+The pattern at sf_000C_1v08 reads word 30 at cycle 402, after a write and three reads of
+alternating data. Q0 falls through half VDD about 15 ns after its CLK edge with a 2 ns maximum
+step and 0.8 ns sooner with 10 ns, while every other read edge moved by under 0.1 ns (pattern
+benches of the third CI-time attempt, extracted array, schematic periphery). The pattern samples Q
+39 ns after the edge, so no row fails. We take the cause to be the sense enable, which at sf fires
+4.4 ns after a 120 mV split, so the amplifier resolves a small input slowly and its time follows
+small differences in the sense lines' state. No run has shown that yet. The fix is the tracking
+enable of review finding R9, and the case stays in its pending row until then.
