@@ -53,6 +53,9 @@ Rvret vret_src VRET 1
 * save only what the measures read
 .save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(xdut.rdstart) v(xdut.cl14) v(xdut.rwl15) v(xdut.sdb3) v(xdut.sd3) v(xdut.xsense.sae)
 
+* VDD and VRET start at 0 V, so the macro starts unpowered and only the input buffers on VIO
+* move in the first picoseconds. uic skips an operating point that took 42% of the run at
+* ss_000C_1v08 and 0 C (591 s against 345 s); tacc_ns was 12.6968 ns with and without it.
 .option klu
-.tran 0.1n 560n 0 0.5n
+.tran 0.1n 560n 0 0.5n uic
 .end

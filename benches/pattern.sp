@@ -60,11 +60,14 @@ Rvret vret_src VRET 1
 * step span several output slots its output lags and extrapolates. We keep the raw
 * steps and put them on a 1 ns grid with linearize after the run instead.
 * KLU runs this deck three times faster than the default solver.
-* A 10 ns maximum step saves points in the stopped-clock retention and the idle half of each
-* cycle. Against 2 ns it left errors, reads and flips as they were at the five corners, moved
+* A long maximum step saves points in the stopped-clock retention and the idle half of each
+* cycle. 10 ns against 2 ns left errors, reads and flips as they were at the five corners, moved
 * twake_ns by 29 ps at most, and moved one Q edge at sf by 0.8 ns, long before Q is sampled.
+* 40 ns against 10 ns took 5% fewer points at each corner, left every figure as it was but
+* twake_ns at ss (210.266 ns against 210.293, and 210.264 at 2 ns), and moved one Q edge at sf by
+* 0.53 ns and none elsewhere by more than 86 ps.
 .option klu
-.tran 1n 16.22u 0 10n uic
+.tran 1n 16.22u 0 40n uic
 
 .control
 set num_threads=1

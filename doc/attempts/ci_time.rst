@@ -204,4 +204,143 @@ of 66065c3 on the same machine, and its faults 18 minutes. The pattern runs took
 (sf_000C_1v08 the longest), and the model runs 12 to 13 minutes each on one thread, against 14 to
 16 on two. Every figure of the spec check is the same as in the CI of 66065c3 but twake_ns, which
 moved as in the table above, and the 0.9 V pattern kept its two read errors. The spec check still
-ends with the second wave of model runs, which start after the sampled benches.
+ends with the second wave of model runs, which start after the sampled benches. The landing check
+of commit 8726814 did not end within its 120 minutes either.
+
+Attempt 4: no operating point in the access, power and model decks, a 40 ns step in the pattern
+--------------------------------------------------------------------------------------------------
+
+Where the time went, from the run folders of the clean-clone CI of commit 8726814 (wall time of
+each run, five to eight runs sharing the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Slot minutes
+     - Started, ended (minutes into the spec check)
+   * - pattern
+     - 6
+     - 325
+     - 0, 89
+   * - access
+     - 2
+     - 24
+     - 49, 63
+   * - rsnm
+     - 1,000
+     - 67
+     - 57, 82
+   * - wm
+     - 200
+     - 14
+     - 82, 86
+   * - sa_offset
+     - 200
+     - 22
+     - 86, 91
+   * - sleep, power
+     - 1 each
+     - 12, 14
+     - 91, 105
+   * - model
+     - 5
+     - 65
+     - 91, 116
+   * - seq_flow, clamp, wake
+     - 1, 5, 2
+     - 3, 8, 10
+     - 103, 112
+
+The five slots were busy for about 564 of the 580 slot minutes that the 116 minutes offered, so
+only less CPU in the macro's own runs can shorten it. The faults followed for 18 minutes, of
+which the sleep run of the low-threshold header took 13.
+
+Measured on this machine, quiet but for the runs named:
+
+- The access deck at ss_000C_1v08 and 0 C spent 522 of its 591 s in the analysis, and 42% of the
+  run in the operating point at the start. Every supply of the macro but VIO starts at 0 V there,
+  so the macro starts unpowered, and a transient from uic gave tacc_ns 12.6968 ns, as before,
+  in 345 s. The two runs ran at the same time, beside six other simulations.
+- uic in the power deck at tt_025C_1v20 gave pactive_uw 67.5951 against 67.5948 in the CI, and in
+  the model bench's macro deck at tt_025C_1v20 the same transistor access as the CI (4.168 ns) and
+  access_error_pct (2.11%), in 485 s for the whole bench beside four pattern runs.
+- uic in the sleep deck at ff_085C_1v32 moved isleep_ua from 0.0386 to 0.0455 uA and ivret_ua from
+  0.0298 to 0.0355 uA, since the bench's window (1.5 to 2.5 us) is not settled and its figure
+  follows the state that the start gives the cells and the sequencer. The sleep deck keeps its
+  operating point, so that its figure stays comparable with the earlier ones until the bench
+  measures a settled state.
+- Set-up of a whole-macro deck (reading, subcircuit expansion and the first time point) took 60 s
+  alone and 80 s with five at once. The kit's FET subcircuits hold their binned model cards, so
+  ngspice copies every bin for every instance: 770 kB an instance, 3.5 GB for the macro's 4,400
+  transistors, and a search over those copies that grows with the square of the count (a test deck
+  of nFETs with the kit models took 7.8 s with 2,000 and 23.7 s with 4,000). The model cards are
+  signoff's, so the project cannot change this.
+- A window of the pattern deck from 0 to 1.5 us (reset and the first writes) took 2,885 time points
+  and 5.35 Newton iterations a point at tt_025C_1v20, and 2,740 points and 7.1 iterations a point
+  at sf_000C_1v08, 16% more analysis time at sf. In the write cycles at tt, 27 of the 73 points of
+  a cycle fall in the three 0.2 ns ramps of the stimulus and the 0.3 ns after each, where ngspice
+  cuts its step at the breakpoints; the circuit's own switching takes most of the rest.
+- The array's bitline-split deck at ss_000C_1v08 took 755 s, of which 263 s in the last analysis;
+  it runs twice (a read of 1 and of 0), each from an operating point with 512 fixed cell nodes.
+
+The access and power decks and the model bench's macro deck now start from uic. The sleep deck
+does not (above).
+
+The pattern's maximum step went from 10 ns to 40 ns. Each corner was run with ``signoff sim`` at
+40 ns, five runs at once, and compared with the run at 10 ns of the clean-clone CI of commit
+8726814 by ``benches/pattern_compare.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - errors, reads, flips
+     - twake_ns at 10 ns
+     - twake_ns at 40 ns
+     - largest Q edge shift
+     - time points at 10 and 40 ns
+     - wall time at 40 ns
+   * - tt_025C_1v20
+     - 0, 72, 0 in both
+     - 201.384
+     - 201.384
+     - 0 ps
+     - 12,822 and 12,111
+     - 41 minutes
+   * - ss_000C_1v08
+     - 0, 72, 0 in both
+     - 210.293
+     - 210.266
+     - 85 ps (cycle 329, Q3)
+     - 12,281 and 11,620
+     - 47 minutes
+   * - ff_085C_1v32
+     - 0, 72, 0 in both
+     - 199.403
+     - 199.403
+     - 0 ps
+     - 13,028 and 12,326
+     - 50 minutes
+   * - sf_000C_1v08
+     - 0, 72, 0 in both
+     - 212.279
+     - 212.279
+     - 527 ps (cycle 363, Q0)
+     - 12,730 and 12,067
+     - 74 minutes
+   * - fs_085C_1v08
+     - 0, 72, 0 in both
+     - 202.401
+     - 202.401
+     - 0 ps
+     - 12,221 and 11,510
+     - 36 minutes
+
+At ss the 40 ns run is nearer the 2 ns one (210.264 ns) than the 10 ns run was. The sf edge is a
+slow read at sf (review finding R9), long before Q is sampled. The 0.9 V run was not compared
+before the CI. The saving is about 5% of the points, since the clocked cycles, not the quiet
+spans, hold most of them. The sf run is now the longest single job of the CI, at 74 minutes on a
+quiet machine, so the spec check cannot end sooner than that however the rest is packed.
+
