@@ -341,6 +341,111 @@ The pattern's maximum step went from 10 ns to 40 ns. Each corner was run with ``
 At ss the 40 ns run is nearer the 2 ns one (210.264 ns) than the 10 ns run was. The sf edge is a
 slow read at sf (review finding R9), long before Q is sampled. The 0.9 V run was not compared
 before the CI. The saving is about 5% of the points, since the clocked cycles, not the quiet
-spans, hold most of them. The sf run is now the longest single job of the CI, at 74 minutes on a
-quiet machine, so the spec check cannot end sooner than that however the rest is packed.
+spans, hold most of them. The sf run is the longest single job, at 74 minutes with five runs at
+once, so the spec check cannot end sooner than that however the rest is packed.
 
+
+Result: the clean-clone CI of commit 1278da9 passed with rc 0 in 7,500 s (125 minutes) on the
+machine of this project, over CI's limit of 120 minutes. Its spec check took 6,696 s (112
+minutes) against 6,984 s for commit 8726814 on this machine the day before, its faults 792 s
+against 1,092 s, and the array's configuration 69 minutes. Every figure of the spec check is the
+one of the CI of 8726814 but twake_ns at ss_000C_1v08 (210.266 ns) and active power (67.5951 uW),
+as in the comparisons above; the 0.9 V pattern kept its two read errors, and the faults printed
+5.80 uA, 19.60 ns and 578 failures. The wall time of each run, from its run folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Slot minutes
+     - Started, ended (minutes into the spec check)
+   * - pattern
+     - 6
+     - 325 (ff 47, ss 66, fs 53, tt 48, sf 69, tt at 0.9 V 43)
+     - 0, 90
+   * - access
+     - 2
+     - 12
+     - 48, 59
+   * - rsnm
+     - 1,000
+     - 79 (4.7 s a sample)
+     - 53, 82
+   * - wm
+     - 200
+     - 17
+     - 82, 86
+   * - sa_offset
+     - 200
+     - 24
+     - 86, 92
+   * - sleep, power
+     - 1 each
+     - 15, 12
+     - 92, 106
+   * - model
+     - 5
+     - 39
+     - 92, 107
+   * - seq_flow, clamp, wake
+     - 1, 5, 2
+     - 3, 9, 9
+     - 101, 111
+
+The access and model runs took half their earlier time. The pattern runs, though they took 5%
+fewer points, took the same 325 slot minutes as at 10 ns, and the sampled benches took more than
+in the CI of 8726814 (rsnm 4.7 s a sample against 4.0; one sample alone took 2.8 s), so the machine's
+load rather than the step sets the pattern's wall time; the runs at 40 ns outside CI, five at
+once, took 36 to 74 minutes.
+
+What sets the length now:
+
+- The six pattern runs take two waves on five slots: the 0.9 V run starts when the first run ends
+  (47 minutes) and ends at 90, and sf ends at 69. No packing ends the spec check before about
+  90 minutes unless a pattern run gets cheaper.
+- signoff starts the runs in the order of the specification's rows. The sampled benches (120 slot
+  minutes) fill the slots that the pattern runs free, and the long single runs (sleep 15 minutes,
+  power 12, model 8 each) start only after them, at 92 minutes, so 22 minutes follow the last
+  pattern run.
+- The faults follow the spec check, and the sleep run of the low-threshold header (13 minutes, from
+  an operating point) sets their length.
+
+Leads for the next attempt, not yet tried in CI: the sleep deck from uic (its figure moves, above,
+so the bench should first measure a settled state), which would cut about 6 minutes from both the
+spec check's tail and the faults; fewer pattern points in the clocked cycles, where the stimulus
+ramps and ngspice's breakpoints hold a third of them; and the cause of the extra Newton iterations
+at sf_000C_1v08. Three settings of the solver were run on the pattern's window from 0 to 1.5 us after
+this CI, five runs at once, and none is worth taking:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window, setting
+     - Time points
+     - Newton iterations
+   * - tt_025C_1v20, as the deck is
+     - 2,885
+     - 15,435
+   * - tt_025C_1v20, gear integration
+     - 4,048
+     - 20,056
+   * - tt_025C_1v20, trtol 10
+     - 2,516
+     - 14,430
+   * - sf_000C_1v08, as the deck is
+     - 2,740
+     - 19,498
+   * - sf_000C_1v08, gear integration
+     - 4,302
+     - 25,181
+   * - sf_000C_1v08, trtol 10
+     - 2,555
+     - 21,547
+   * - sf_000C_1v08, abstol 1e-11
+     - 2,742
+     - 19,689
+
+A looser current tolerance leaves the iterations at sf as they were, so they do not come from
+currents near abstol, and a looser truncation error saves 7% of the iterations at tt and costs 10%
+more at sf, before any check of its figures.

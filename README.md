@@ -47,7 +47,7 @@ from their extracted layouts (capacitance only) and every other block from its s
 signoff reports the rows of signoff/gundar.toml as met on the schematic.
 
 <!-- results table, written by scripts/results_table.py; do not edit by hand -->
-Made by the clean-clone CI of commit 8726814 on 25 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
+Made by the clean-clone CI of commit 1278da9 on 26 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
 
 | Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 | Source |
 |---|---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ Made by the clean-clone CI of commit 8726814 on 25 December 2026 (`make test`: `
 | sa_offset: sense amplifier input offset, sigma, untrimmed | none (stretch) | 19.48 |  |  |  |  | schematic |
 | wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 210.3 | 199.4 | 212.3 | 202.4 | extracted array, schematic periphery |
 | sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.0386 |  |  | extracted array, schematic periphery |
-| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 67.59 |  |  |  |  | extracted array, schematic periphery |
+| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 67.6 |  |  |  |  | extracted array, schematic periphery |
 | model_access: read access of the model against the extracted transistors | at most 20 % | 2.11 | 1.93 | 3.34 | 1.52 | 0.71 | model against the extracted macro |
 | seq_bench: failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  |  | RTL and model, Icarus |
 | seq_reset: unknown sequencer outputs after reset, Icarus | at most 0 | 0 |  |  |  |  | kit-cell netlist, Icarus |
@@ -84,34 +84,34 @@ passed DRC and LVS of both cells. The four planted faults were each caught in th
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| low_vt_header | the second header stage a low-threshold device | sleep_current, 5.80 uA against 1.5 uA at ff_085C_1v32 (CI of 8726814) |
-| sae_chain_long_gates | the SAE chain's delay stages with 0.7 um gates | read_access, 19.60 ns against 15 ns at ss_000C_1v08 and 0 C (CI of 8726814) |
+| low_vt_header | the second header stage a low-threshold device | sleep_current, 5.80 uA against 1.5 uA at ff_085C_1v32 (CI of 1278da9) |
+| sae_chain_long_gates | the SAE chain's delay stages with 0.7 um gates | read_access, 19.60 ns against 15 ns at ss_000C_1v08 and 0 C (CI of 1278da9) |
 | ready_on_rising_edge | READY registered on the rising edge | seq_bench, 578 failures |
 | bitline_contact_one_side | the bitline contact on the left half of the cell only | LVS of the array |
 
 The clean-clone CI of commit 0236829 took 5,784 s (96 minutes) of wall time on 8 cores, with at most five
-whole-macro decks at once. Its spec check of `signoff/gundar.toml` took 85 minutes. The clean-clone CI of
-commit 8726814 ran on a slower machine, where set-up alone took about 7 minutes of each whole-macro deck
-against 74 s, and took 8,088 s (135 minutes) with rc 0. Its spec check took 6,984 s (116 minutes, against 152 for the same
-circuit before the changes of the third attempt), and its faults 18 minutes. `signoff/array.toml` (one core)
-and `signoff/bitcell.toml` (two cores) ran beside it and ended first. The aim of 75 minutes on a quiet
-machine is not reached (signoff/pending, and the attempts in `doc/attempts/ci_time.rst`). Every run uses
-one thread. The times below are the wall time of each run in the CI of 8726814, where five to eight runs
-shared the machine:
+whole-macro decks at once. The clean-clone CI of commit 1278da9 took 7,500 s (125 minutes) with rc 0 on the
+machine of this project, which is over CI's limit of 120 minutes. Its spec check of `signoff/gundar.toml`
+took 6,696 s (112 minutes, against 116 for commit 8726814 on this machine the day before), and its faults 13 minutes.
+`signoff/array.toml` (one core, 69 minutes) and `signoff/bitcell.toml` (two cores, 20 minutes) ran beside it
+and ended first. The aim of 75 minutes on a quiet machine is not reached, and CI does not yet stay inside its
+limit on this machine (signoff/pending, and the attempts in `doc/attempts/ci_time.rst`). Every run uses one
+thread. The times below are the wall time of each run in the CI of 1278da9, where five to eight runs shared
+the machine:
 
 | Bench | Runs | Time |
 |---|---|---|
-| pattern | 6 | 41 to 80 minutes each, 325 in all (sf_000C_1v08 the longest) |
-| rsnm | 1,000 | 3.5 s a sample, 58 minutes in all |
-| wm, sa_offset | 200 each | 12 and 20 minutes in all |
-| model | 5 | 12 to 13 minutes each, 65 in all |
-| access | 2 | 12 minutes each |
-| sleep, power | 1 each | 12 and 14 minutes |
+| pattern | 6 | 43 to 69 minutes each, 325 in all (sf_000C_1v08 the longest) |
+| rsnm | 1,000 | 4.7 s a sample, 79 minutes in all |
+| wm, sa_offset | 200 each | 17 and 24 minutes in all |
+| model | 5 | 7 to 9 minutes each, 39 in all |
+| access | 2 | 6 minutes each |
+| sleep, power | 1 each | 15 and 12 minutes |
 | wake | 2 | 5 minutes each |
 | clamp | 5 | under 2 minutes each |
-| seq_flow, seq_bench, seq_reset | 1 each | 2.5 minutes, and under 1 s each |
-| array_split (array configuration) | 5 | 72 minutes in all for the configuration |
-| retention (bitcell configuration) | 2,000 | 23 minutes for the configuration |
+| seq_flow, seq_bench, seq_reset | 1 each | 2.6 minutes, and under 1 s each |
+| array_split (array configuration) | 5 | 69 minutes for the configuration |
+| retention (bitcell configuration) | 2,000 | 20 minutes for the configuration |
 
 The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions,
 power sequencing, timing, every row at every corner and the main curves.

@@ -152,7 +152,7 @@ clamp_q_low, wake_wordline and wake_cells_kept are the project's own, bitline_sp
 the array's own configuration, and retention_hold that of the bitcell's. An empty cell means the row is not judged at that corner.
 
 <!-- results table, written by scripts/results_table.py; do not edit by hand -->
-Made by the clean-clone CI of commit 8726814 on 25 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
+Made by the clean-clone CI of commit 1278da9 on 26 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
 
 | Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 | Source |
 |---|---|---|---|---|---|---|---|
@@ -167,7 +167,7 @@ Made by the clean-clone CI of commit 8726814 on 25 December 2026 (`make test`: `
 | sa_offset: sense amplifier input offset, sigma, untrimmed | none (stretch) | 19.48 |  |  |  |  | schematic |
 | wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 210.3 | 199.4 | 212.3 | 202.4 | extracted array, schematic periphery |
 | sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.0386 |  |  | extracted array, schematic periphery |
-| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 67.59 |  |  |  |  | extracted array, schematic periphery |
+| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 67.6 |  |  |  |  | extracted array, schematic periphery |
 | model_access: read access of the model against the extracted transistors | at most 20 % | 2.11 | 1.93 | 3.34 | 1.52 | 0.71 | model against the extracted macro |
 | seq_bench: failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  |  | RTL and model, Icarus |
 | seq_reset: unknown sequencer outputs after reset, Icarus | at most 0 | 0 |  |  |  |  | kit-cell netlist, Icarus |
