@@ -276,7 +276,7 @@ Measured on this machine, quiet but for the runs named:
   ngspice copies every bin for every instance: 770 kB an instance, 3.5 GB for the macro's 4,400
   transistors, and a search over those copies that grows with the square of the count (a test deck
   of nFETs with the kit models took 7.8 s with 2,000 and 23.7 s with 4,000). The model cards are
-  signoff's, so the project cannot change this.
+  the kit's, loaded by signoff, so the project cannot change this.
 - A window of the pattern deck from 0 to 1.5 us (reset and the first writes) took 2,885 time points
   and 5.35 Newton iterations a point at tt_025C_1v20, and 2,740 points and 7.1 iterations a point
   at sf_000C_1v08, 16% more analysis time at sf. In the write cycles at tt, 27 of the 73 points of
@@ -401,6 +401,9 @@ once, took 36 to 74 minutes.
 
 What sets the length now:
 
+- The five slots were busy for 542 of the 558 slot minutes that the 112 minutes offered, 325 of
+  them in pattern runs, so the CPU of the macro's own runs still sets the length, and a better
+  order could win a few minutes at most.
 - The six pattern runs take two waves on five slots: the 0.9 V run starts when the first run ends
   (47 minutes) and ends at 90, and sf ends at 69. No packing ends the spec check before about
   90 minutes unless a pattern run gets cheaper.
@@ -449,3 +452,34 @@ this CI, five runs at once, and none is worth taking:
 A looser current tolerance leaves the iterations at sf as they were, so they do not come from
 currents near abstol, and a looser truncation error saves 7% of the iterations at tt and costs 10%
 more at sf, before any check of its figures.
+
+The sleep deck at ff_085C_1v32 was also run to 6.5 us, from its operating point and from uic, side by
+side after this CI, with the supply currents averaged over each microsecond from 1.5 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window (us)
+     - VDD, VRET from the operating point (nA)
+     - VDD, VRET from uic (nA)
+   * - 1.5 to 2.5
+     - 8.9, 29.8
+     - 9.9, 35.5
+   * - 2.5 to 3.5
+     - 7.3, 21.6
+     - 8.3, 26.6
+   * - 3.5 to 4.5
+     - 14.5, 17.1
+     - 15.2, 21.2
+   * - 4.5 to 5.5
+     - 16.4, 14.6
+     - 16.7, 17.2
+   * - 5.5 to 6.5
+     - 11.8, 13.2
+     - 12.0, 14.7
+
+VRET's current falls for microseconds after the start and VDD's moves between 7 and 17 nA, so the
+bench's window (1.5 to 2.5 us) catches a settling macro; the two starts approach each other, but
+their VRET currents are still 11% apart at 6.5 us. In both, the window gives the largest sum of
+the five, so the row's figure is the higher side of what the macro draws later. The run took
+1,062 s from the operating point and 804 s from uic.
