@@ -4,6 +4,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/gundar.toml
 
+# A whole-macro deck holds 3.5 GB of the kit's model copies, and ngspice runs it about 15% faster
+# on huge pages, with the same results, so glibc's allocator asks for them
+export GLIBC_TUNABLES := $(if $(GLIBC_TUNABLES),$(GLIBC_TUNABLES):)glibc.malloc.hugetlb=1
+
 SEQ_NETLIST := build/seq/gundar_seq.spice
 GENERATED := cells/gundar_array.spice benches/pattern_stimulus.spice benches/pattern_schedule.csv \
 	benches/access_stimulus.spice benches/power_stimulus.spice benches/sleep_stimulus.spice \

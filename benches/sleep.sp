@@ -23,6 +23,10 @@ Rvret vret_src VRET 1
 
 * only the supply currents are read
 .save i(VDDsrc) i(VRETsrc)
+* VDD and VRET start at 0 V, so uic skips the operating point of an unpowered macro. The
+* window is not settled, and from uic it reads higher than from an operating point at
+* ff_085C_1v32 (0.0455 against 0.0386 uA, VRET 0.0355 against 0.0298 uA) and higher than any
+* later microsecond up to 6.5 us, so the figure is the upper side of the sleeping macro's draw.
 .option klu
-.tran 1n 2.5u 0 2n
+.tran 1n 2.5u 0 2n uic
 .end

@@ -483,3 +483,59 @@ bench's window (1.5 to 2.5 us) catches a settling macro; the two starts approach
 their VRET currents are still 11% apart at 6.5 us. In both, the window gives the largest sum of
 the five, so the row's figure is the higher side of what the macro draws later. The run took
 1,062 s from the operating point and 804 s from uic.
+
+
+Attempt 5: huge pages for the simulator, no operating point in the sleep deck
+----------------------------------------------------------------------------
+
+The Makefile now sets ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, so glibc's allocator asks the
+kernel for transparent huge pages (the machine's setting is ``madvise``). A whole-macro deck keeps
+3.6 GB of the kit's model copies, and each Newton iteration reads the ones in use across all of
+that memory. We presume the gain below comes from fewer misses in the address translation, which
+was not profiled. The sleep deck now starts from uic, as the access and power decks do.
+
+Measured on this machine, quiet but for the runs named, on the pattern deck cut at 0.7 us
+(reset, wake and the first writes) at tt_025C_1v20:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs at once
+     - Allocator
+     - Wall time of each run (s, set-up included)
+   * - 2
+     - as before, huge pages
+     - 277, 260
+   * - 5
+     - as before (2 runs), huge pages (3 runs)
+     - 261, 275 and 230, 224, 236
+
+Both allocators wrote the same ``pattern.dat``, byte for byte. With five runs at once, huge pages
+saved 14% of the wall time, set-up included. In the same window ngspice spent 94.5 of its 147 s of
+analysis loading the devices, at 5.4 Newton iterations a point (6,624 iterations, 1,224 points,
+127 of them rejected).
+
+The sleep deck at ff_085C_1v32 from uic, with huge pages, gave isleep_ua 0.045452 and ivret_ua
+0.035514 (as in the comparison of attempt 4) in 4 minutes 20 s, against 1,062 s from the
+operating point without huge pages. The row's figure is the higher one of the two starts, and the
+higher one of every microsecond up to 6.5 us (attempt 4).
+
+Tried on the same window and not taken:
+
+- The stimulus as behavioural sources (``pwl(time, ...)``), which set no breakpoints: 258 points
+  against 1,096, but 6,246 iterations against 6,624 and 139 s of analysis against 147 s. Without
+  breakpoints ngspice steps across the input edges and rejects its way back, so the edges are no
+  longer resolved as the ramps are drawn.
+- ``itl4`` at 20 (tt_025C_1v20 and sf_000C_1v08) and 40 (tt_025C_1v20): the same iterations and
+  points as the default (8,746 iterations and 1,163 points at sf), so the rejected points fail on
+  the truncation error, not on Newton's limit.
+- ``rshunt=1e12``: 6,642 iterations at tt and 8,545 at sf, against 6,624 and 8,746.
+
+Also tried and not taken:
+
+- A 2 ns maximum step in the access deck at ss_000C_1v08: 18% less CPU for both temperatures, but
+  tacc_ns 12.871 against 12.697 at 0 C, because the measures interpolate Q's crossing between
+  wider steps. The 0.5 ns step stays.
+- A 0.5 ns maximum step in the rsnm trials (0.2 ns before): 15% less CPU on 110 samples (40 each at
+  tt_025C_1v20 and ss_000C_1v08, 10 at each other corner, all at 1.08 V), but 64 of the 110
+  samples printed another read or half-select figure, by up to 12 mV. The 0.2 ns step stays.

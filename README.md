@@ -7,11 +7,11 @@ bit interleaving, organised as 64 words of 4 bits. A read pulses the cells' colu
 and CR) off, so the storage nodes never see the bitline, and a write sets CL and CR from the data
 so that the side that must rise loses its pull-down.
 
-In sleep the macro draws 0.039 uA from VDD and VRET together at ff_085C_1v32 with CLK running in the
+In sleep the macro draws 0.045 uA from VDD and VRET together at ff_085C_1v32 with CLK running in the
 sleep bench (schematic periphery and extracted array, `signoff sim`), against 0.83 uA before its
-header, rail select and Q pin drivers took high-threshold devices. Most of that is VRET still
-settling in the bench's window, and the breakdown by block, with the rails at their settled
-levels, gives 0.015 uA. 256 of the kit's latches on an always-on 1.32 V rail leak 0.035 uA there
+header, rail select and Q pin drivers took high-threshold devices. The bench powers the macro up
+from 0 V, and most of that is VRET still settling in its window. The breakdown by block, with the
+rails at their settled levels, gives 0.015 uA. 256 of the kit's latches on an always-on 1.32 V rail leak 0.035 uA there
 (datasheet, Sleep current).
 
 Every block is a SPICE subcircuit of sky130_fd_pr devices in `cells/`, except the input latches

@@ -356,8 +356,11 @@ at every corner run, so a regulator that can only source holds it.
 The Q pin drivers set the sleep current until they took high-threshold PMOS with an NMOS clamp
 beside each (design notes, Q pin drivers on high-threshold PMOS). Q sits low through sleep, and a
 standard 2 um PMOS of the fast corner leaks about 25 nA there at 1.32 V and 85 C. At
-ff_085C_1v32 and 85 C with CLK running the sleep bench now reads 0.0386 uA (VDD 0.0088 uA, VRET
-0.0298 uA) against 0.142 uA before, and the breakdown 0.0150 uA against 0.118 uA. 256 of the
+ff_085C_1v32 and 85 C with CLK running the sleep bench read 0.0386 uA (VDD 0.0088 uA, VRET
+0.0298 uA) against 0.142 uA before, and the breakdown 0.0150 uA against 0.118 uA. The bench now
+starts the macro unpowered, with no operating point, and reads 0.0455 uA (VDD 0.0099 uA, VRET
+0.0355 uA, `signoff sim`), since the cells and the sequencer then settle from another state
+within its window. 256 of the
 kit's latches on an always-on 1.32 V rail leak 0.035 uA there. The breakdown's settled figure is
 less than half of that, while the row's bench, whose window still holds the settling above, reads
 a little more. The corner table above was run before this change. On it the Q path moves VDD at
