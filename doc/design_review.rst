@@ -265,8 +265,9 @@ finding marked open stands on the pending list.
        gate that is parked once the gate has closed. The Q pin drivers take high-threshold
        PMOS with an NMOS clamp beside each.
      - sleep_current and vret_sourcing (VRET at least 0 uA) at ff_085C_1v32: 0.142 uA, VRET
-       sourcing 0.030 uA (schematic periphery, extracted array), and 0.0386 uA once the Q pin
-       drivers changed (``signoff sim``). The breakdown and every corner
+       sourcing 0.030 uA (schematic periphery, extracted array), 0.0386 uA once the Q pin
+       drivers changed (``signoff sim``), and 0.0455 uA (VRET sourcing 0.0355 uA) once the bench
+       started the macro unpowered (CI of 516e516). The breakdown and every corner
        at 0 and 85 C, CLK running and stopped, are recorded in the datasheet. ``make inrush``
        after the change: 1.49 mA at E2 and 101.8 mV of read droop at ff_085C_1v32.
    * - R14

@@ -539,3 +539,60 @@ Also tried and not taken:
 - A 0.5 ns maximum step in the rsnm trials (0.2 ns before): 15% less CPU on 110 samples (40 each at
   tt_025C_1v20 and ss_000C_1v08, 10 at each other corner, all at 1.08 V), but 64 of the 110
   samples printed another read or half-select figure, by up to 12 mV. The 0.2 ns step stays.
+
+Result: the clean-clone CI of commit 516e516 passed with rc 0 in 4,225 s (70 minutes) on the
+machine of this project, with nothing else running. Its spec check took 3,788 s (63 minutes), its
+faults 429 s, the array's configuration 1,700 s of spec (28 minutes, one core) and the bitcell's
+670 s (11 minutes, two cores). Memory in use, read every 30 s, was at most 21.1 GB, and the
+largest single process held 3.7 GB. Every figure of the three configurations is the one of the CI
+of 1278da9 but sleep_current (0.0455 uA) and vret_sourcing (0.0355 uA), as in the sleep run above.
+The 0.9 V pattern kept its two read errors, and the faults printed 5.80 uA, 19.60 ns and 578
+failures. The wall time of each run, from its run folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Slot minutes
+     - Started, ended (minutes into the spec check)
+   * - pattern
+     - 6
+     - 185 (ff 28, ss 33, fs 26, tt 29, sf 42, tt at 0.9 V 27)
+     - 0, 53
+   * - access
+     - 2
+     - 6
+     - 28, 32
+   * - rsnm
+     - 1,000
+     - 47 (2.8 s a sample)
+     - 31, 46
+   * - wm
+     - 200
+     - 10
+     - 46, 49
+   * - sa_offset
+     - 200
+     - 11
+     - 49, 52
+   * - sleep, power
+     - 1 each
+     - 5, 7
+     - 52, 58
+   * - model
+     - 5
+     - 24
+     - 52, 61
+   * - seq_flow, clamp, wake
+     - 1, 5, 2
+     - 2, 4, 7
+     - 57, 63
+
+The spec check used 306 slot minutes against 542 in the CI of 1278da9. Huge pages account for
+part of that, 14% of a whole-macro run in the comparison above. The rest is the machine, which
+ran faster than during the CI of 1278da9 a few hours earlier: the rsnm samples, small decks, took
+2.8 s against 4.7 s. CI's length on this machine therefore still follows its speed at the time,
+from 70 minutes here to 125 for nearly the same work. The six pattern runs took two waves as
+before. The 0.9 V run started when fs ended (26 minutes) and ended at 53, and the sf run, the
+longest at 42 minutes, no longer set the end.

@@ -47,7 +47,7 @@ from their extracted layouts (capacitance only) and every other block from its s
 signoff reports the rows of signoff/gundar.toml as met on the schematic.
 
 <!-- results table, written by scripts/results_table.py; do not edit by hand -->
-Made by the clean-clone CI of commit 1278da9 on 26 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
+Made by the clean-clone CI of commit 516e516 on 26 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
 
 | Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 | Source |
 |---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Made by the clean-clone CI of commit 1278da9 on 26 December 2026 (`make test`: `
 | write_margin: write margin, mean minus 3 sigma at 1.08 V, slow corner, 0 C | at least 100 mV |  | 244.2 |  |  |  | extracted cell |
 | sa_offset: sense amplifier input offset, sigma, untrimmed | none (stretch) | 19.48 |  |  |  |  | schematic |
 | wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 210.3 | 199.4 | 212.3 | 202.4 | extracted array, schematic periphery |
-| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.0386 |  |  | extracted array, schematic periphery |
+| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.0455 |  |  | extracted array, schematic periphery |
 | active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 67.6 |  |  |  |  | extracted array, schematic periphery |
 | model_access: read access of the model against the extracted transistors | at most 20 % | 2.11 | 1.93 | 3.34 | 1.52 | 0.71 | model against the extracted macro |
 | seq_bench: failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  |  | RTL and model, Icarus |
@@ -69,7 +69,7 @@ Made by the clean-clone CI of commit 1278da9 on 26 December 2026 (`make test`: `
 | seq_routed: routing and DRC violations of the sequencer after the stock flow | at most 0 | 0 |  |  |  |  | stock OpenROAD flow, kit Liberty |
 | seq_setup: worst setup slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.321 |  |  |  |  | stock OpenROAD flow, kit Liberty |
 | seq_hold: worst hold slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.303 |  |  |  |  | stock OpenROAD flow, kit Liberty |
-| vret_sourcing: current drawn from VRET in sleep, CLK running | at least 0 uA |  |  | 0.0298 |  |  | extracted array, schematic periphery |
+| vret_sourcing: current drawn from VRET in sleep, CLK running | at least 0 uA |  |  | 0.0355 |  |  | extracted array, schematic periphery |
 | clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.486 | 1.76 | 0.27 | 1.914 | 0.59 | extracted array, schematic periphery |
 | wake_wordline: highest RWL or WWL from sleep to the clamp release, periphery rail from 0 V, a write asked for | at most 100 mV |  | 6.868 | 11.11 |  |  | schematic, cells loaded from the cell netlist |
 | wake_cells_kept: cells of the four simulated rows whose data changed through the wake | at most 0 |  | 0 | 0 |  |  | schematic, cells loaded from the cell netlist |
@@ -84,34 +84,33 @@ passed DRC and LVS of both cells. The four planted faults were each caught in th
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| low_vt_header | the second header stage a low-threshold device | sleep_current, 5.80 uA against 1.5 uA at ff_085C_1v32 (CI of 1278da9) |
-| sae_chain_long_gates | the SAE chain's delay stages with 0.7 um gates | read_access, 19.60 ns against 15 ns at ss_000C_1v08 and 0 C (CI of 1278da9) |
+| low_vt_header | the second header stage a low-threshold device | sleep_current, 5.80 uA against 1.5 uA at ff_085C_1v32 (CI of 516e516) |
+| sae_chain_long_gates | the SAE chain's delay stages with 0.7 um gates | read_access, 19.60 ns against 15 ns at ss_000C_1v08 and 0 C (CI of 516e516) |
 | ready_on_rising_edge | READY registered on the rising edge | seq_bench, 578 failures |
 | bitline_contact_one_side | the bitline contact on the left half of the cell only | LVS of the array |
 
-The clean-clone CI of commit 0236829 took 5,784 s (96 minutes) of wall time on 8 cores, with at most five
-whole-macro decks at once. The clean-clone CI of commit 1278da9 took 7,500 s (125 minutes) with rc 0 on the
-machine of this project, which is over CI's limit of 120 minutes. Its spec check of `signoff/gundar.toml`
-took 6,696 s (112 minutes, against 116 for commit 8726814 on this machine the day before), and its faults 13 minutes.
-`signoff/array.toml` (one core, 69 minutes) and `signoff/bitcell.toml` (two cores, 20 minutes) ran beside it
-and ended first. The aim of 75 minutes on a quiet machine is not reached, and CI does not yet stay inside its
-limit on this machine (signoff/pending, and the attempts in `doc/attempts/ci_time.rst`). Every run uses one
-thread. The times below are the wall time of each run in the CI of 1278da9, where five to eight runs shared
-the machine:
+The clean-clone CI of commit 516e516 took 4,225 s (70 minutes) of wall time with rc 0 on the machine of
+this project (8 cores, nothing else running), with at most five whole-macro decks at once and at most 21.1 GB of
+memory in use (read every 30 s). Its spec check of `signoff/gundar.toml` took 3,788 s (63 minutes) and its faults
+429 s. `signoff/array.toml` (one core, 28 minutes) and `signoff/bitcell.toml` (two cores, 11 minutes) ran
+beside it and ended first. The same machine has run much slower at other times. The CI of commit 1278da9,
+with the same work but for huge pages and the sleep deck's start, took 125 minutes, and its rsnm samples took
+4.7 s each against 2.8 s here (CI time, in the attempts record). Every run uses one thread. The times below are the wall time of each run in
+the CI of 516e516, where five to eight runs shared the machine:
 
 | Bench | Runs | Time |
 |---|---|---|
-| pattern | 6 | 43 to 69 minutes each, 325 in all (sf_000C_1v08 the longest) |
-| rsnm | 1,000 | 4.7 s a sample, 79 minutes in all |
-| wm, sa_offset | 200 each | 17 and 24 minutes in all |
-| model | 5 | 7 to 9 minutes each, 39 in all |
-| access | 2 | 6 minutes each |
-| sleep, power | 1 each | 15 and 12 minutes |
-| wake | 2 | 5 minutes each |
-| clamp | 5 | under 2 minutes each |
-| seq_flow, seq_bench, seq_reset | 1 each | 2.6 minutes, and under 1 s each |
-| array_split (array configuration) | 5 | 69 minutes for the configuration |
-| retention (bitcell configuration) | 2,000 | 20 minutes for the configuration |
+| pattern | 6 | 26 to 42 minutes each, 185 in all (sf_000C_1v08 the longest) |
+| rsnm | 1,000 | 2.8 s a sample, 47 minutes in all |
+| wm, sa_offset | 200 each | 10 and 11 minutes in all |
+| model | 5 | 4 to 5 minutes each, 24 in all |
+| access | 2 | 3 minutes each |
+| sleep, power | 1 each | 5 and 7 minutes |
+| wake | 2 | 3 minutes each |
+| clamp | 5 | under 1 minute each |
+| seq_flow, seq_bench, seq_reset | 1 each | 1.7 minutes, and under 1 s each |
+| array_split (array configuration) | 5 | 28 minutes for the configuration |
+| retention (bitcell configuration) | 2,000 | 11 minutes for the configuration |
 
 The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions,
 power sequencing, timing, every row at every corner and the main curves.
