@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/gundar.toml
 
-# A whole-macro deck holds 3.5 GB of the kit's model copies, and ngspice runs it about 15% faster
+# A whole-macro deck holds 3.5 GB of the kit's model copies, and ngspice runs it about 14% faster
 # on huge pages, with the same results, so glibc's allocator asks for them
 export GLIBC_TUNABLES := $(if $(GLIBC_TUNABLES),$(GLIBC_TUNABLES):)glibc.malloc.hugetlb=1
 
