@@ -596,3 +596,10 @@ ran faster than during the CI of 1278da9 a few hours earlier: the rsnm samples, 
 from 70 minutes here to 125 for nearly the same work. The six pattern runs took two waves as
 before. The 0.9 V run started when fs ended (26 minutes) and ended at 53, and the sf run, the
 longest at 42 minutes, no longer set the end.
+
+A second clean-clone CI, of commit 18ae0ec (the same work, with only a comment of the Makefile
+changed), passed with rc 0 in 4,544 s (76 minutes) on the same machine, again with nothing else
+running: spec check 4,141 s, faults 395 s, the array's spec 1,955 s and the bitcell's 720 s, at
+most 20.9 GB in use. Every figure of the three configurations was the one of the CI of 516e516.
+The pattern runs took 204 slot minutes and the spec check 335 in all. The aim of 75 minutes is
+therefore met in one run and missed by a minute in the next, and it stays open.

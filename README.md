@@ -95,7 +95,9 @@ memory in use (read every 30 s). Its spec check of `signoff/gundar.toml` took 3,
 429 s. `signoff/array.toml` (one core, 28 minutes) and `signoff/bitcell.toml` (two cores, 11 minutes) ran
 beside it and ended first. The same machine has run much slower at other times. The CI of commit 1278da9,
 with the same work but for huge pages and the sleep deck's start, took 125 minutes, and its rsnm samples took
-4.7 s each against 2.8 s here (CI time, in the attempts record). Every run uses one thread. The times below are the wall time of each run in
+4.7 s each against 2.8 s here (CI time, in the attempts record). A second clean-clone CI, of commit
+18ae0ec with the same work, took 4,544 s (76 minutes) with the same figures, so the aim of 75 minutes
+is not yet met with any margin (signoff/pending). Every run uses one thread. The times below are the wall time of each run in
 the CI of 516e516, where five to eight runs shared the machine:
 
 | Bench | Runs | Time |
