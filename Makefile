@@ -16,7 +16,7 @@ GENERATED := cells/gundar_array.spice benches/pattern_stimulus.spice benches/pat
 LAYOUT := build/layout/gundar_bitcell.gds build/layout/gundar_array.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout layout-png access-corners pattern test pytest seq-sim signoff-run clean vret-lead inrush q-path crossings write-modes setup-hold results-table
+.PHONY: all netlists layout layout-png access-corners sa-offset-corners pattern test pytest seq-sim signoff-run clean vret-lead inrush q-path crossings write-modes setup-hold results-table
 
 all: netlists layout
 
@@ -124,6 +124,10 @@ crossings: netlists
 # read access and the split at SAE at every corner, 0 and 85 C (the row runs at ss_000C_1v08)
 access-corners: netlists layout
 	$(SIGNOFF) sim $(CONFIG) access --corner tt_025C_1v20,ff_085C_1v32,sf_000C_1v08,fs_085C_1v08,ss_000C_1v08 --at temp=0,85 --out build/records/access_corners -j 5
+
+# the sense amplifier's offset, 200 seeds at every corner (the row runs at tt_025C_1v20)
+sa-offset-corners: netlists
+	$(SIGNOFF) sim $(CONFIG) sa_offset --corner tt_025C_1v20,ss_000C_1v08,ff_085C_1v32,sf_000C_1v08,fs_085C_1v08 --samples 200 --out build/records/sa_offset -j 5
 
 # pictures of the drawn cell and the array corner in doc/
 layout-png: layout

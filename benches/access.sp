@@ -50,8 +50,17 @@ Rvret vret_src VRET 1
 .meas tran split_sae0 find par('v(xdut.sdb3)-v(xdut.sd3)') when v(xdut.xsense.sae)='vdd/2' rise=1 td=495n
 .meas tran split_sae_mv param='1000*min(split_sae1,split_sae0)'
 
+* write drivers of bit 3 against the precharge turning off, in the writes of 1111 and 0000 at
+* edges 9 and 10 (380 and 420 ns)
+.meas tran t_pren1 when v(xdut.pren)='vdd/2' rise=1 td=375n
+.meas tran t_write1 when v(xdut.xcolumn.xb3.w1)='vdd/2' rise=1 td=375n
+.meas tran t_pren0 when v(xdut.pren)='vdd/2' rise=1 td=415n
+.meas tran t_write0 when v(xdut.xcolumn.xb3.w0)='vdd/2' rise=1 td=415n
+.meas tran write_after_pren_ns param='min(t_write1-t_pren1,t_write0-t_pren0)*1e9'
+
 * save only what the measures read
 .save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(xdut.rdstart) v(xdut.cl14) v(xdut.rwl15) v(xdut.sdb3) v(xdut.sd3) v(xdut.xsense.sae)
++ v(xdut.pren) v(xdut.xcolumn.xb3.w1) v(xdut.xcolumn.xb3.w0)
 
 * VDD and VRET start at 0 V, so the macro starts unpowered and only the input buffers on VIO
 * move in the first picoseconds. uic skips an operating point that took 42% of the run at

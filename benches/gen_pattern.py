@@ -15,6 +15,9 @@ INPUT_DELAY = 2.0
 # insertion delay at ss and 0 C, so the edge misses it at every corner; at 0.5 ns the slow
 # corner's gated clock still caught it
 WAKE_DELAY = 3.0
+# WAKE falls later, because at 0.9 V the sequencer's gated clock follows CLK by about 5 ns and a
+# fall at 3 ns reached its flops close to their clock edge
+WAKE_FALL_DELAY = 10.0
 SAMPLE_DELAY = 39.0
 RESET_RELEASE = 50.0
 
@@ -226,7 +229,7 @@ def stimulus(rows):
     out += pwl("rst_n", "rst_n_src", steps(0, [(RESET_RELEASE, 1)]))
     first, second = WAKE_RISES
     out += pwl("wake", "wake_src", steps(0, [(edge(first) + WAKE_DELAY, 1),
-                                             (edge(WAKE_FALL) + WAKE_DELAY, 0),
+                                             (edge(WAKE_FALL) + WAKE_FALL_DELAY, 0),
                                              (edge(second) + WAKE_DELAY, 1)]))
     out.append("")
 

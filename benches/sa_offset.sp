@@ -78,9 +78,13 @@ xb0 SD0 SDB0 0 0 PREN VDDP 0 gundar_colbit
 * sense block awake, bits 1 to 3 tied to a clear 1
 xsense SD0 SDB0 VDDP 0 VDDP 0 VDDP 0 RWLR 0 VDD VDD Q0 Q1 Q2 Q3 READY VDDP VDD 0 gundar_sense
 
-* The output latch of bit 0 starts at 0, as after a clamp. It loads OUT and OUTN unequally, so its
-* state moves the offset (by 43 mV at ff_085C_1v32).
-.ic v(xsense.xb0.ql)=0
+* The output latch of bit 0 is set to 0 or to 1 before the read by a switch that opens at 0.3 ns,
+* and the search runs once from each state. Only inverters load OUT and OUTN, so the state should
+* not move the offset, and the bench reports the worse of the two.
+Slatch xsense.xb0.ql latch_level latch_hold 0 latch_switch
+Vlatch latch_level 0 0
+Vlatch_hold latch_hold 0 PWL(0 1 0.3n 1 0.35n 0)
+.model latch_switch sw vt=0.5 vh=0.1 ron=100 roff=1e13
 
 .control
 set num_threads=1
@@ -92,78 +96,96 @@ set level = "$&level"
 * Bisect the split V(BL0) - V(BLB0) at which OUT of bit 0 turns high (a read of 1). A bracket end
 * is simulated only if the search never left it. The bracket is about five sigma wide on each
 * side at tt, and eight halvings leave 1 mV.
-set low = -0.128
-set high = 0.128
-set lowopen = 1
-set highopen = 1
-set trial = 0
+set worst = 0
 set stop = 20n
-repeat 10
-  set run = 1
-  if $trial lt 8
-    let split = ($low + $high) / 2
-  end
-  if $trial = 8
-    let split = $low
-    set run = $lowopen
-  end
-  if $trial = 9
-    let split = $high
-    set run = $highopen
-  end
-  set split = "$&split"
-  let blstep = $level - 0.5 * (abs($split) - $split)
-  let blbstep = $level - 0.5 * (abs($split) + $split)
-  alter @vcell_bl[pulse] = [ $level $&blstep 1n 0.1n 0.1n 1 2 ]
-  alter @vcell_blb[pulse] = [ $level $&blbstep 1n 0.1n 0.1n 1 2 ]
-
-  if $run = 1
-    tran 50p $stop
-    let last = length(time) - 1
-    let tend = time[last]
-    if tend lt 0.99 * $stop
-      echo "Error: the transient stopped at $&tend s, split $split V"
-      quit
-    end
-    let decision = v(xsense.xb0.out)[last] - v(xsense.xb0.outn)[last]
-    if v(xsense.xb0.out)[last] + v(xsense.xb0.outn)[last] gt 1.5 * $level
-      echo "Error: the amplifier has not fired by the end of the run, split $split V"
-      quit
-    end
-    if $trial = 0
-      let saetime = vecmin(time + (v(xsense.sae) lt $level / 2)) + 1.5e-9
-      set stop = "$&saetime"
-    end
-    echo "trial $trial split $split decision $&decision"
+foreach state 0 1
+  let latch = $state * $level
+  set latch = "$&latch"
+  alter vlatch dc = $latch
+  set low = -0.128
+  set high = 0.128
+  set lowopen = 1
+  set highopen = 1
+  set trial = 0
+  repeat 10
+    set run = 1
     if $trial lt 8
-      if decision gt 0
-        set high = "$split"
-        set highopen = 0
-      else
-        set low = "$split"
-        set lowopen = 0
-      end
+      let split = ($low + $high) / 2
     end
     if $trial = 8
-      if decision gt 0
-        echo "Error: the amplifier reads 1 at a split of $split V, outside the search"
-        quit
-      end
+      let split = $low
+      set run = $lowopen
     end
     if $trial = 9
-      if decision lt 0
-        echo "Error: the amplifier reads 0 at a split of $split V, outside the search"
+      let split = $high
+      set run = $highopen
+    end
+    set split = "$&split"
+    let blstep = $level - 0.5 * (abs($split) - $split)
+    let blbstep = $level - 0.5 * (abs($split) + $split)
+    alter @vcell_bl[pulse] = [ $level $&blstep 1n 0.1n 0.1n 1 2 ]
+    alter @vcell_blb[pulse] = [ $level $&blbstep 1n 0.1n 0.1n 1 2 ]
+
+    if $run = 1
+      tran 50p $stop
+      let last = length(time) - 1
+      let tend = time[last]
+      if tend lt 0.99 * $stop
+        echo "Error: the transient stopped at $&tend s, split $split V"
         quit
       end
+      let decision = v(xsense.xb0.out)[last] - v(xsense.xb0.outn)[last]
+      if v(xsense.xb0.out)[last] + v(xsense.xb0.outn)[last] gt 1.5 * $level
+        echo "Error: the amplifier has not fired by the end of the run, split $split V"
+        quit
+      end
+      if $trial = 0
+        let early = mean(time lt 0.5n) * length(time)
+        let latchstart = v(xsense.xb0.ql)[early]
+        if abs(latchstart - $latch) gt 0.3 * $level
+          echo "Error: the output latch did not take state $state"
+          quit
+        end
+        let saetime = vecmin(time + (v(xsense.sae) lt $level / 2)) + 1.5e-9
+        set stop = "$&saetime"
+      end
+      echo "trial $trial split $split decision $&decision"
+      if $trial lt 8
+        if decision gt 0
+          set high = "$split"
+          set highopen = 0
+        else
+          set low = "$split"
+          set lowopen = 0
+        end
+      end
+      if $trial = 8
+        if decision gt 0
+          echo "Error: the amplifier reads 1 at a split of $split V, outside the search"
+          quit
+        end
+      end
+      if $trial = 9
+        if decision lt 0
+          echo "Error: the amplifier reads 0 at a split of $split V, outside the search"
+          quit
+        end
+      end
+      destroy
     end
-    destroy
+    let next = $trial + 1
+    set trial = "$&next"
   end
-  let next = $trial + 1
-  set trial = "$&next"
+
+  * positive when the amplifier favours a read of 1
+  let offset = -500 * ($low + $high)
+  echo "latch $state offset $&offset mV"
+  if abs(offset) gt abs($worst)
+    set worst = "$&offset"
+  end
 end
 
-* positive when the amplifier favours a read of 1
-let offset_mv = -500 * ($low + $high)
+let offset_mv = $worst
 print offset_mv
 quit
 .endc

@@ -36,15 +36,16 @@ xnac cel readyl preholdn accn VDDP VSS gundar_nand3 wn=0.64 wp=0.64
 xiac accn acc VDDP VSS gundar_inv
 xiwe wel weln VDDP VSS gundar_inv
 
-* read start and write enable for the high phase
+* read start and write enable for the high phase. PREN already holds acc, and the write drivers
+* wait for it so that no write starts against the precharge.
 xnrd CLKB acc weln rdn VDDP VSS gundar_nand3
 xird rdn RDSTART VDDP VSS gundar_inv wn=0.84 wp=1.68
-xnwr CLKB acc wel wrn VDDP VSS gundar_nand3
+xnwr CLKB PREN wel wrn VDDP VSS gundar_nand3
 xiwr wrn WREN VDDP VSS gundar_inv wn=1.5 wp=3    $ wordline enables, word selects and four write drivers
 
 * precharge off from the edge until CLKD falls
 xnpr CLKD acc pren1 VDDP VSS gundar_nand2
 xipr1 pren1 pren2 VDDP VSS gundar_inv wn=0.84 wp=1.68
 xipr2 pren2 pren3 VDDP VSS gundar_inv wn=2 wp=4
-xipr3 pren3 PREN VDDP VSS gundar_inv wn=4 wp=8    $ 40 precharge gates, about 90 fF
+xipr3 pren3 PREN VDDP VSS gundar_inv wn=4 wp=8    $ 40 precharge gates, about 90 fF, and the write enable
 .ends gundar_ctrl

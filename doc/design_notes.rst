@@ -230,6 +230,13 @@ fs_085C_1v08 and 85 C and 383 mV or more elsewhere (``make access-corners``), ab
 30 mV at the largest sigma seen. The SAE chain still does not track the bitline, and a replica
 bitline would.
 
+The latch's gates now hang on two small inverters on each of OUT and OUTN, which are in the same
+state at the start of every read whatever the latch holds. The sa_offset bench sets the latch to 0
+and to 1 before each search and reports the worse. In its 200-seed runs at every corner (``signoff
+sim``, schematic) the two states gave the same offset in every seed. The sigma is 14.6 to 22.8 mV
+and the mean -1.5 to -2.5 mV, so the amplifier needs 169.1 mV of split (the worst mean, 6 sigma
+and 30 mV, at ff_085C_1v32), which the row split_at_sae holds at 170 mV.
+
 Array rail droop during a read
 ------------------------------
 
@@ -536,6 +543,54 @@ The first retention_hold row named no corners. A row with samples and no corners
 typical corner alone, so the first clean-clone run of the bitcell's configuration judged 400
 samples at tt_025C_1v20 (0 and 85 C) instead of 2,000 at every corner, and took 121 s. The row
 now lists all five corners, as the read SNM row does.
+
+SAE late at slow PMOS and early at slow NMOS
+-------------------------------------------
+
+The chain of four 0.35 um inverters that timed SAE from RWLR was limited by its PMOS, while the
+bitline split is limited by the cell's NMOS stack. In the access bench SAE came 4.4 ns after the
+120 mV split at sf_000C_1v08 and 0.18 ns after it at fs_085C_1v08, so the split at SAE ran from
+209 mV to over 1 V across the corners, and sf was the slowest read (14.53 ns at 0 C).
+
+Replacing the delay stages by stages that fall through a copy of the cell's PGL1 and PDL was not
+enough on its own. The row's wordline also rises through two PMOS-limited edges (the wordline
+enable's NOR2 and the driver), and at 1.08 V and 0 C these are near threshold, so RWL15 came 2.9
+ns after RWLR at ss_000C_1v08 and 1.3 ns at fs_085C_1v08 and 85 C. A chain of NMOS stacks then
+fired before the wordline at the cold corners. The chain now copies the wordline's own path from
+RWLR, the enable's NOR2 stages, a NAND3 and the 2/5 um driver into the gate and wire load of one
+row, and then discharges a node through the copy of the cell's read stack, whose gate is that
+copied wordline. Three inverters follow it to SAE. In the access bench at every corner at 0 and
+85 C (``signoff sim``, extracted array, schematic periphery) the split at SAE is now 236.7 to
+412.8 mV, SAE comes 0.14 to 0.51 ns after the 120 mV split, and the read access at sf_000C_1v08
+and 0 C is 11.57 ns. At the ff section at 1.08 V the split at SAE is 195.2 mV at 0 C and 295 mV at
+85 C, with 6.02 and 4.10 ns of access.
+
+SAE is high only while the copied wordline is, so every stage after the copied read stack, and
+the output latch behind the amplifier, must finish inside the read pulse. A planted slip of 0.7 um
+gates on the inverters after the stack, or on the new inverters of OUT and OUTN, stopped the read
+at ss_000C_1v08 instead of slowing it, as the 3.5 um slip did in the old chain. The planted
+circuit fault is now in the read pulse generator's first stage, which delays RWL, SAE and Q
+together.
+
+Write drivers on before the precharge was off
+---------------------------------------------
+
+The write enable came from CLK through four gates, and the precharge turned off only after six,
+the last one driving 90 fF. At ss_000C_1v08 the write driver's gate rose 0.77 ns before PREN, so
+each write began against the precharge (review finding R11). No data was at risk, since the
+wordlines rose 1.6 ns later, but the current was wasted. The write enable's NAND3 now takes PREN
+in place of the access flag, which PREN already holds. The access bench prints the write driver's
+gate against PREN, both at half VDD, and at every corner at 0 and 85 C the driver now follows PREN
+by 0.45 to 1.89 ns.
+
+WAKE inside the sequencer's sampling window at 0.9 V
+----------------------------------------------------
+
+At 0.9 V the sequencer's gated clock follows CLK by about 5 ns (5.2 ns in the sequencer's smoke
+deck run at 0.9 V and tt), so the pattern's WAKE fall 3 ns after its CLK edge reached the
+sequencer's flops close to their clock edge, and the sleep entry's cycle depended on it. The
+pattern now drops WAKE 10 ns after its edge, clear of that edge at every corner. WAKE still rises 3
+ns after its edge.
 
 A slow read after alternating data at sf
 ----------------------------------------

@@ -230,8 +230,15 @@ finding marked open stands on the pending list.
        it at 1). The SAE chain is PMOS-limited, so SAE comes 4.4 ns after the 120 mV split at
        sf_000C_1v08 and only 0.18 ns after it at fs_085C_1v08.
      - serious
-     - open
-     - open (pending review_R9)
+     - Two small inverters on each of OUT and OUTN carry the latch's gates, so both sides see
+       the same load whatever the latch holds. The SAE chain copies the read wordline's path
+       from RWLR into one row's load and then discharges a node through a copy of the cell's
+       PGL1 and PDL, so SAE follows the wordline at slow PMOS and the cell current at slow NMOS.
+     - sa_offset sets the latch to 0 and to 1 in every seed and reports the worse. split_at_sae
+       in signoff/gundar.toml holds the split at SAE at every corner, 0 and 85 C, against the
+       worst mean plus 6 sigma plus 30 mV of 200 seeds at every corner (170 mV, from ff_085C_1v32: mean -2.5 mV, sigma 22.8 mV), and
+       access_corners holds the read access there at 15 ns. The access bench at the ff section
+       at 1.08 V gave 195.2 mV at 0 C and 295 mV at 85 C (``signoff sim``).
    * - R10
      - No periphery net carries a wire load. Read access at sf_000C_1v08 and 0 C (14.53 ns) and
        clamp_q_low at sf_000C_1v08 (1.92 ns) sit close to their limits without them.
@@ -242,8 +249,11 @@ finding marked open stands on the pending list.
      - The write drivers turn on 0.77 ns before the precharge turns off at ss_000C_1v08, and
        the write margin is measured with the undriven bitline held by an ideal source.
      - minor
-     - open
-     - open (pending review_R11)
+     - The write enable waits for PREN, so the drivers turn on only once the precharge is
+       off. The write on the real column slice is not run yet.
+     - write_after_precharge in signoff/gundar.toml: the write driver's gate after PREN, both
+       at half VDD, at least 0 at every corner, 0 and 85 C (0.45 to 1.89 ns in ``signoff
+       sim``). The column-slice write stays open (pending review_R11).
    * - R12
      - Retention at 0.8 V was never checked with mismatch, and a design note claimed the rsnm
        bench had checked hold at 0.8 V, although it runs at 1.08 V.

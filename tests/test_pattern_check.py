@@ -389,7 +389,7 @@ def test_stimulus_levels_at_each_edge():
         assert int(np.interp(row["t_edge_ns"] + 0.1, *sources["wake"]) > 0.5) == row["wake"]
     assert generator.CLOCK_STOP[0] > generator.WAKE_FALL + 6 and generator.CLOCK_STOP[1] < generator.WAKE_RISES[1] - 3
     wake = sources["wake"][0]
-    assert wake[1:] == [103.0, 103.2, 2783.0, 2783.2, 12983.0, 12983.2]
+    assert wake[1:] == [103.0, 103.2, 2790.0, 2790.2, 12983.0, 12983.2]
 
 
 def test_stimulus_starts_in_the_inverse_checkerboard():
@@ -420,7 +420,7 @@ def test_whole_schedule_on_a_clean_macro(tmp_path):
     schedule = check.read_schedule(tmp_path / "schedule.csv")
     edge = generator.edge
     waves = Waves(schedule,
-                  wake=[(edge(2) + generator.WAKE_DELAY, 1), (edge(69) + generator.WAKE_DELAY, 0),
+                  wake=[(edge(2) + generator.WAKE_DELAY, 1), (edge(69) + generator.WAKE_FALL_DELAY, 0),
                         (edge(324) + generator.WAKE_DELAY, 1)],
                   clamp=[(edge(4) + 1, 0), (edge(73) + 1, 1), (edge(326) + 1, 0)])
     figures = checked(waves, tmp_path, schedule=tmp_path / "schedule.csv")

@@ -87,7 +87,30 @@ def test_planted_sdb_reads_as_negative_offset(tmp_path, nominal):
     assert -24 < shifted - nominal < -14
 
 
+def latch_plant(text, volts, state):
+    """A source in series with SD that acts only while the output latch of bit 0 holds state."""
+    text = edit(text, "xsense SD0 SDB0 ", "xsense SDP SDB0 ")
+    gain = float(volts) / 1.2
+    control = "xsense.xb0.ql 0" if state == 1 else "VDDP xsense.xb0.ql"
+    return edit(text, "* sense block awake", f"Eplant SDP SD0 {control} {gain:g}\n* sense block awake")
+
+
+@pytest.mark.parametrize("state", [0, 1])
+def test_worse_latch_state_is_reported(tmp_path, nominal, state):
+    # 60 mV more on SD in one latch state only: that state's offset is the larger, in either order
+    log = run_deck(tmp_path, latch_plant(DECK.read_text(), 0.06, state))
+    assert f"latch {1 - state} offset" in log and f"latch {state} offset" in log
+    assert 54 < offset_of(log) - nominal < 64
+
+
 # runs that must fail
+
+def test_latch_that_does_not_take_its_state_fails(tmp_path):
+    text = edit(DECK.read_text(), "Slatch xsense.xb0.ql ", "Slatch unconnected ")
+    log = run_deck(tmp_path, edit(text, "Vlatch latch_level 0 0", "Vlatch latch_level 0 0\nRunconnected unconnected 0 1meg"))
+    assert "Error: the output latch did not take state" in log
+    assert not FIGURE.search(log)
+
 
 def test_amplifier_that_never_fires_fails(tmp_path):
     text = edit(DECK.read_text(), "Vrwlr rwlr_src 0 PWL(0 0 2.5n 0 2.6n {vdd})", "Vrwlr rwlr_src 0 0")

@@ -190,11 +190,10 @@ benches and the hazard check of `tests/seq/tb_gundar_seq.sv` use.
 
 The planted logic fault `ready_on_rising_edge` registers READY on the rising edge, so the first
 access moves to E6 and an access at J+4 is taken while the clamps return. The planted circuit fault
-`sae_chain_long_gates` draws the four delay stages of the SAE chain with 0.7 um gates instead of
-0.35 um. The access bench at ss_000C_1v08 and 0 C on a patched copy gave 19.91 ns against 12.83 ns
-unpatched (`signoff sim`, before the output latch's NAND3 gates took 1 um PMOS), so the read_access
-row catches it with a wide margin. At 0.5 um the catch had narrowed to 15.02 ns once the header
-and rail select made the read faster.
+`read_pulse_long_gates` draws the first delay stage of the read pulse generator as two inverters
+with 0.7 um gates, which delays RWL, SAE and Q together. A slip inside the SAE chain or the output
+latch's inverters stops the read instead of slowing it, because SAE is high only while the copied
+wordline is (design notes).
 
 ## Bitcell sizes
 
@@ -218,8 +217,7 @@ These runs are too long or too special for CI, and each is a make target whose o
 `build/records/`. Write-modes, vret-lead, inrush and crossings ran on the schematic before the
 array was drawn. Setup-hold was run again after the wordline driver was re-sized for the extracted
 load (its deck loads the decoder and the column drivers from the cell netlist), and gave the same
-figures. Access-corners ran on the extracted array before the cells got their starting .ic (see the
-design notes), which moved the read access at ss_000C_1v08 and 0 C by 0.03 ns. No run uses
+figures. Access-corners ran after the SAE chain began to copy the wordline and the cell's read stack. No run uses
 mismatch unless a sample count is given.
 
 | Target | What it runs | Result |
@@ -233,7 +231,8 @@ mismatch unless a sample count is given.
 | `make sleep-checks` | wake and active power after a change to the header or the rail select | wake_wordline 11.1 mV at ff_085C_1v32 and 6.9 mV at ss_000C_1v08 with no cell changed, 67.45 uW at tt_025C_1v20 |
 | `make retention-records` | the retention bench at 0.8 V and at 0.76 V, and the data-retention voltage, 200 seeds at every corner, 0 and 85 C, extracted cell | at least 186.9 mV of mean minus 3 sigma at 0.76 V (sf_000C_1v08, 0 C), data-retention voltage at most 438.5 mV |
 | `make setup-hold` | setup and hold of A, D, CE and WE at the pins, one direction each | ss_000C_1v08: setup 3.22 to 4.18 ns (D the longest), hold 0.44 ns. ff_085C_1v32: setup 0.07 to 0.13 ns, hold 0.19 ns |
-| `make access-corners` | access at every corner, 0 and 85 C, extracted array | read access 2.15 to 14.53 ns (sf_000C_1v08 and 0 C the slowest), split at SAE 247 mV at fs_085C_1v08 and 85 C, 383 mV or more elsewhere |
+| `make access-corners` | access at every corner, 0 and 85 C, extracted array | read access 2.25 to 11.96 ns (ss_000C_1v08 and 0 C the slowest, sf_000C_1v08 and 0 C 11.57 ns), split at SAE 236.7 mV at fs_085C_1v08 and 0 C and up to 412.8 mV, write drivers 0.45 to 1.89 ns after PREN. The ff section at 1.08 V: 6.02 ns and 195.2 mV at 0 C, 4.10 ns and 295 mV at 85 C |
+| `make sa-offset-corners` | sa_offset, 200 seeds at every corner, the output latch at 0 and at 1 in every seed | mean and sigma: tt_025C_1v20 -1.95 and 19.20 mV, ss_000C_1v08 -1.62 and 16.55 mV, ff_085C_1v32 -2.52 and 22.76 mV, sf_000C_1v08 -1.48 and 14.62 mV, fs_085C_1v08 -2.04 and 19.84 mV. Both latch states gave the same offset in every seed |
 | `make datasheet-runs` | access at ss_000C_1v08, tt_025C_1v20 and ff_085C_1v32, sleep at ff_085C_1v32 and tt_025C_1v20, each at 0, 25, 50 and 85 C, and wm and rsnm with 200 seeds at ss_000C_1v08, extracted array and cell | the curves of the datasheet, drawn by `make datasheet-plots` (which needs matplotlib) into `doc/`, with every point in `doc/datasheet_curves.csv` |
 | `make crossings` | wm, rsnm, sa_offset, clamp and wake at the ff section at 85 C and 1.08 V, the fs section at 0 C and the sf section at 85 C | every block works and every row of these benches holds there (for example wm 335.6, 217.6 and 415.6 mV, rsnm 376, 404 and 376 mV, Q low 0.53, 0.83 and 0.76 ns after CLAMP) |
 

@@ -85,10 +85,13 @@ through sleep, because only the OR gate at the sequencer's clock entry sees it t
 The high phase of CLK is the access phase and the low phase precharges. The input latches are
 open while CLK is low and close at the rising edge, where CE, WE, A and D are taken. A read starts
 the pulse generator, which pulls every CL and CR low. The row's RWL then rises, the bitline pair
-splits, and SAE fires after its fixed inverter chain. RWL falls at the end of the pulse and CL and
+splits, and SAE fires after its fixed inverter chain. That chain copies the wordline's path and
+load and then a cell's read stack, so SAE follows the split across process and temperature. RWL
+falls at the end of the pulse and CL and
 CR return only after it, so a read never exposes a cell's storage node to the bitline. Q keeps the
 read data through the precharge phase and until the next read. A write raises RWL and WWL of the
-row for the write window, and the selected columns' CL or CR is set from the data.
+row for the write window, and the selected columns' CL or CR is set from the data. The write
+drivers turn on only once the precharge is off.
 
 An access clocked while READY is low is ignored. A read held at the inputs is taken at the first
 rising edge with READY high.
@@ -127,8 +130,10 @@ Q       ______________________<data>      <data>______ (low with CLAMP)
 
 | Parameter | Value | Corner | Run and source |
 |---|---|---|---|
-| CLK to Q, read | 12.70 ns at 0 C, 6.65 ns at 85 C (limit 15 ns) | ss_000C_1v08 | access bench, `signoff sim` on this netlist, extracted array |
-| CLK to Q, read, slowest corner seen | 14.92 ns | sf_000C_1v08, 0 C | access bench, `signoff sim` on this netlist, extracted array |
+| CLK to Q, read | 11.96 ns at 0 C, 6.83 ns at 85 C (limit 15 ns) | ss_000C_1v08 | access bench, `signoff sim` on this netlist, extracted array |
+| CLK to Q, read, every corner at 0 and 85 C | 2.25 to 11.96 ns (limit 15 ns) | ss_000C_1v08, 0 C the slowest | `make access-corners`, extracted array |
+| sense line split when SAE rises | 236.7 mV at least (limit 170 mV) | fs_085C_1v08, 0 C | `make access-corners`, extracted array |
+| write drivers on after PREN | 0.45 ns at least | ff_085C_1v32, 85 C | `make access-corners`, extracted array |
 | WAKE to first correct read | 212.3 ns at most (limit 250 ns) | sf_000C_1v08 | CI of 7e20c2a, pattern bench, extracted array |
 | CLAMP to Q low at sleep entry | 1.914 ns at most (limit 2 ns) | sf_000C_1v08 | clamp bench, `signoff sim` on this netlist, schematic |
 | sleep entry, WAKE falling to header off | 5 edges | all | sequencer RTL and seq_bench |
@@ -141,7 +146,8 @@ Q       ______________________<data>      <data>______ (low with CLAMP)
 
 Q counts as valid when its last bit is within 10% of its final rail. Setup and hold were searched
 for A2, D0, CE and WE at the pins, one direction each, with the schematic array's loads on the
-decoder and column drivers. The access path is CLK to
+decoder and column drivers. They were not searched again after the write drivers began to wait
+for PREN, a change that only turns them on later in the cycle. The access path is CLK to
 RDSTART, the pulse generator, the wordline, the bitline split and the sense amplifier. The model
 bench prints each stage (see the model below).
 
