@@ -603,3 +603,14 @@ running: spec check 4,141 s, faults 395 s, the array's spec 1,955 s and the bitc
 most 20.9 GB in use. Every figure of the three configurations was the one of the CI of 516e516.
 The pattern runs took 204 slot minutes and the spec check 335 in all. The aim of 75 minutes is
 therefore met in one run and missed by a minute in the next, and it stays open.
+
+The clean-clone CI of commit 5b56735 passed with rc 0 in 5,713 s (95 minutes). That commit adds
+the read access at every corner at 0 and 85 C (ten access runs in place of two) and runs both
+latch states in every sample of sa_offset. Other simulations ran beside this CI for most of its
+length, so it is no quiet-machine figure: short benches on one or two cores through its first
+hour, a 200-sample write margin run for four minutes, and two whole-macro access runs and an
+extracted array run in its last half hour. The spec check took 5,376 s and the faults 329 s. The
+pattern runs took 246 slot minutes (37 to 51 minutes each, against 26 to 42 in the CI of 516e516),
+access 29, sa_offset 41 (11 with one latch state), rsnm 58, wm 16 and model 26. The 0.9 V pattern
+started when the first of the five corners ended, at 37 minutes, and ended at 78, so the two
+pattern waves still set the length. A quiet run of the same work is still to be made.

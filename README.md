@@ -47,7 +47,7 @@ from their extracted layouts (capacitance only) and every other block from its s
 signoff reports the rows of signoff/gundar.toml as met on the schematic.
 
 <!-- results table, written by scripts/results_table.py; do not edit by hand -->
-Made by the clean-clone CI of commit 516e516 on 26 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
+Made by the clean-clone CI of commit 5b56735 on 27 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
 
 | Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 | Source |
 |---|---|---|---|---|---|---|---|
@@ -56,21 +56,24 @@ Made by the clean-clone CI of commit 516e516 on 26 December 2026 (`make test`: `
 | pattern_reads: words read and compared by the pattern | at least 68 | 72 | 72 | 72 | 72 | 72 | extracted array, schematic periphery |
 | half_select_kept: half-selected cells that lost their data during the pattern | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
 | pattern_0v9: pattern read errors at 0.9 V, 25 MHz, typical, 25 C | at most 0 (stretch) | 2 (0.9 V) |  |  |  |  | extracted array, schematic periphery |
-| read_access: read access from CLK to valid Q at 1.08 V, slow corner | at most 15 ns |  | 12.7 (0 C), 6.651 (85 C) |  |  |  | extracted array, schematic periphery |
+| read_access: read access from CLK to valid Q at 1.08 V, slow corner | at most 15 ns |  | 11.96 (0 C), 6.83 (85 C) |  |  |  | extracted array, schematic periphery |
 | read_snm: dynamic read SNM with the CL/CR pulse, mean minus 3 sigma at 1.08 V | at least 100 mV | 378.8 (1.08 V) | 386 (1.08 V) | 356.2 (1.08 V) | 381.1 (1.08 V) | 354.3 (1.08 V) | extracted cell, schematic drivers |
 | write_margin: write margin, mean minus 3 sigma at 1.08 V, slow corner, 0 C | at least 100 mV |  | 244.2 |  |  |  | extracted cell |
-| sa_offset: sense amplifier input offset, sigma, untrimmed | none (stretch) | 19.48 |  |  |  |  | schematic |
-| wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 210.3 | 199.4 | 212.3 | 202.4 | extracted array, schematic periphery |
-| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.0455 |  |  | extracted array, schematic periphery |
-| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 67.6 |  |  |  |  | extracted array, schematic periphery |
-| model_access: read access of the model against the extracted transistors | at most 20 % | 2.11 | 1.93 | 3.34 | 1.52 | 0.71 | model against the extracted macro |
+| sa_offset: sense amplifier input offset, sigma, untrimmed | none (stretch) | 19.2 |  |  |  |  | schematic |
+| wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 209.9 | 199.4 | 209.1 | 202.4 | extracted array, schematic periphery |
+| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.045 |  |  | extracted array, schematic periphery |
+| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 69.22 |  |  |  |  | extracted array, schematic periphery |
+| model_access: read access of the model against the extracted transistors | at most 20 % | 0.224 | 0.0669 | 0.266 | 1.3 | 2.48 | model against the extracted macro |
 | seq_bench: failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  |  | RTL and model, Icarus |
 | seq_reset: unknown sequencer outputs after reset, Icarus | at most 0 | 0 |  |  |  |  | kit-cell netlist, Icarus |
 | seq_routed: routing and DRC violations of the sequencer after the stock flow | at most 0 | 0 |  |  |  |  | stock OpenROAD flow, kit Liberty |
 | seq_setup: worst setup slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.321 |  |  |  |  | stock OpenROAD flow, kit Liberty |
 | seq_hold: worst hold slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.303 |  |  |  |  | stock OpenROAD flow, kit Liberty |
-| vret_sourcing: current drawn from VRET in sleep, CLK running | at least 0 uA |  |  | 0.0355 |  |  | extracted array, schematic periphery |
-| clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.486 | 1.76 | 0.27 | 1.914 | 0.59 | extracted array, schematic periphery |
+| access_corners: read access from CLK to valid Q, every corner at 0 and 85 C | at most 15 ns | 4.365 (0 C), 3.435 (85 C) | 11.96 (0 C), 6.83 (85 C) | 2.471 (0 C), 2.253 (85 C) | 11.57 (0 C), 5.276 (85 C) | 7.176 (0 C), 5.534 (85 C) | extracted array, schematic periphery |
+| split_at_sae: sense line split when SAE rises, worse of a read of 1 and of 0, every corner at 0 and 85 C | at least 170 mV | 412.8 (0 C), 289.6 (85 C) | 334.1 (0 C), 334.5 (85 C) | 352.4 (0 C), 340 (85 C) | 238 (0 C), 326.4 (85 C) | 236.7 (0 C), 292.8 (85 C) | extracted array, schematic periphery |
+| write_after_precharge: write driver gate after PREN at half VDD, worse of a write of 1 and of 0, every corner at 0 and 85 C | at least 0 ns | 0.812 (0 C), 0.683 (85 C) | 1.89 (0 C), 1.332 (85 C) | 0.479 (0 C), 0.445 (85 C) | 1.596 (0 C), 0.955 (85 C) | 1.388 (0 C), 1.074 (85 C) | extracted array, schematic periphery |
+| vret_sourcing: current drawn from VRET in sleep, CLK running | at least 0 uA |  |  | 0.0352 |  |  | extracted array, schematic periphery |
+| clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.486 | 1.76 | 0.27 | 1.914 | 0.591 | extracted array, schematic periphery |
 | wake_wordline: highest RWL or WWL from sleep to the clamp release, periphery rail from 0 V, a write asked for | at most 100 mV |  | 6.868 | 11.11 |  |  | schematic, cells loaded from the cell netlist |
 | wake_cells_kept: cells of the four simulated rows whose data changed through the wake | at most 0 |  | 0 | 0 |  |  | schematic, cells loaded from the cell netlist |
 | bitline_split: RWL15 at 50% at its driver to a 120 mV split of BL15 and BLB15 at the column end, the column's other 15 cells holding the opposite data, worse of a read of 1 and of 0 | at most 0.6 ns | 0.168 | 0.581 | 0.0706 | 0.423 | 0.258 | extracted array |
@@ -84,35 +87,36 @@ passed DRC and LVS of both cells. The four planted faults were each caught in th
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| low_vt_header | the second header stage a low-threshold device | sleep_current, 5.80 uA against 1.5 uA at ff_085C_1v32 (CI of 516e516) |
-| sae_chain_long_gates | the SAE chain's delay stages with 0.7 um gates | read_access, 19.60 ns against 15 ns at ss_000C_1v08 and 0 C (CI of 516e516) |
+| low_vt_header | the second header stage a low-threshold device | sleep_current, 5.97 uA against 1.5 uA at ff_085C_1v32 (CI of 5b56735) |
+| read_pulse_long_gates | the read pulse generator's first delay stage drawn as two inverters with 0.7 um gates | read_access, 18.78 ns against 15 ns at ss_000C_1v08 and 0 C (CI of 5b56735) |
 | ready_on_rising_edge | READY registered on the rising edge | seq_bench, 578 failures |
 | bitline_contact_one_side | the bitline contact on the left half of the cell only | LVS of the array |
 
-The clean-clone CI of commit 516e516 took 4,225 s (70 minutes) of wall time with rc 0 on the machine of
-this project (8 cores, nothing else running), with at most five whole-macro decks at once and at most 21.1 GB of
-memory in use (read every 30 s). Its spec check of `signoff/gundar.toml` took 3,788 s (63 minutes) and its faults
-429 s. `signoff/array.toml` (one core, 28 minutes) and `signoff/bitcell.toml` (two cores, 11 minutes) ran
-beside it and ended first. The same machine has run much slower at other times. The CI of commit 1278da9,
-with the same work but for huge pages and the sleep deck's start, took 125 minutes, and its rsnm samples took
-4.7 s each against 2.8 s here (CI time, in the attempts record). A second clean-clone CI, of commit
-18ae0ec with the same work, took 4,544 s (76 minutes) with the same figures, so the aim of 75 minutes
-is not yet met with any margin (signoff/pending). Every run uses one thread. The times below are the wall time of each run in
-the CI of 516e516, where five to eight runs shared the machine:
+The clean-clone CI of commit 5b56735 passed with rc 0 in 5,713 s (95 minutes) on the machine of this
+project (8 cores), with at most five whole-macro decks at once in it. Other simulations ran beside
+it for most of that time: short benches on one or two cores, a 200-sample write margin run for
+four minutes, and in its last half hour two whole-macro access runs and one extracted array run.
+Its length is therefore not a quiet-machine figure. Its spec check of `signoff/gundar.toml`
+took 5,376 s and its faults 329 s. `signoff/array.toml` (one core, 38 minutes) and
+`signoff/bitcell.toml` (two cores, 18 minutes) ran beside it and ended first. The last quiet
+clean-clone CI, of commit 18ae0ec before the sense enable, the latch outputs and the read-access
+corners were added, took 4,544 s (76 minutes) with at most 20.9 GB of memory in use, so the aim of
+75 minutes is not met (signoff/pending, and CI time in the attempts record). Every run uses one
+thread. The times below are the wall time of each run in the CI of 5b56735:
 
 | Bench | Runs | Time |
 |---|---|---|
-| pattern | 6 | 26 to 42 minutes each, 185 in all (sf_000C_1v08 the longest) |
-| rsnm | 1,000 | 2.8 s a sample, 47 minutes in all |
-| wm, sa_offset | 200 each | 10 and 11 minutes in all |
-| model | 5 | 4 to 5 minutes each, 24 in all |
-| access | 2 | 3 minutes each |
-| sleep, power | 1 each | 5 and 7 minutes |
-| wake | 2 | 3 minutes each |
+| pattern | 6 | 37 to 51 minutes each, 246 in all (sf_000C_1v08 the longest) |
+| rsnm | 1,000 | 3.5 s a sample, 58 minutes in all |
+| wm, sa_offset | 200 each | 16 and 41 minutes in all (sa_offset runs both latch states in every seed) |
+| model | 5 | 5 to 6 minutes each, 26 in all |
+| access | 10 | 3 minutes each, 29 in all |
+| sleep, power | 1 each | 6.5 and 8.4 minutes |
+| wake | 2 | 2.4 minutes each |
 | clamp | 5 | under 1 minute each |
-| seq_flow, seq_bench, seq_reset | 1 each | 1.7 minutes, and under 1 s each |
-| array_split (array configuration) | 5 | 28 minutes for the configuration |
-| retention (bitcell configuration) | 2,000 | 11 minutes for the configuration |
+| seq_flow, seq_bench, seq_reset | 1 each | 1.9 minutes, and under 1 s each |
+| array_split (array configuration) | 5 | 70 minutes in all, 38 for the configuration |
+| retention (bitcell configuration) | 2,000 | 33 minutes in all, 18 for the configuration |
 
 The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions,
 power sequencing, timing, every row at every corner and the main curves.

@@ -158,7 +158,7 @@ clamp_q_low, wake_wordline and wake_cells_kept are the project's own, bitline_sp
 the array's own configuration, and retention_hold that of the bitcell's. An empty cell means the row is not judged at that corner.
 
 <!-- results table, written by scripts/results_table.py; do not edit by hand -->
-Made by the clean-clone CI of commit 516e516 on 26 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
+Made by the clean-clone CI of commit 5b56735 on 27 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
 
 | Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 | Source |
 |---|---|---|---|---|---|---|---|
@@ -167,21 +167,24 @@ Made by the clean-clone CI of commit 516e516 on 26 December 2026 (`make test`: `
 | pattern_reads: words read and compared by the pattern | at least 68 | 72 | 72 | 72 | 72 | 72 | extracted array, schematic periphery |
 | half_select_kept: half-selected cells that lost their data during the pattern | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
 | pattern_0v9: pattern read errors at 0.9 V, 25 MHz, typical, 25 C | at most 0 (stretch) | 2 (0.9 V) |  |  |  |  | extracted array, schematic periphery |
-| read_access: read access from CLK to valid Q at 1.08 V, slow corner | at most 15 ns |  | 12.7 (0 C), 6.651 (85 C) |  |  |  | extracted array, schematic periphery |
+| read_access: read access from CLK to valid Q at 1.08 V, slow corner | at most 15 ns |  | 11.96 (0 C), 6.83 (85 C) |  |  |  | extracted array, schematic periphery |
 | read_snm: dynamic read SNM with the CL/CR pulse, mean minus 3 sigma at 1.08 V | at least 100 mV | 378.8 (1.08 V) | 386 (1.08 V) | 356.2 (1.08 V) | 381.1 (1.08 V) | 354.3 (1.08 V) | extracted cell, schematic drivers |
 | write_margin: write margin, mean minus 3 sigma at 1.08 V, slow corner, 0 C | at least 100 mV |  | 244.2 |  |  |  | extracted cell |
-| sa_offset: sense amplifier input offset, sigma, untrimmed | none (stretch) | 19.48 |  |  |  |  | schematic |
-| wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 210.3 | 199.4 | 212.3 | 202.4 | extracted array, schematic periphery |
-| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.0455 |  |  | extracted array, schematic periphery |
-| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 67.6 |  |  |  |  | extracted array, schematic periphery |
-| model_access: read access of the model against the extracted transistors | at most 20 % | 2.11 | 1.93 | 3.34 | 1.52 | 0.71 | model against the extracted macro |
+| sa_offset: sense amplifier input offset, sigma, untrimmed | none (stretch) | 19.2 |  |  |  |  | schematic |
+| wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 209.9 | 199.4 | 209.1 | 202.4 | extracted array, schematic periphery |
+| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.045 |  |  | extracted array, schematic periphery |
+| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 69.22 |  |  |  |  | extracted array, schematic periphery |
+| model_access: read access of the model against the extracted transistors | at most 20 % | 0.224 | 0.0669 | 0.266 | 1.3 | 2.48 | model against the extracted macro |
 | seq_bench: failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  |  | RTL and model, Icarus |
 | seq_reset: unknown sequencer outputs after reset, Icarus | at most 0 | 0 |  |  |  |  | kit-cell netlist, Icarus |
 | seq_routed: routing and DRC violations of the sequencer after the stock flow | at most 0 | 0 |  |  |  |  | stock OpenROAD flow, kit Liberty |
 | seq_setup: worst setup slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.321 |  |  |  |  | stock OpenROAD flow, kit Liberty |
 | seq_hold: worst hold slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.303 |  |  |  |  | stock OpenROAD flow, kit Liberty |
-| vret_sourcing: current drawn from VRET in sleep, CLK running | at least 0 uA |  |  | 0.0355 |  |  | extracted array, schematic periphery |
-| clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.486 | 1.76 | 0.27 | 1.914 | 0.59 | extracted array, schematic periphery |
+| access_corners: read access from CLK to valid Q, every corner at 0 and 85 C | at most 15 ns | 4.365 (0 C), 3.435 (85 C) | 11.96 (0 C), 6.83 (85 C) | 2.471 (0 C), 2.253 (85 C) | 11.57 (0 C), 5.276 (85 C) | 7.176 (0 C), 5.534 (85 C) | extracted array, schematic periphery |
+| split_at_sae: sense line split when SAE rises, worse of a read of 1 and of 0, every corner at 0 and 85 C | at least 170 mV | 412.8 (0 C), 289.6 (85 C) | 334.1 (0 C), 334.5 (85 C) | 352.4 (0 C), 340 (85 C) | 238 (0 C), 326.4 (85 C) | 236.7 (0 C), 292.8 (85 C) | extracted array, schematic periphery |
+| write_after_precharge: write driver gate after PREN at half VDD, worse of a write of 1 and of 0, every corner at 0 and 85 C | at least 0 ns | 0.812 (0 C), 0.683 (85 C) | 1.89 (0 C), 1.332 (85 C) | 0.479 (0 C), 0.445 (85 C) | 1.596 (0 C), 0.955 (85 C) | 1.388 (0 C), 1.074 (85 C) | extracted array, schematic periphery |
+| vret_sourcing: current drawn from VRET in sleep, CLK running | at least 0 uA |  |  | 0.0352 |  |  | extracted array, schematic periphery |
+| clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.486 | 1.76 | 0.27 | 1.914 | 0.591 | extracted array, schematic periphery |
 | wake_wordline: highest RWL or WWL from sleep to the clamp release, periphery rail from 0 V, a write asked for | at most 100 mV |  | 6.868 | 11.11 |  |  | schematic, cells loaded from the cell netlist |
 | wake_cells_kept: cells of the four simulated rows whose data changed through the wake | at most 0 |  | 0 | 0 |  |  | schematic, cells loaded from the cell netlist |
 | bitline_split: RWL15 at 50% at its driver to a 120 mV split of BL15 and BLB15 at the column end, the column's other 15 cells holding the opposite data, worse of a read of 1 and of 0 | at most 0.6 ns | 0.168 | 0.581 | 0.0706 | 0.423 | 0.258 | extracted array |
@@ -400,38 +403,37 @@ An access taken before both rails are ready gives unknown data. Data is kept whi
 least VRET's level. Dynamic current is not modelled.
 
 The model against the transistors, from the model bench at each corner in the clean-clone CI of
-commit 7e20c2a. The transistor access is the
-whole macro with the extracted array, and the transistor wake and sleep figures are the pattern
-and sleep rows of the characteristics table.
+commit 5b56735. The transistor access is the whole macro with the extracted array, and the
+transistor wake and sleep figures are the pattern and sleep rows of the characteristics table.
 
 | Figure | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 |
 |---|---|---|---|---|---|
-| model CLK to Q (ns) | 4.094 | 12.38 | 2.117 | 14.56 | 5.242 |
-| transistor CLK to Q (ns) | 4.231 | 12.38 | 2.145 | 14.67 | 5.425 |
-| access_error_pct (limit 20%) | 3.24 | 0.057 | 1.31 | 0.77 | 3.37 |
-| model WAKE to first correct read (ns) | 201.1 | 209.4 | 199.1 | 211.6 | 202.2 |
-| transistor WAKE to first correct read (ns) | 201.4 | 210.0 | 199.4 | 212.3 | 202.4 |
-| model sleep current, VDD and VRET (uA) | 0.129 | 0.096 | 1.023 | 0.097 | 0.398 |
-| transistor sleep current (uA) | | | 0.706 | | |
-| model sleep current of VRET (uA) | 0.0012 | 0.0011 | 0.0113 | 0.0012 | 0.0034 |
-| model idle current, CLK stopped (uA) | 0.040 | 0.037 | 3.07 | 0.032 | 1.09 |
+| model CLK to Q (ns) | 4.005 | 11.96 | 2.247 | 11.42 | 5.671 |
+| transistor CLK to Q (ns) | 4.014 | 11.96 | 2.253 | 11.57 | 5.534 |
+| access_error_pct (limit 20%) | 0.224 | 0.0669 | 0.266 | 1.3 | 2.48 |
+| model WAKE to first correct read (ns) | 201 | 209 | 199.2 | 208.4 | 202.7 |
+| transistor WAKE to first correct read (ns) | 201.4 | 209.9 | 199.4 | 209.1 | 202.4 |
+| model sleep current, VDD and VRET (uA) | 0.00127 | 0.00138 | 0.0178 | 0.0015 | 0.00641 |
+| transistor sleep current (uA) | | | 0.045 | | |
+| model sleep current of VRET (uA) | 0.00123 | 0.00109 | 0.0113 | 0.00123 | 0.00339 |
+| model idle current, CLK stopped (uA) | 0.041 | 0.0363 | 3.43 | 0.0364 | 1.2 |
 
 | Stage (ns) | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 |
 |---|---|---|---|---|---|
-| CLK to RDSTART | 0.443 | 1.547 | 0.260 | 1.368 | 0.690 |
-| RDSTART to CL and CR low | 1.252 | 3.113 | 0.760 | 2.665 | 1.882 |
-| CL low to RWL at 50% | 0.629 | 2.331 | 0.223 | 3.117 | 0.437 |
-| RWL to 120 mV at the sense amplifier | 0.217 | 0.864 | 0.092 | 0.638 | 0.356 |
-| RDSTART to SAE | 2.540 | 8.323 | 1.267 | 10.85 | 2.856 |
-| SAE to Q | 1.111 | 2.514 | 0.590 | 2.339 | 1.696 |
-| HDR_EN1 to VDDP at 90% | 11.18 | 36.12 | 5.462 | 41.01 | 12.24 |
-| RSEL to VDDA at 90% of VDD | 1.515 | 3.768 | 0.965 | 2.637 | 2.344 |
+| CLK to RDSTART | 0.441 | 1.545 | 0.26 | 1.365 | 0.689 |
+| RDSTART to CL and CR low | 1.271 | 3.494 | 0.794 | 2.92 | 1.887 |
+| CL low to RWL at 50% | 0.57 | 1.965 | 0.19 | 2.883 | 0.417 |
+| RWL to 120 mV at the sense amplifier | 0.25 | 0.856 | 0.1 | 0.708 | 0.343 |
+| RDSTART to SAE | 2.317 | 6.867 | 1.218 | 6.877 | 2.895 |
+| SAE to Q | 1.247 | 3.553 | 0.769 | 3.178 | 2.087 |
+| HDR_EN1 to VDDP at 90% | 9.646 | 43.26 | 5.365 | 42.44 | 9.388 |
+| RSEL to VDDA at 90% of VDD | 2.87 | 8.092 | 1.941 | 6.061 | 4.472 |
 
-The model reads the access time within 3.4% of the extracted macro at every corner, and the wake
-time within 0.7 ns. Its sleep current at ff_085C_1v32 is 45% above the whole macro's, because the
-header's block run holds VDDP at 0 V, so the header leaks across the whole of VDD. In the macro
-VDDP floats up to where the header's leakage meets the periphery's, which the model does not solve.
-The model's figure is therefore an upper bound.
+The model reads the access time within 2.5% of the extracted macro at every corner, and the wake
+time within 1 ns. Its sleep current at ff_085C_1v32, 0.018 uA, is below the whole macro's 0.045
+uA, because the sleep bench powers the macro up from 0 V and most of its figure is VRET still
+settling in its window. The block breakdown of the sleep current, with the rails at their settled
+levels, gives 0.015 uA there (Sleep current, above).
 
 ## Sequencer
 
