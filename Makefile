@@ -16,7 +16,7 @@ GENERATED := cells/gundar_array.spice benches/pattern_stimulus.spice benches/pat
 LAYOUT := build/layout/gundar_bitcell.gds build/layout/gundar_array.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout layout-png access-corners sa-offset-corners pattern test pytest seq-sim signoff-run clean vret-lead inrush q-path crossings write-modes setup-hold results-table
+.PHONY: all netlists layout layout-png access-corners sa-offset-corners pattern test pytest seq-sim signoff-run clean vret-lead inrush q-path crossings write-modes setup-hold input-path wm-column write-edges results-table
 
 all: netlists layout
 
@@ -78,6 +78,7 @@ seq-sim: $(SEQ_NETLIST)
 WITH_UNIT_TESTS ?=
 signoff-run: netlists layout
 	mkdir -p build
+	@echo "Open items (signoff/pending):"; test -f signoff/pending && { grep -v '^#' signoff/pending || echo "(none)"; }
 	unit=; \
 	if [ -n "$(WITH_UNIT_TESTS)" ]; then $(MAKE) --no-print-directory pytest seq-sim > build/unit-tests.log 2>&1 & unit=$$!; fi; \
 	$(SIGNOFF) run signoff/array.toml -j $(ARRAY_JOBS) > build/signoff-array.log 2>&1 & array=$$!; \
@@ -136,9 +137,23 @@ layout-png: layout
 setup-hold:
 	$(SIGNOFF) sim $(CONFIG) setup_hold --corner ss_000C_1v08,ff_085C_1v32 --out build/records/setup_hold -j 2
 
+# the input path under the pattern's timing at 0.9 V, and with every input change 1.5 and 2 ns earlier
+input-path:
+	$(SIGNOFF) sim $(CONFIG) input_path --corner tt_025C_1v20 --at vdd=0.9 --at advance=0,1.5e-9,2e-9 --out build/records/input_path/0v9 -j 1
+	$(SIGNOFF) sim $(CONFIG) input_path --corner ss_000C_1v08,ff_085C_1v32,tt_025C_1v20 --out build/records/input_path/corners -j 1
+
 # Table 1's write against the write with WWL held low, 30 seeds at the two write corners
 write-modes:
 	$(SIGNOFF) sim $(CONFIG) wm_window --corner ss_000C_1v08,fs_085C_1v08 --samples 30 --at write_mode=1,2 --out build/records/write_modes -j 2
+
+# the write through the column slice, 200 seeds at the two write corners
+wm-column: netlists layout
+	$(SIGNOFF) sim $(CONFIG) wm_column --corner ss_000C_1v08 --samples 200 --out build/records/wm_column/ss_000C_1v08
+	$(SIGNOFF) sim $(CONFIG) wm_column --corner fs_085C_1v08 --samples 200 --out build/records/wm_column/fs_085C_1v08
+
+# the control block's write edges that the wm_column sources copy
+write-edges: netlists
+	$(SIGNOFF) sim $(CONFIG) write_edges --corner ss_000C_1v08,fs_085C_1v08 --out build/records/write_edges -j 2
 
 # Datasheet curves in doc/, drawn from the records below. The plots need matplotlib
 # (python3 -m pip install matplotlib), which CI does not install.

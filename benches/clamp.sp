@@ -23,18 +23,24 @@ Cgated gated_clock 0 16f
 * CLAMP flop: 0 at the 10 ns edge, 1 at the 50 ns edge
 Vnext next_src 0 PWL(0 0 30n 0 30.2n {vdd})
 xbuf_next next_src 0 0 VDD VDD next_state_1 sky130_fd_sc_hd__buf_1
-xflop gated_clock next_state_1 VDD 0 0 VDD VDD CLAMP sky130_fd_sc_hd__dfstp_1
+xflop gated_clock next_state_1 VDD 0 0 VDD VDD CLAMP sky130_fd_sc_hd__dfstp_4
 
 * CLAMP inputs inside the sequencer, other inputs at their awake levels
 xpre CLAMP 0 0 VDD VDD PRE_HOLD sky130_fd_sc_hd__buf_1
-xseq15 CLAMP VDD 0 0 0 VDD VDD seq15 sky130_fd_sc_hd__and3b_1
-xseq16 CLAMP VDD 0 0 0 VDD VDD seq16 sky130_fd_sc_hd__nand3b_1
-xseq18 0 VDD CLAMP 0 0 VDD VDD seq18 sky130_fd_sc_hd__nor3b_1
-xseq19 0 VDD CLAMP 0 0 VDD VDD seq19 sky130_fd_sc_hd__and3b_1
+xseq16 CLAMP 0 0 VDD VDD seq16 sky130_fd_sc_hd__clkinv_1
+xseq17 CLAMP VDD VDD 0 0 VDD VDD seq17 sky130_fd_sc_hd__nand3b_1
+xseq19 0 CLAMP VDD 0 0 VDD VDD seq19 sky130_fd_sc_hd__and3b_1
+xseq21 VDD VDD CLAMP 0 0 VDD VDD seq21 sky130_fd_sc_hd__nor3b_1
+xseq25 VDD VDD 0 CLAMP 0 0 VDD VDD seq25 sky130_fd_sc_hd__nor4b_1
 Cpre PRE_HOLD 0 2f
 
 * CLAMP buffer and its loads as in the top level, with the Q isolation on the flop
 xclampbuf CLAMP 0 0 VDD VDD CLAMPBUF sky130_fd_sc_hd__buf_2
+
+* corner wire as in the top level
+Cwclamp CLAMP 0 10.8f
+Cwclampbuf CLAMPBUF 0 10.8f
+Cwprehold PRE_HOLD 0 10.8f
 
 * awake rails: header on, array on VDD
 xpower VDD VDD VDD CLAMPBUF VDD VRET VDDP VDDA CLAMPB CLAMPN 0 gundar_power

@@ -117,7 +117,11 @@ def macro(sense=False):
         f"+ {clcr} VDDP VDDA 0 gundar_clcr",
         f"xcolumn {bl}",
         "+ CA0 CA1 PREN WREN DL0 DL1 DL2 DL3 SD0 SDB0 SD1 SDB1 SD2 SDB2 SD3 SDB3 CS0 CS1 CS2 CS3 VDDP 0 gundar_column",
+        "",
+        "* corner wire as in the top level, CLAMP standing for the clamp buffer's output",
     ]
+    for net in ["CLAMP", "HDR_EN1", "HDR_EN2", "RSEL", "PRE_HOLD", "READYI"]:
+        out.append(f"Cw{net.lower().replace('_', '')} {net} 0 10.8f")
     if sense:
         out += [
             "xsense SD0 SDB0 SD1 SDB1 SD2 SDB2 SD3 SDB3 RWLR CLAMP CLAMPN READYI Q0 Q1 Q2 Q3 READY VDDP VDD 0 gundar_sense",
@@ -132,7 +136,7 @@ def macro(sense=False):
         out += [
             "",
             "* RWLR into the sense amplifier enable chain",
-            "xload_rwlr RWLR rwlr_load VDDP 0 gundar_inv wn=0.42 wp=0.84 lgate=0.35",
+            "xload_rwlr RWLR 0 rwlr_load VDDP 0 gundar_nor2 wn=0.84 wp=2.5",
         ]
     return out
 

@@ -141,6 +141,10 @@ def row_data():
     return {BITS * bit + word: {3: 1, 2: 0, 1: 1, 0: 0}[word] for bit in range(BITS) for word in range(WORDS)}
 
 
+# nets between the blocks in the lower-left corner, 40 um of wire each in the top level
+CORNER_NETS = ("CLAMP", "CLAMPBUF", "HDR_EN1", "HDR_EN2", "RSEL", "PRE_HOLD", "READYI")
+
+
 def periphery_deck(header, netlist_path, netlist, cell_caps, array_caps, vdd, vret, kit):
     """The macro's periphery, without its sequencer, on a stand-in array: the 16 extracted cells of the read
     row, the other 15 cells of each column as one wide device for each line, and each line's extracted wire."""
@@ -194,6 +198,9 @@ def periphery_deck(header, netlist_path, netlist, cell_caps, array_caps, vdd, vr
         f"xclcr RDSTART WREN CS0 CS1 CS2 CS3 DL0 DL1 DL2 DL3 CLAMPN RWLEN WWLEN RWLR {pairs('CL', 'CR')} VDDP VDDA 0 gundar_clcr",
         f"xcolumn {pairs('BL', 'BLB')} CA0 CA1 PREN WREN DL0 DL1 DL2 DL3 SD0 SDB0 SD1 SDB1 SD2 SDB2 SD3 SDB3 CS0 CS1 CS2 CS3 VDDP 0 gundar_column",
         "xsense SD0 SDB0 SD1 SDB1 SD2 SDB2 SD3 SDB3 RWLR CLAMP CLAMPN READYI Q0 Q1 Q2 Q3 READY VDDP VDD 0 gundar_sense",
+        "",
+        "* corner wire as in the top level",
+        *(f"Cw{net.lower().replace('_', '')} {net} 0 10.8f" for net in CORNER_NETS),
         "",
         "* Q and READY loads",
     ]

@@ -74,6 +74,8 @@ xc1 BL1 BLB1 SD0 SDB0 0 VDDP PREN VDDP 0 gundar_colslice
 xc2 BL2 BLB2 SD0 SDB0 0 VDDP PREN VDDP 0 gundar_colslice
 xc3 BL3 BLB3 SD0 SDB0 0 VDDP PREN VDDP 0 gundar_colslice
 xb0 SD0 SDB0 0 0 PREN VDDP 0 gundar_colbit
+Cwsd0 SD0 0 6.9f    $ the sense lines' wire, as in gundar_column
+Cwsdb0 SDB0 0 6.9f
 
 * sense block awake, bits 1 to 3 tied to a clear 1
 xsense SD0 SDB0 VDDP 0 VDDP 0 VDDP 0 RWLR 0 VDD VDD Q0 Q1 Q2 Q3 READY VDDP VDD 0 gundar_sense

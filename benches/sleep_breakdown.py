@@ -27,7 +27,7 @@ POWER_GROUPS = {
 }
 SENSE_GROUPS = {
     "q_isolation": ("xison", "xqclamp", "xb0", "xb1", "xb2", "xb3"),
-    "ready_drive": ("xr1", "xr2"),
+    "ready_drive": ("xrd1", "xrd2"),
 }
 SEQ_GROUPS = {"seq_clock": ("Xclock_gate",)}
 SEQ_OPTIONAL = ("Xclock_entry",)

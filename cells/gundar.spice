@@ -34,4 +34,13 @@ xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7
 + CL8 CR8 CL9 CR9 CL10 CR10 CL11 CR11 CL12 CR12 CL13 CR13 CL14 CR14 CL15 CR15
 + RWL0 WWL0 RWL1 WWL1 RWL2 WWL2 RWL3 WWL3 RWL4 WWL4 RWL5 WWL5 RWL6 WWL6 RWL7 WWL7
 + RWL8 WWL8 RWL9 WWL9 RWL10 WWL10 RWL11 WWL11 RWL12 WWL12 RWL13 WWL13 RWL14 WWL14 RWL15 WWL15 VDDA VSS gundar_array
+
+* wire between the blocks in the lower-left corner, about 40 um on a side, metal 2 at 0.27 fF/um
+Cwclamp CLAMP VSS 10.8f    $ 40 um, to the clamp buffer and the isolation enable
+Cwclampbuf CLAMPBUF VSS 10.8f    $ 40 um
+Cwhdren1 HDR_EN1 VSS 10.8f    $ 40 um
+Cwhdren2 HDR_EN2 VSS 10.8f    $ 40 um
+Cwrsel RSEL VSS 10.8f    $ 40 um
+Cwprehold PRE_HOLD VSS 10.8f    $ 40 um
+Cwreadyi READYI VSS 10.8f    $ 40 um, to the control block and the READY driver
 .ends gundar

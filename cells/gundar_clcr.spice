@@ -36,6 +36,10 @@ xbp3 rpbn RP VDDP VSS gundar_inv wn=6 wp=12    $ 32 driver gates, about 150 fF
 * read wordline from t1 to t4, inside the CL/CR window at both ends
 xnr t1 t4n rwn VDDP VSS gundar_nand2
 xir rwn RWLR VDDP VSS gundar_inv wn=0.84 wp=1.68
+
+* wire, metal 2 at 0.27 fF/um
+Cwrp RP VSS 36.5f    $ 135 um along the column drivers
+Cwrwlr RWLR VSS 10.8f    $ 40 um inside the corner, to the wordline enable and the SAE chain
 .ends gundar_rpulse
 
 .subckt gundar_wlenable RWLR WREN CLAMPN RWLEN WWLEN VDDP VDDA VSS
@@ -49,6 +53,10 @@ xnor RWLR WREN rwlenn VDDP VSS gundar_nor2 wn=0.84 wp=2.5
 xirw clampa rwlenn RWLEN VDDP VSS gundar_nor2 wn=1.5 wp=6    $ 16 NAND3 inputs, two PMOS in series
 xiww1 WREN wwlenn VDDP VSS gundar_inv wn=0.84 wp=1.68
 xiww2 clampa wwlenn WWLEN VDDP VSS gundar_nor2 wn=1.5 wp=6
+
+* wire up the driver column, metal 2 at 0.27 fF/um
+Cwrwlen RWLEN VSS 8.1f    $ 30 um
+Cwwwlen WWLEN VSS 8.1f    $ 30 um
 .ends gundar_wlenable
 
 .subckt gundar_clcr RDSTART WREN CS0 CS1 CS2 CS3 DL0 DL1 DL2 DL3 CLAMPN RWLEN WWLEN RWLR
@@ -114,4 +122,18 @@ xl14 RP WS2 DB3 CLAMPN CL14 VDDA VSS gundar_cldriver
 xr14 RP WS2 DN3 CLAMPN CR14 VDDA VSS gundar_cldriver
 xl15 RP WS3 DB3 CLAMPN CL15 VDDA VSS gundar_cldriver
 xr15 RP WS3 DN3 CLAMPN CR15 VDDA VSS gundar_cldriver
+
+* wire, metal 2 at 0.27 fF/um
+Cwws0 WS0 VSS 36.5f    $ 135 um along the column drivers
+Cwws1 WS1 VSS 36.5f    $ 135 um
+Cwws2 WS2 VSS 36.5f    $ 135 um
+Cwws3 WS3 VSS 36.5f    $ 135 um
+Cwdn0 DN0 VSS 9.1f    $ 33.8 um across the bit's eight drivers
+Cwdb0 DB0 VSS 9.1f    $ 33.8 um
+Cwdn1 DN1 VSS 9.1f    $ 33.8 um
+Cwdb1 DB1 VSS 9.1f    $ 33.8 um
+Cwdn2 DN2 VSS 9.1f    $ 33.8 um
+Cwdb2 DB2 VSS 9.1f    $ 33.8 um
+Cwdn3 DN3 VSS 9.1f    $ 33.8 um
+Cwdb3 DB3 VSS 9.1f    $ 33.8 um
 .ends gundar_clcr

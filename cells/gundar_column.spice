@@ -64,4 +64,22 @@ xb0 SD0 SDB0 DL0 WREN PREN VDDP VSS gundar_colbit
 xb1 SD1 SDB1 DL1 WREN PREN VDDP VSS gundar_colbit
 xb2 SD2 SDB2 DL2 WREN PREN VDDP VSS gundar_colbit
 xb3 SD3 SDB3 DL3 WREN PREN VDDP VSS gundar_colbit
+
+* wire, metal 2 at 0.27 fF/um
+Cwcs0 CS0 VSS 36.5f    $ 135 um across the 16 columns
+Cwcs1 CS1 VSS 36.5f    $ 135 um
+Cwcs2 CS2 VSS 36.5f    $ 135 um
+Cwcs3 CS3 VSS 36.5f    $ 135 um
+Cwcsn0 CSN0 VSS 36.5f    $ 135 um
+Cwcsn1 CSN1 VSS 36.5f    $ 135 um
+Cwcsn2 CSN2 VSS 36.5f    $ 135 um
+Cwcsn3 CSN3 VSS 36.5f    $ 135 um
+Cwsd0 SD0 VSS 6.9f    $ 25.4 um, the bit's four mux outputs three column pitches apart
+Cwsdb0 SDB0 VSS 6.9f    $ 25.4 um
+Cwsd1 SD1 VSS 6.9f    $ 25.4 um
+Cwsdb1 SDB1 VSS 6.9f    $ 25.4 um
+Cwsd2 SD2 VSS 6.9f    $ 25.4 um
+Cwsdb2 SDB2 VSS 6.9f    $ 25.4 um
+Cwsd3 SD3 VSS 6.9f    $ 25.4 um
+Cwsdb3 SDB3 VSS 6.9f    $ 25.4 um
 .ends gundar_column

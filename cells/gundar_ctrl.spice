@@ -48,4 +48,20 @@ xnpr CLKD acc pren1 VDDP VSS gundar_nand2
 xipr1 pren1 pren2 VDDP VSS gundar_inv wn=0.84 wp=1.68
 xipr2 pren2 pren3 VDDP VSS gundar_inv wn=2 wp=4
 xipr3 pren3 PREN VDDP VSS gundar_inv wn=4 wp=8    $ 40 precharge gates, about 90 fF, and the write enable
+
+* wire to the blocks, metal 2 at 0.27 fF/um
+Cwpren PREN VSS 36.5f    $ 135 um along the column periphery
+Cwwren WREN VSS 36.5f    $ 135 um, to the four write drivers
+Cwclkd CLKD VSS 36.5f    $ 135 um, to the latches at their pins
+Cwrdstart RDSTART VSS 10.8f    $ 40 um inside the corner, to the pulse generator
+Cwra0 RA0 VSS 10.8f    $ 40 um to the foot of the driver column
+Cwra1 RA1 VSS 10.8f    $ 40 um
+Cwra2 RA2 VSS 10.8f    $ 40 um
+Cwra3 RA3 VSS 10.8f    $ 40 um
+Cwca0 CA0 VSS 10.8f    $ 40 um to the word select decoder
+Cwca1 CA1 VSS 10.8f    $ 40 um
+Cwdl0 DL0 VSS 9.1f    $ 33.8 um, to the far side of bit 0
+Cwdl1 DL1 VSS 18.3f    $ 67.7 um, bit 1
+Cwdl2 DL2 VSS 27.4f    $ 101.5 um, bit 2
+Cwdl3 DL3 VSS 36.5f    $ 135 um, bit 3
 .ends gundar_ctrl

@@ -23,4 +23,8 @@ XMSR VDDA gr VRET VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xic1 CLAMP clampn1 VDD VSS gundar_inv_hvt
 xic2 clampn1 CLAMPB VDD VSS gundar_inv wn=1 wp=2    $ 32 wordline clamps
 xic3 CLAMP CLAMPN VDD VSS gundar_inv_hvt wn=2 wp=4      $ 32 column drivers and four isolation gates
+
+* clamp wire, metal 2 at 0.27 fF/um
+Cwclampb CLAMPB VSS 8.1f    $ 30 um up the driver column
+Cwclampn CLAMPN VSS 36.5f    $ 135 um along the column drivers and output latches
 .ends gundar_power

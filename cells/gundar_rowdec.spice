@@ -71,4 +71,14 @@ xw12 PA0 PB3 WWLEN WWL12 CLAMPB VDDP VSS gundar_wldriver
 xw13 PA1 PB3 WWLEN WWL13 CLAMPB VDDP VSS gundar_wldriver
 xw14 PA2 PB3 WWLEN WWL14 CLAMPB VDDP VSS gundar_wldriver
 xw15 PA3 PB3 WWLEN WWL15 CLAMPB VDDP VSS gundar_wldriver
+
+* predecoded lines up the driver column, metal 2 at 0.27 fF/um
+Cwpa0 PA0 VSS 8.1f    $ 30 um
+Cwpa1 PA1 VSS 8.1f    $ 30 um
+Cwpa2 PA2 VSS 8.1f    $ 30 um
+Cwpa3 PA3 VSS 8.1f    $ 30 um
+Cwpb0 PB0 VSS 8.1f    $ 30 um
+Cwpb1 PB1 VSS 8.1f    $ 30 um
+Cwpb2 PB2 VSS 8.1f    $ 30 um
+Cwpb3 PB3 VSS 8.1f    $ 30 um
 .ends gundar_rowdec

@@ -42,6 +42,7 @@ xr1 RWLR VSS rr1 VDDP VSS gundar_nor2 wn=0.84 wp=2.5
 xr2 VSS rr1 rr2 VDDP VSS gundar_nor2 wn=1.5 wp=6
 XMEN rr2 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=2.74 as=2.74 pd=38.4 ps=38.4        $ the other 15 NAND3 enable inputs
 XMEP rr2 VDDP VDDP VDDP sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=1.83 as=1.83 pd=25.8 ps=25.8
+Cwen rr2 VSS 8.1f    $ RWLEN's 30 um of wire up the driver column
 xr3 rr2 VDDP VDDP rr3 VDDP VSS gundar_nand3 wn=1.26 wp=0.84
 xr4 rr3 rwlcopy VDDP VSS gundar_inv wn=2.0 wp=5.0
 XMWL rwlcopy VSS VSS VSS sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=3.9 as=3.9 pd=54.3 ps=54.3   $ 32 access gates of a row
@@ -55,8 +56,8 @@ xs3 saen SAE VDDP VSS gundar_inv wn=2 wp=4    $ four tails and precharge gates
 
 * Q isolation has an enable of its own, because the shared CLAMPN carries the 32 column drivers
 * and let Q fall more than 2 ns after CLAMP at sf and 0 C
-xison CLAMP ISON VDD VSS gundar_inv_hvt wn=2 wp=0.42    $ low switching point, so ISON falls early on the flop's slow CLAMP edge; a wider NMOS loads CLAMP and is slower at sf
-xqclamp ISON QCLAMP VDD VSS gundar_inv wn=0.42 wp=2    $ four 1 um Q clamps
+xison CLAMP ISON VDD VSS gundar_inv_hvt wn=4 wp=0.84    $ low switching point, so ISON falls early on CLAMP's edge, and wide for 135 um of ISON
+xqclamp ISON QCLAMP VDD VSS gundar_inv wn=0.42 wp=4    $ four 1 um Q clamps and 135 um of line
 
 xb0 SD0 SDB0 SAE CLAMPN ISON QCLAMP Q0 VDDP VDD VSS gundar_sensebit
 xb1 SD1 SDB1 SAE CLAMPN ISON QCLAMP Q1 VDDP VDD VSS gundar_sensebit
@@ -64,6 +65,11 @@ xb2 SD2 SDB2 SAE CLAMPN ISON QCLAMP Q2 VDDP VDD VSS gundar_sensebit
 xb3 SD3 SDB3 SAE CLAMPN ISON QCLAMP Q3 VDDP VDD VSS gundar_sensebit
 
 * READY pin driver, always on
-xr1 READYI readyn VDD VSS gundar_inv
-xr2 readyn READY VDD VSS gundar_inv_hvt wn=1 wp=2    $ READY is low through sleep, so high threshold
+xrd1 READYI readyn VDD VSS gundar_inv
+xrd2 readyn READY VDD VSS gundar_inv_hvt wn=1 wp=2    $ READY is low through sleep, so high threshold
+
+* wire along the four bits, metal 2 at 0.27 fF/um
+Cwsae SAE VSS 36.5f    $ 135 um
+Cwison ISON VSS 36.5f    $ 135 um
+Cwqclamp QCLAMP VSS 36.5f    $ 135 um
 .ends gundar_sense

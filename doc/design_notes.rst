@@ -195,8 +195,9 @@ the write (for example the write to row 1 flipped the four cells of word 2 of ro
 other half-selected words of the row. That points at the next address reaching the word selects
 while WREN is still high, since the pattern changes the inputs 2 ns after the edge and the kit
 latch is much slower at 0.9 V, rather than at a disturb of the cell, whose half-selected write
-holds 390 mV of noise at 1.08 V. This has not been confirmed in a short bench yet. The row is a
-stretch row and gates nothing.
+holds 390 mV of noise at 1.08 V. A short testbench of the input path has since ruled out the
+latches and the word selects (see "Input path at 0.9 V" below). The row is a stretch row and
+gates nothing.
 
 Q isolation too slow at sleep entry
 -----------------------------------
@@ -603,3 +604,176 @@ benches of the third CI-time attempt, extracted array, schematic periphery). The
 4.4 ns after a 120 mV split, so the amplifier resolves a small input slowly and its time follows
 small differences in the sense lines' state. No run has shown that yet. The fix is the tracking
 enable of review finding R9, and the case stays in its pending row until then.
+
+Input path at 0.9 V
+-------------------
+
+The flips of the pattern at 0.9 V (see "Row half-selected cells flip at 0.9 V (stretch)" above)
+were suspected to be the next address passing the input latches before they close, since the
+kit latch is slow at 0.9 V and the pattern changes its inputs 2 ns after the edge. We checked this
+in a short testbench, the input_path bench. It contains gundar_ctrl whole, the row predecoder and
+the 16 write wordline drivers, the word select decode and the word write selects, with capacitors
+in place of the gates and lines left out (60 fF on each write wordline). It replays cycles 10 to
+17, 66 to 72 and 393 to 399 of the pattern through the pattern's pin drivers and timing, and for
+every write it prints the highest word select (WS) and write wordline of a word or row not
+addressed while WREN is above 10% of VDD. The parameter advance moves every input change earlier.
+
+At 0.9 V and tt no such line rose above 0.1 mV in any of the 17 writes, so the bench does not
+reproduce the overwrite. The first input pin crosses half VDD 2.01 ns after CLK. CLKD rises 2.36
+ns after CLK and the latch's inner gate (a_193_47# of the kit dlxtn_1) 3.55 ns after it, so the
+pins change while the latch is still open, but the latch's input stage is slower still. With the
+inputs 1.5 ns earlier (advance=1.5e-9, first pin 0.51 ns after CLK) no latch output moved. With
+them 2 ns earlier (first pin 0.03 ns before CLK) the WE latch of the write-to-read cycles kept
+only part of its charge and its output sagged towards the falling edge, and still no other word
+or row was selected. The hold at the pins at 0.9 V and tt therefore lies between -0.03 and 0.51
+ns, and the pattern leaves at least 1.5 ns of margin. The write enable as it was before it waited
+for PREN (review finding R11) gave the same result, at most 0.07 mV, in a copy of the deck. The
+suspected hold failure is ruled out and the input path is unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Other WS, other WWL
+     - CLK to CLKD, to the latch gate
+     - First input pin after CLK
+     - Latch outputs settled
+     - CLK falling to CLKD falling
+   * - tt_025C_1v20 at 0.9 V
+     - 0.04, 0.05 mV
+     - 2.36, 3.55 ns
+     - 2.01 ns
+     - 2.61 ns after the edge
+     - 9.81 ns
+   * - ss_000C_1v08
+     - 0.05, 0.09 mV
+     - 1.41, 2.17 ns
+     - 2.02 ns
+     - 7.00 ns before the edge
+     - 4.55 ns
+   * - tt_025C_1v20
+     - 0.09, 0.25 mV
+     - 0.50, 0.73 ns
+     - 2.13 ns
+     - 16.88 ns before the edge
+     - 1.63 ns
+   * - ff_085C_1v32
+     - 0.13, 0.74 mV
+     - 0.31, 0.41 ns
+     - 2.10 ns
+     - 18.40 ns before the edge
+     - 0.87 ns
+
+(``make input-path``, schematic.) "Latch outputs settled" is the last time in the cycle that a
+latch output stood more than 10% of VDD from its level at the falling edge. What 0.9 V does
+change is the low phase. CLKD falls 9.81 ns after CLK falls, because the three delay stages are
+slow there, and the kit latch then takes 5.7 to 7.2 ns to raise an output through its two
+high-threshold PMOS in series (2.2 to 2.5 ns to lower one, from a copy of the deck that saved its
+waveforms). A rising address bit therefore settles only 2.6 ns after the next edge. A write is not
+exposed to that, since WREN rises 7.4 ns after CLK at 0.9 V, but the margin is small and it is
+the first thing to look at if a slower condition than tt at 0.9 V is ever required. The cause of
+the flips at 0.9 V lies outside the input path and stays open.
+
+Wire loads on the undrawn periphery
+-----------------------------------
+
+Until the periphery is drawn, every net longer than a few gates carries its estimated wire as a
+capacitor beside its driver, with the length in the comment. The lengths come from the floorplan
+of the plan's "Wire loads until drawn": lines along the column periphery (PREN, WREN, CLKD, RP, the
+word selects WS, CS and CSN, SAE, ISON, QCLAMP, CLAMPN) run 135 um, the lines up the driver column
+(RWLEN, WWLEN, the predecoded PA and PB, CLAMPB) 30 um, and the nets between the control, the
+sequencer and the power block in the lower-left corner 40 um. Each bit's data lines (DL, DN, DB)
+run to the far side of its four columns, and its sense lines SD and SDB span the three column
+pitches between its four mux outputs (25.4 um). Every line takes the extracted 0.27 fF/um of a
+metal-2 line between neighbours, the larger of the two figures, since these lines run in bundles.
+Nets inside a block's few gates carry none. Benches that copy part of the top level (clamp,
+q_path, wake, inrush, vret_lead, sa_offset, rsnm and the model bench's periphery deck) carry the
+same capacitors on the nets they drive themselves.
+
+The CLAMP flop was the one driver that could not take its wire. The 10.8 fF of the corner's 40 um
+stretched the dfstp_1's rising edge from 2.7 to 5.7 ns (10% to 90%) at ss_000C_1v08, and with 36.5
+fF more on ISON and on QCLAMP Q fell 3.87 ns after CLAMP there and 3.80 ns at sf_000C_1v08,
+against the 2 ns of clamp_q_low. Synthesis now maps that flop to a dfstp_4, and the isolation
+enable and the Q clamp drive were doubled (4/0.84 and 0.42/4 um). The clamp bench then gives 1.76
+ns at ss_000C_1v08, 1.72 ns at sf_000C_1v08, 0.56 ns at tt, 0.32 ns at ff and 0.71 ns at fs
+(``signoff sim``, schematic periphery). The clamp and q_path benches now load CLAMP with the gates
+of the synthesised netlist (a clkinv_1, nand3b_1, and3b_1, nor3b_1, nor4b_1 and the PRE_HOLD
+buffer), which had drifted from the ones they copied.
+
+With the wire loads the read is slower at every corner, and every row still holds (``signoff
+sim``, extracted array, schematic periphery):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Read access, before and with the wire (ns)
+     - Split at SAE, before and with the wire (mV)
+     - SAE after the 120 mV split, before and with the wire (ns)
+   * - tt_025C_1v20, 0 C and 85 C
+     - 4.37, 4.99 and 3.44, 3.95
+     - 412.8, 533.9 and 289.6, 380.1
+     - 0.28, 0.35 and 0.17, 0.26
+   * - ss_000C_1v08, 0 C and 85 C
+     - 11.96, 13.95 and 6.83, 7.65
+     - 334.1, 521.0 and 334.5, 375.4
+     - 0.51, 0.83 and 0.42, 0.53
+   * - ff_085C_1v32, 0 C and 85 C
+     - 2.47, 2.86 and 2.25, 2.52
+     - 352.4, 385.8 and 340.0, 419.8
+     - 0.16, 0.18 and 0.14, 0.21
+   * - sf_000C_1v08, 0 C and 85 C
+     - 11.57, 13.65 and 5.28, 6.15
+     - 238.0, 534.2 and 326.4, 441.7
+     - 0.38, 0.77 and 0.27, 0.45
+   * - fs_085C_1v08, 0 C and 85 C
+     - 7.18, 7.93 and 5.53, 6.09
+     - 236.7, 255.5 and 292.8, 302.3
+     - 0.34, 0.44 and 0.30, 0.36
+
+The "before" figures are those of the clean-clone CI of 5b56735. At ss_000C_1v08 and 0 C the
+read lost 2.0 ns: 0.23 ns to RDSTART, 0.38 ns to the CL/CR pulse behind RP's 36.5 fF, 0.80 ns
+from CL low to RWL (the enables and predecoded lines up the driver column), 0.32 ns from the split
+to SAE behind SAE's own 36.5 fF, and 0.15 ns from SAE to Q. SAE now waits longer after the split,
+so the split at SAE grew, and the read at ss_000C_1v08 and 0 C (13.95 ns) keeps 1.05 ns under the
+15 ns of read_access. The sense amplifier's offset with SAE's wire, 200 seeds at ff_085C_1v32, has
+a mean of -2.5 mV and a sigma of 23.4 mV (22.8 mV before), so split_at_sae now asks for 173 mV,
+and the lowest split at SAE is 255.5 mV at fs_085C_1v08 and 0 C. Active power at tt_025C_1v20
+rose from 69.2 to 81.4 uW, sleep current at ff_085C_1v32 is 0.039 uA with VRET sourcing 0.031
+uA, the highest wordline through the wake is 9.5 mV, the model bench at ss_000C_1v08 reads the
+access within 0.34%, and the bitline split at ss_000C_1v08 is 0.587 ns against the array's 0.6
+ns (0.581 ns before, the sense lines' wire reaching the bitline through the mux).
+
+Write margin on the column slice
+--------------------------------
+
+The write_margin row keeps the usual definition, in which the bitline that stays high is held at
+VDD by an ideal source. In the macro that line floats from its precharge level, and the cell's
+low side drains it through PGL1 and PDL while the write goes on. The wm_column bench writes one
+cell of a real column: the selected column slice and the bit's three other slices, the write driver,
+the word select and CL/CR drivers, the written row's wordline drivers and the column's 16
+extracted cells, with the enables from ideal sources timed as the control block times them at
+ss_000C_1v08 and used unchanged at fs_085C_1v08. The source of the write driver's pull-down is lifted to VW, and VW is bisected to 2.5
+mV for the highest level at which the cell still flips and holds once the wordlines fall. The
+figure reads like the usual margin, the bitline level at which the cell still flips, on the real
+column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 200 seeds
+     - Column slice: mean, sigma, mean minus 3 sigma (mV)
+     - write_margin bench: mean minus 3 sigma (mV)
+   * - ss_000C_1v08
+     - 173.7, 12.7, 135.5
+     - 244.2 (clean-clone CI of 5b56735)
+   * - fs_085C_1v08
+     - 147.6, 12.0, 111.7
+     - 173.3 (Design review, Review of the finished specification)
+
+The column's margin is 70 to 110 mV below the standard one, and most of the gap is the floating
+line: at tt, holding BL0 at VDD in the column bench raised the figure from 237.5 to 347.5 mV, while
+5 kohm in the driver's source lowered it by only 17.5 mV. Both corners keep the specification's 100
+mV with their 200 seeds, but fs_085C_1v08 does so by 11.7 mV, so a change to the cell's pull-ups
+or the column's timing must rerun ``make wm-column``. These runs use the extracted cell and the
+schematic periphery with the sense lines' wire.

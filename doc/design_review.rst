@@ -243,17 +243,26 @@ finding marked open stands on the pending list.
      - No periphery net carries a wire load. Read access at sf_000C_1v08 and 0 C (14.53 ns) and
        clamp_q_low at sf_000C_1v08 (1.92 ns) sit close to their limits without them.
      - serious
-     - open
-     - open (pending review_R10)
+     - Every net longer than a few gates carries its wire as a capacitor beside its driver, its
+       length from the floorplan (135 um along the column periphery, 30 um up the driver column,
+       40 um in the corner) at 0.27 fF/um. The CLAMP flop could not drive its share, so synthesis
+       maps it to a dfstp_4 and the isolation enable and Q clamp drive are doubled.
+     - access at every corner, 0 and 85 C (read access at most 13.95 ns, ss_000C_1v08 and 0 C),
+       clamp at every corner (clamp_q_low at most 1.76 ns, ss_000C_1v08), power (81.4 uW), sleep,
+       wake, the model at ss_000C_1v08 and the bitline split at ss_000C_1v08, all in ``signoff
+       sim`` with the wire (design notes, Wire loads on the undrawn periphery), and the pattern at
+       every corner in CI
    * - R11
      - The write drivers turn on 0.77 ns before the precharge turns off at ss_000C_1v08, and
        the write margin is measured with the undriven bitline held by an ideal source.
      - minor
      - The write enable waits for PREN, so the drivers turn on only once the precharge is
-       off. The write on the real column slice is not run yet.
+       off. The wm_column bench writes a cell of the real column slice with its floating line.
      - write_after_precharge in signoff/gundar.toml: the write driver's gate after PREN, both
        at half VDD, at least 0 at every corner, 0 and 85 C (0.45 to 1.89 ns in ``signoff
-       sim``). The column-slice write stays open (pending review_R11).
+       sim``). ``make wm-column``, 200 seeds: mean minus 3 sigma 135.5 mV at ss_000C_1v08 and
+       111.7 mV at fs_085C_1v08, beside the write_margin row's 244.2 mV (design notes, Write
+       margin on the column slice).
    * - R12
      - Retention at 0.8 V was never checked with mismatch, and a design note claimed the rsnm
        bench had checked hold at 0.8 V, although it runs at 1.08 V.
@@ -283,8 +292,12 @@ finding marked open stands on the pending list.
    * - R14
      - The 0.9 V stretch row fails (1 error in the last run) and was not listed.
      - serious
-     - Listed as pattern_0v9 in the pending list until it passes. The cause is still open.
-     - open (pending pattern_0v9)
+     - Listed as pattern_0v9 in the pending list until it passes. The input_path bench replays
+       the pattern's failing cycles through the input latches, decoder, word selects and write
+       enables at 0.9 V and finds no select of another word or row and a hold at the pins under
+       0.51 ns, so the suspected overwrite is ruled out. The cause is still open.
+     - input_path at 0.9 V and at ss, tt and ff (design notes, Input path at 0.9 V); open
+       (pending pattern_0v9 and setup_hold_corners)
    * - R15
      - The README did not open with the block diagram and the results, and a reset while awake
        drops the header, rail select and clamps in one step, which nothing covered.

@@ -33,6 +33,11 @@ dfflibmap -liberty $liberty {*}$dont_use
 abc -liberty $liberty {*}$dont_use
 opt_clean -purge
 
+# The CLAMP flop drives the clamp buffer and the Q isolation over the corner's 40 um of wire, which
+# stretched a dfstp_1's edge to 5.7 ns at ss and 0 C, so it takes the kit's strongest size.
+chtype -set sky130_fd_sc_hd__dfstp_4 w:CLAMP {%ci1:+[Q]} t:sky130_fd_sc_hd__dfstp_1 %i
+select -assert-count 1 t:sky130_fd_sc_hd__dfstp_4
+
 # ties and port buffers
 # HDR_EN1 and RSEL (and CLAMP and PRE_HOLD) share a net after synthesis, and a
 # SPICE subcircuit cannot list one node under two port names.

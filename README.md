@@ -43,8 +43,9 @@ the rail select connects to VDD when awake and to VRET in sleep.
 
 The table below is written by `make results-table` from the `spec/values.csv` files of a whole
 signoff run, and the same table stands in the datasheet. The array and the bitcell are simulated
-from their extracted layouts (capacitance only) and every other block from its schematic, so
-signoff reports the rows of signoff/gundar.toml as met on the schematic.
+from their extracted layouts (capacitance only) and every other block from its schematic, with
+each of its lines carrying its estimated wire from the floorplan (design notes, Wire loads on the
+undrawn periphery), so signoff reports the rows of signoff/gundar.toml as met on the schematic.
 
 <!-- results table, written by scripts/results_table.py; do not edit by hand -->
 Made by the clean-clone CI of commit 5b56735 on 27 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
@@ -221,8 +222,10 @@ These runs are too long or too special for CI, and each is a make target whose o
 `build/records/`. Write-modes, vret-lead, inrush and crossings ran on the schematic before the
 array was drawn. Setup-hold was run again after the wordline driver was re-sized for the extracted
 load (its deck loads the decoder and the column drivers from the cell netlist), and gave the same
-figures. Access-corners ran after the SAE chain began to copy the wordline and the cell's read stack. No run uses
-mismatch unless a sample count is given.
+figures. Access-corners and sa-offset-corners ran after the SAE chain began to copy the wordline and
+the cell's read stack, and before the periphery's lines carried their wire; the design notes give
+both again with the wire (Wire loads on the undrawn periphery). Wm-column ran with the wire and
+input-path without it. No run uses mismatch unless a sample count is given.
 
 | Target | What it runs | Result |
 |---|---|---|
@@ -237,6 +240,8 @@ mismatch unless a sample count is given.
 | `make setup-hold` | setup and hold of A, D, CE and WE at the pins, one direction each | ss_000C_1v08: setup 3.22 to 4.18 ns (D the longest), hold 0.44 ns. ff_085C_1v32: setup 0.07 to 0.13 ns, hold 0.19 ns |
 | `make access-corners` | access at every corner, 0 and 85 C, extracted array | read access 2.25 to 11.96 ns (ss_000C_1v08 and 0 C the slowest, sf_000C_1v08 and 0 C 11.57 ns), split at SAE 236.7 mV at fs_085C_1v08 and 0 C and up to 412.8 mV, write drivers 0.45 to 1.89 ns after PREN. The ff section at 1.08 V: 6.02 ns and 195.2 mV at 0 C, 4.10 ns and 295 mV at 85 C |
 | `make sa-offset-corners` | sa_offset, 200 seeds at every corner, the output latch at 0 and at 1 in every seed | mean and sigma: tt_025C_1v20 -1.95 and 19.20 mV, ss_000C_1v08 -1.62 and 16.55 mV, ff_085C_1v32 -2.52 and 22.76 mV, sf_000C_1v08 -1.48 and 14.62 mV, fs_085C_1v08 -2.04 and 19.84 mV. Both latch states gave the same offset in every seed |
+| `make wm-column` | wm_column, the write of one cell of the real column slice with its floating bitline and 16 extracted cells, the write driver's source lifted until the cell no longer flips, 200 seeds | ss_000C_1v08: mean 173.7 mV, sigma 12.7 mV, mean minus 3 sigma 135.5 mV. fs_085C_1v08: 147.6, 12.0 and 111.7 mV |
+| `make input-path` | input_path, the input latches, decoder, word selects and write enables under the pattern's cycles, at 0.9 V and tt with the inputs 0, 1.5 and 2 ns earlier, and at ss, tt and ff | no word select or write wordline of another word or row above 0.74 mV in any write; hold at the pins at 0.9 V between -0.03 and 0.51 ns; at 0.9 V the latch outputs settle 2.61 ns after the next edge |
 | `make datasheet-runs` | access at ss_000C_1v08, tt_025C_1v20 and ff_085C_1v32, sleep at ff_085C_1v32 and tt_025C_1v20, each at 0, 25, 50 and 85 C, and wm and rsnm with 200 seeds at ss_000C_1v08, extracted array and cell | the curves of the datasheet, drawn by `make datasheet-plots` (which needs matplotlib) into `doc/`, with every point in `doc/datasheet_curves.csv` |
 | `make crossings` | wm, rsnm, sa_offset, clamp and wake at the ff section at 85 C and 1.08 V, the fs section at 0 C and the sf section at 85 C | every block works and every row of these benches holds there (for example wm 335.6, 217.6 and 415.6 mV, rsnm 376, 404 and 376 mV, Q low 0.53, 0.83 and 0.76 ns after CLAMP) |
 

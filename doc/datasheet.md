@@ -10,6 +10,9 @@ rise loses its pull-down.
 Every figure below names the run that made it and says whether it comes from the SystemVerilog
 model, a schematic or an extracted layout. Unless a figure says otherwise, the array and the bitcell
 are simulated from their extracted layouts (capacitance only) and the periphery from its schematic.
+In the results of the clean-clone CI of 5b56735 the periphery's lines carry no wire. Since then
+each carries its estimated wire from the floorplan, and the figures of those runs are in the
+design notes (Wire loads on the undrawn periphery) until a clean-clone CI gives the table again.
 
 ## Block diagram
 
@@ -291,7 +294,7 @@ ff_085C_1v32 from its internal clock nodes.
 | XMSV, rail select to VDD | 180/0.15, 36 fingers, high threshold | leaks 0.1 nA into VDDA at ff and 85 C, far under the array's draw, so VRET only sources, and holds the read droop |
 | XMSR, rail select to VRET | 4/0.15 | unchanged, on in sleep |
 | PMOS of xnr, xdv1, xdr2, xic1, xic3 | as before, high threshold | these gates hold their output low through sleep |
-| PMOS of the READY driver xr2 (sense block) | 2/0.15, high threshold | READY is low through sleep |
+| PMOS of the READY driver xrd2 (sense block) | 2/0.15, high threshold | READY is low through sleep |
 
 The breakdown below puts each block and device group of the sleeping macro on a supply of its own
 (`make sleep-breakdown` on the netlist of this datasheet, schematic periphery, two extracted cells
