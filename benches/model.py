@@ -398,9 +398,9 @@ def macro_deck(header, netlist_path, vdd, vret, kit):
         lines.append(f".meas tran t_clk_{name} when v(CLK)={half:g} rise=1 td={td}n")
         lines += [f".meas tran t_q{bit}{name} when v(Q{bit})={level:g} {cross}=1 td={td}n" for bit in range(BITS)]
     lines += [f".save v(CLK) {' '.join(f'v(Q{bit})' for bit in range(BITS))}"]
-    # VDD and VRET start at 0 V, so uic skips the operating point of an unpowered macro, as the
-    # access bench does
-    lines += [".option klu", ".tran 0.1n 560n 0 0.5n uic", *CONTROL, ".end"]
+    # VDD and VRET start at 0 V, so uic skips the operating point of an unpowered macro, and
+    # transistors whose voltages stand still are bypassed, as in the access bench
+    lines += [".option klu bypass=1", ".tran 0.1n 560n 0 0.5n uic", *CONTROL, ".end"]
     return "\n".join(lines) + "\n"
 
 

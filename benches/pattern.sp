@@ -66,7 +66,11 @@ Rvret vret_src VRET 1
 * 40 ns against 10 ns took 5% fewer points at each corner, left every figure as it was but
 * twake_ns at ss (210.266 ns against 210.293, and 210.264 at 2 ns), and moved one Q edge at sf by
 * 0.53 ns and none elsewhere by more than 86 ps.
-.option klu
+* Device bypass skips the model evaluation of a transistor whose voltages moved less than the
+* tolerances since its last Newton iteration. On the first microsecond of this deck at tt it took
+* 16% off the analysis with the same iterations and points, and moved no Q by more than 0.7 mV
+* and no cell node by more than 6.5 mV.
+.option klu bypass=1
 .tran 1n 16.22u 0 40n uic
 
 .control

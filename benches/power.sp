@@ -21,7 +21,8 @@ Rvret vret_src VRET 1
 * only the supply currents are read
 .save i(VDDsrc) i(VRETsrc)
 * VDD and VRET start at 0 V, so uic skips the operating point of an unpowered macro
-* (pactive_uw 67.5951 with it and 67.5948 without at tt_025C_1v20)
-.option klu
+* (pactive_uw 67.5951 with it and 67.5948 without at tt_025C_1v20). Device bypass as in the
+* pattern deck.
+.option klu bypass=1
 .tran 0.1n 1025n 0 0.5n uic
 .end

@@ -16,19 +16,44 @@ xcdn CLKB clkdelay clkdn VDDP VSS gundar_nor2
 xcdb clkdn CLKD VDDP VSS gundar_inv wn=1.5 wp=3    $ thirteen latch gates
 
 * input latches, transparent while CLKD is low, A[1:0] picking the word and A[5:2] the row
-xla0 A0 CLKD VSS VSS VDDP VDDP CA0 sky130_fd_sc_hd__dlxtn_1
-xla1 A1 CLKD VSS VSS VDDP VDDP CA1 sky130_fd_sc_hd__dlxtn_1
-xla2 A2 CLKD VSS VSS VDDP VDDP RA0 sky130_fd_sc_hd__dlxtn_1
-xla3 A3 CLKD VSS VSS VDDP VDDP RA1 sky130_fd_sc_hd__dlxtn_1
-xla4 A4 CLKD VSS VSS VDDP VDDP RA2 sky130_fd_sc_hd__dlxtn_1
-xla5 A5 CLKD VSS VSS VDDP VDDP RA3 sky130_fd_sc_hd__dlxtn_1
-xld0 D0 CLKD VSS VSS VDDP VDDP DL0 sky130_fd_sc_hd__dlxtn_1
-xld1 D1 CLKD VSS VSS VDDP VDDP DL1 sky130_fd_sc_hd__dlxtn_1
-xld2 D2 CLKD VSS VSS VDDP VDDP DL2 sky130_fd_sc_hd__dlxtn_1
-xld3 D3 CLKD VSS VSS VDDP VDDP DL3 sky130_fd_sc_hd__dlxtn_1
+xla0 A0 CLKD VSS VSS VDDP VDDP ca0l sky130_fd_sc_hd__dlxtn_1
+xla1 A1 CLKD VSS VSS VDDP VDDP ca1l sky130_fd_sc_hd__dlxtn_1
+xla2 A2 CLKD VSS VSS VDDP VDDP ra0l sky130_fd_sc_hd__dlxtn_1
+xla3 A3 CLKD VSS VSS VDDP VDDP ra1l sky130_fd_sc_hd__dlxtn_1
+xla4 A4 CLKD VSS VSS VDDP VDDP ra2l sky130_fd_sc_hd__dlxtn_1
+xla5 A5 CLKD VSS VSS VDDP VDDP ra3l sky130_fd_sc_hd__dlxtn_1
+xld0 D0 CLKD VSS VSS VDDP VDDP dl0l sky130_fd_sc_hd__dlxtn_1
+xld1 D1 CLKD VSS VSS VDDP VDDP dl1l sky130_fd_sc_hd__dlxtn_1
+xld2 D2 CLKD VSS VSS VDDP VDDP dl2l sky130_fd_sc_hd__dlxtn_1
+xld3 D3 CLKD VSS VSS VDDP VDDP dl3l sky130_fd_sc_hd__dlxtn_1
 xlwe WE CLKD VSS VSS VDDP VDDP wel sky130_fd_sc_hd__dlxtn_1
 xlce CE CLKD VSS VSS VDDP VDDP cel sky130_fd_sc_hd__dlxtn_1
 xlrd READYI CLKD VSS VSS VDDP VDDP readyl sky130_fd_sc_hd__dlxtn_1
+
+* address and data line drivers
+* Each latch drives one small inverter only. The kit latch raises its output through high-threshold
+* PMOS, and at 0.9 V it raised CA0 and DL3 with their wire so late that a write began on the previous
+* word's select and closed before DL3 arrived.
+xbca0 ca0l ca0b VDDP VSS gundar_inv
+xbca1 ca1l ca1b VDDP VSS gundar_inv
+xbra0 ra0l ra0b VDDP VSS gundar_inv
+xbra1 ra1l ra1b VDDP VSS gundar_inv
+xbra2 ra2l ra2b VDDP VSS gundar_inv
+xbra3 ra3l ra3b VDDP VSS gundar_inv
+xbdl0 dl0l dl0b VDDP VSS gundar_inv
+xbdl1 dl1l dl1b VDDP VSS gundar_inv
+xbdl2 dl2l dl2b VDDP VSS gundar_inv
+xbdl3 dl3l dl3b VDDP VSS gundar_inv
+xdca0 ca0b CA0 VDDP VSS gundar_inv wn=0.84 wp=1.68
+xdca1 ca1b CA1 VDDP VSS gundar_inv wn=0.84 wp=1.68
+xdra0 ra0b RA0 VDDP VSS gundar_inv wn=0.84 wp=1.68
+xdra1 ra1b RA1 VDDP VSS gundar_inv wn=0.84 wp=1.68
+xdra2 ra2b RA2 VDDP VSS gundar_inv wn=0.84 wp=1.68
+xdra3 ra3b RA3 VDDP VSS gundar_inv wn=0.84 wp=1.68
+xddl0 dl0b DL0 VDDP VSS gundar_inv wn=1 wp=2
+xddl1 dl1b DL1 VDDP VSS gundar_inv wn=1 wp=2
+xddl2 dl2b DL2 VDDP VSS gundar_inv wn=1 wp=2
+xddl3 dl3b DL3 VDDP VSS gundar_inv wn=1 wp=2    $ 135 um and the bit's write driver and column driver inputs
 
 * access taken: CE and READY at the edge, never while precharge is held
 xiph PRE_HOLD preholdn VDDP VSS gundar_inv

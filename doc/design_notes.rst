@@ -777,3 +777,37 @@ line: at tt, holding BL0 at VDD in the column bench raised the figure from 237.5
 mV with their 200 seeds, but fs_085C_1v08 does so by 11.7 mV, so a change to the cell's pull-ups
 or the column's timing must rerun ``make wm-column``. These runs use the extracted cell and the
 schematic periphery with the sense lines' wire.
+
+Late address and data at 0.9 V
+------------------------------
+
+At 0.9 V and tt the input latches open only when CLKD falls, 11.4 ns after CLK falls, and the kit
+latch (dlxtn_1) raises its output through high-threshold PMOS. Once the address and data lines
+carried their wire, the latch outputs settled after the next rising edge. In the write of address
+61 (the pattern's cycle 69) CA0 reached 90% only 11.7 ns after CLK, so the previous word's select
+WS0 stood at 0.80 V for about 2 ns after WWL15 rose, and WS1 took over 17.2 ns after CLK, while WREN
+rises 11.2 ns after it. This is the overwrite of the word beside the one written that the pattern
+at 0.9 V showed in earlier runs (cells 15_0, 15_4, 15_8 and 15_12 in cycle 69). DL3 was later
+still, 90% at 27.8 ns, after the write window had closed, so bit 3 of a 1111 written after 0000
+was written 0. At 1.2 V the same lines settle 16 to 17 ns before the edge.
+
+The input_path bench (see "Input path at 0.9 V" above) had not shown this. It feeds the blocks
+from an ideal periphery rail and puts capacitors in place of the gates that the lines drive, and
+it settled the latch outputs 2.6 ns after the edge. The short bench that found it is the whole
+macro from reset with the array set by initial conditions: a wake, the first reads, then the
+pattern's cycles 67 to 74 (the last writes, WAKE falling, the read of address 1 and the ignored
+writes) and the sleep entry, 24 cycles and 960 ns in about 10 minutes, judged by the pattern's own
+check.
+
+Each address and data latch now drives one minimum inverter, and a standard-threshold inverter
+drives the line (wn 0.84 um, wp 1.68 um for CA and RA, wn 1 um, wp 2 um for DL). At 0.9 V DL3
+reaches 90% 6.1 ns after CLK and the word select switches 10.4 ns after it, before WREN, and the
+other word selects stay under 1 mV. At 1.2 V the Q edges of the short bench moved by under 0.01
+ns and DL3 settles 1.5 ns sooner.
+
+The same short bench shows a second fault at 0.9 V, which stays open: Q falls 3.0 ns after CLAMP
+at sleep entry, against the 2 ns that the pattern's check allows. CLAMP leaves the dfstp_4 12.8 ns
+after the gated clock with a 3.25 ns edge, and ISON, the Q clamp's gate and Q follow it 1.6, 2.3
+and 3.0 ns after its half point. Low-threshold devices and wider isolation gates brought it to
+2.0 ns at best, so the isolation must start earlier than the CLAMP flop's output, from a flop of
+its own or from the first edge with READY low, which is a change of the sequencer.

@@ -614,3 +614,102 @@ pattern runs took 246 slot minutes (37 to 51 minutes each, against 26 to 42 in t
 access 29, sa_offset 41 (11 with one latch state), rsnm 58, wm 16 and model 26. The 0.9 V pattern
 started when the first of the five corners ended, at 37 minutes, and ended at 78, so the two
 pattern waves still set the length. A quiet run of the same work is still to be made.
+
+Attempt 6: device bypass in the whole-macro decks
+-------------------------------------------------
+
+The clean-clone CI of commit a8e4cf0, which gives every periphery net its wire, ended with its
+machine before it finished. Its five corner patterns had passed by then, in 36 to 47 minutes each
+on a quiet machine, 15 to 30% more than before the wires, so its spec check would have run for
+about 90 minutes. The landing check of commit 971244e did not end within its 120 minutes.
+
+Where a whole-macro run spends its time was read from ngspice's ``rusage`` on copies of the
+pattern deck cut at 1 us (reset, wake and the first writes) at tt_025C_1v20. The set-up is small:
+the access deck at ss_000C_1v08 spent 28 s of its 249 s outside the analysis. Note that a copy of
+a deck run without signoff's start-up file spent 286 s in subcircuit expansion, so such copies
+must be run with ``SPICE_USERINIT_DIR`` set to signoff's ``spice`` folder. In the analysis,
+loading the devices took 57%, factoring the matrix (24,707 equations) 32% and the rest 11%, at
+5.2 Newton iterations a point.
+
+Four settings were run on that window and compared with the deck as it was, on every saved node
+(Q0 to Q3, CLAMP, VDDA, VDD and the 256 cell nodes), by the time of each crossing of half its
+swing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Newton iterations
+     - Time points
+     - Analysis
+     - Largest edge shift
+   * - as the deck was
+     - 12,774
+     - 2,475
+     - 324 s
+     -
+   * - bypass
+     - 12,891
+     - 2,482
+     - 273 s
+     - 1.4 ps
+   * - bypass, reltol 2e-3
+     - 10,410
+     - 1,830
+     - 255 s, with more runs beside it
+     - 170 ps
+   * - bypass, trtol 10
+     - 11,135
+     - 2,017
+     - 270 s, with more runs beside it
+     - 32.5 ps
+
+The first two ran side by side with nothing else. Device bypass lets ngspice reuse a transistor's
+last evaluation when its terminal voltages moved less than the tolerances since the previous
+Newton iteration, which most of the array's 2,560 transistors do in any cycle. It took 16% off
+the analysis with the same iterations and points. The looser tolerances cut the iterations too,
+but moved edges by up to 170 ps in the first microsecond. Input ramps of 0.5 ns in place of 0.2 ns
+saved 3% of the iterations on a window to 0.62 us and were not taken either.
+
+Bypass was then set in the pattern, access and power decks and in the model bench's macro deck,
+and each was run with ``signoff sim`` and compared with the runs without it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Without bypass
+     - With bypass
+   * - pattern, ff_085C_1v32
+     - 0 errors, 72 reads, 0 flips, twake_ns 199.4
+     - the same, twake_ns 199.405
+   * - pattern, fs_085C_1v08
+     - the same, twake_ns 203.3
+     - the same, twake_ns 203.269
+   * - pattern, ss_000C_1v08
+     - the same, twake_ns 211.3
+     - the same, twake_ns 211.308
+   * - pattern, sf_000C_1v08
+     - the same, twake_ns 210.7
+     - the same, twake_ns 210.886
+   * - access, ss_000C_1v08, 0 C
+     - tacc_ns 13.946, split_sae_mv 520.963, write_after_pren_ns 3.17411
+     - 13.9456, 520.214, 3.17423
+   * - access, ss_000C_1v08, 85 C
+     - 7.64886, 375.41, 1.74832
+     - 7.64201, 370.959, 1.74821
+   * - power, tt_025C_1v20
+     - pactive_uw 81.4
+     - 81.4635
+   * - model, ss_000C_1v08
+     - access_error_pct 0.344
+     - 0.337
+
+The pattern figures without bypass are those of the interrupted CI of a8e4cf0, which were read to
+0.1 ns. The largest change is the split at SAE at ss and 85 C, 4.45 mV (1.2%), where the read
+wordline arrived 9 ps later, against a limit of 173 mV. The two access runs without bypass took
+221 and 214 s of analysis and those with it 144 and 143 s, the latter with more runs beside them.
+The pattern runs at the four corners took 38 to 46 minutes with four to six other runs on the
+machine, about what the interrupted CI's runs took without bypass, so the machine's speed at the
+time again hides a saving of this size in wall time. The sleep deck keeps its evaluation of every
+device, since its figure is a leakage current of a few nA.
