@@ -12,11 +12,11 @@ SEQ_NETLIST := build/seq/gundar_seq.spice
 GENERATED := cells/gundar_array.spice benches/pattern_stimulus.spice benches/pattern_schedule.csv \
 	benches/access_stimulus.spice benches/power_stimulus.spice benches/sleep_stimulus.spice \
 	benches/wake.sp benches/inrush.sp benches/vret_lead.sp benches/setup_hold_load.spice \
-	benches/array_split_ic.spice
+	benches/array_split_ic.spice benches/wake_entry_stimulus.spice benches/wake_entry_schedule.csv
 LAYOUT := build/layout/gundar_bitcell.gds build/layout/gundar_array.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout layout-png access-corners sa-offset-corners pattern test pytest seq-sim signoff-run clean vret-lead inrush q-path crossings write-modes setup-hold input-path wm-column write-edges results-table
+.PHONY: all netlists layout layout-png access-corners sa-offset-corners pattern test pytest seq-sim signoff-run clean vret-lead inrush q-path crossings write-modes setup-hold input-path wm-column write-edges wake-entry results-table
 
 all: netlists layout
 
@@ -47,6 +47,9 @@ benches/pattern_stimulus.spice benches/pattern_schedule.csv &: benches/gen_patte
 
 benches/access_stimulus.spice benches/power_stimulus.spice benches/sleep_stimulus.spice &: benches/gen_stimulus.py benches/gen_pattern.py
 	$(PYTHON) benches/gen_stimulus.py
+
+benches/wake_entry_stimulus.spice benches/wake_entry_schedule.csv &: benches/gen_wake_entry.py benches/gen_pattern.py
+	$(PYTHON) benches/gen_wake_entry.py
 
 benches/wake.sp benches/inrush.sp benches/vret_lead.sp &: benches/gen_wake.py benches/cell_loads.py cells/gundar_bitcell.spice
 	$(PYTHON) benches/gen_wake.py
@@ -138,6 +141,10 @@ setup-hold:
 	$(SIGNOFF) sim $(CONFIG) setup_hold --corner ss_000C_1v08,ff_085C_1v32 --out build/records/setup_hold -j 2
 
 # the input path under the pattern's timing at 0.9 V, and with every input change 1.5 and 2 ns earlier
+# the wake and the sleep entry in 24 cycles, two whole-macro decks
+wake-entry: netlists layout
+	$(SIGNOFF) sim $(CONFIG) wake_entry --corner tt_025C_1v20 --at vdd=0.9,1.2 --out build/records/wake_entry -j 2
+
 input-path:
 	$(SIGNOFF) sim $(CONFIG) input_path --corner tt_025C_1v20 --at vdd=0.9 --at advance=0,1.5e-9,2e-9 --out build/records/input_path/0v9 -j 1
 	$(SIGNOFF) sim $(CONFIG) input_path --corner ss_000C_1v08,ff_085C_1v32,tt_025C_1v20 --out build/records/input_path/corners -j 1

@@ -744,6 +744,40 @@ uA, the highest wordline through the wake is 9.5 mV, the model bench at ss_000C_
 access within 0.34%, and the bitline split at ss_000C_1v08 is 0.587 ns against the array's 0.6
 ns (0.581 ns before, the sense lines' wire reaching the bitline through the mux).
 
+The amplifier's offset with SAE's wire was then run with 200 seeds at the other corners
+(``signoff sim`` of sa_offset, schematic, ff from the run above). The two states of the output
+latch gave the same offset in every seed but one at sf_000C_1v08, where they differed by 1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 200 seeds
+     - Mean (mV), latch at 0 and at 1
+     - Sigma (mV), latch at 0 and at 1
+     - Worst mean plus 6 sigma plus 30 mV
+   * - tt_025C_1v20
+     - -2.00, -2.00
+     - 20.24, 20.24
+     - 153.4
+   * - ss_000C_1v08
+     - -1.68, -1.68
+     - 17.82, 17.82
+     - 138.6
+   * - ff_085C_1v32
+     - -2.47 (worse state)
+     - 23.39 (worse state)
+     - 172.8
+   * - sf_000C_1v08
+     - -1.33, -1.32
+     - 15.04, 15.04
+     - 121.6
+   * - fs_085C_1v08
+     - -2.25, -2.25
+     - 21.50, 21.50
+     - 161.2
+
+ff_085C_1v32 stays the widest, so split_at_sae keeps its 173 mV.
+
 Write margin on the column slice
 --------------------------------
 
@@ -793,11 +827,11 @@ was written 0. At 1.2 V the same lines settle 16 to 17 ns before the edge.
 
 The input_path bench (see "Input path at 0.9 V" above) had not shown this. It feeds the blocks
 from an ideal periphery rail and puts capacitors in place of the gates that the lines drive, and
-it settled the latch outputs 2.6 ns after the edge. The short bench that found it is the whole
-macro from reset with the array set by initial conditions: a wake, the first reads, then the
-pattern's cycles 67 to 74 (the last writes, WAKE falling, the read of address 1 and the ignored
-writes) and the sleep entry, 24 cycles and 960 ns in about 10 minutes, judged by the pattern's own
-check.
+it settled the latch outputs 2.6 ns after the edge. The wake_entry bench (``make wake-entry``)
+found it. It runs the whole macro from reset with the array set by initial conditions: a wake,
+the first reads as in the pattern's cycles 329 to 332, then the pattern's cycles 67 to 74 (the
+last writes, WAKE falling, the read of address 1 and the ignored writes) and the sleep entry, 24
+cycles in about 10 minutes, judged by the pattern's own check.
 
 Each address and data latch now drives one minimum inverter, and a standard-threshold inverter
 drives the line (wn 0.84 um, wp 1.68 um for CA and RA, wn 1 um, wp 2 um for DL). At 0.9 V DL3
@@ -811,3 +845,15 @@ after the gated clock with a 3.25 ns edge, and ISON, the Q clamp's gate and Q fo
 and 3.0 ns after its half point. Low-threshold devices and wider isolation gates brought it to
 2.0 ns at best, so the isolation must start earlier than the CLAMP flop's output, from a flop of
 its own or from the first edge with READY low, which is a change of the sequencer.
+
+The first read after the wake is the third fault at 0.9 V. READYI crosses half VDD 1.8 ns before
+the edge of that read, its latch closes 4.4 ns after the edge and the latch output rises only 7.8
+ns after it, so the read starts about 10 ns late. In a copy of the deck without bypass, run to 960
+ns, Q was valid 3.4 ns before the sample. In ``make wake-entry`` (with bypass, to 980 ns) the same read gave
+0000 for 1111, as in the clean-clone CI of 5b56735 (cycle 329). Both runs at 1.2 V passed with no
+error. This read, like the clamp, stays open under review finding R14.
+
+The whole pattern at 0.9 V in the clean-clone CI of c981c58, with the latch drivers, passed its
+first read after the wake but gave 2 errors and 12 flipped cells. The clamp error is the one above.
+The inverse-row write of 0000 to address 28 (cycle 393) did not land. Cells of row 0 flipped in
+cycles 7 to 9, around the first writes after the first wake. The last two have no short bench yet.

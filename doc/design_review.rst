@@ -292,15 +292,15 @@ finding marked open stands on the pending list.
    * - R14
      - The 0.9 V stretch row fails (1 error in the last run) and was not listed.
      - serious
-     - Listed as pattern_0v9 in the pending list until it passes. A short bench of the whole
-       macro (wake, first reads, the last writes and the sleep entry) found the address and data
+     - Listed as pattern_0v9 in the pending list until it passes. The wake_entry bench, the
+       whole macro through a wake, the first reads, the last writes and the sleep entry, found the address and data
        latches settling after the next edge at 0.9 V once their lines carried wire, so a write
        began on the previous word's select and ended before DL3 arrived. Each latch now drives
        its line through two inverters. The same bench shows Q falling 3.0 ns after CLAMP at 0.9
        V against the check's 2 ns, which needs the isolation to start before the CLAMP flop's
        output and is still open.
-     - short bench of the wake and the sleep entry (design notes, Late address and data at 0.9
-       V); open (pending pattern_0v9 and setup_hold_corners)
+     - wake_entry (design notes, Late address and data at 0.9 V); open (pending pattern_0v9 and
+       setup_hold_corners)
    * - R15
      - The README did not open with the block diagram and the results, and a reset while awake
        drops the header, rail select and clamps in one step, which nothing covered.

@@ -66,6 +66,31 @@ def test_wake_decks_are_current(tmp_path):
         assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), name
 
 
+def test_wake_entry_stimulus_is_current(tmp_path):
+    subprocess.run([sys.executable, ROOT / "benches" / "gen_wake_entry.py", "--out", tmp_path], check=True)
+    for name in ("wake_entry_stimulus.spice", "wake_entry_schedule.csv"):
+        assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), name
+
+
+def test_wake_entry_replays_the_pattern_cycles():
+    rows = (ROOT / "benches" / "wake_entry_schedule.csv").read_text().splitlines()[2:]
+    cycles = {int(row.split(",")[0]): row.split(",") for row in rows}
+    assert len(cycles) == 24
+    # first read after the wake, as the pattern's cycle 329
+    assert cycles[7][6:12] == ["1", "0000", "read", "1", "1111", ""]
+    assert cycles[6][9] == "0"
+    # the write of address 61 that overwrote its neighbour, then WAKE low and the last taken read
+    assert cycles[13][3:12] == ["1", "1", "1", "61", "0000", "write", "1", "", "0000"]
+    assert cycles[14][3] == "0" and cycles[16][8:11] == ["read", "1", "1111"]
+    assert cycles[17][8:10] == ["write", "0"]
+    stimulus = (ROOT / "benches" / "wake_entry_stimulus.spice").read_text()
+    # addresses 59 to 63 start as the inverse checkerboard, those below as the checkerboard
+    assert ".ic v(xdut.xarray.xcell_14_1_q)={vret}" in stimulus
+    assert ".ic v(xdut.xarray.xcell_14_2_q)=0" in stimulus
+    assert ".ic v(xdut.xarray.xcell_14_3_q)=0" in stimulus
+    assert ".ic v(xdut.xarray.xcell_15_1_q)={vret}" in stimulus
+
+
 def test_setup_hold_load_is_current(tmp_path):
     subprocess.run([sys.executable, ROOT / "benches" / "gen_setup_hold_load.py", "--out", tmp_path / "load.spice"], check=True)
     assert (tmp_path / "load.spice").read_text() == (ROOT / "benches" / "setup_hold_load.spice").read_text()

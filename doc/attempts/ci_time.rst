@@ -713,3 +713,63 @@ The pattern runs at the four corners took 38 to 46 minutes with four to six othe
 machine, about what the interrupted CI's runs took without bypass, so the machine's speed at the
 time again hides a saving of this size in wall time. The sleep deck keeps its evaluation of every
 device, since its figure is a leakage current of a few nA.
+
+Result: the clean-clone CI of commit c981c58, which adds bypass and the latch drivers of the
+address and data lines, took 8,567 s (143 minutes, rc 0, SIGNOFF PASS in all three configurations), over CI's limit of 120
+minutes. Nothing else ran on the machine until its faults, beside which two whole-macro runs of
+the wake_entry bench ran. Its spec check took 7,631 s, and its five slots were busy for 618 of
+the 635 slot minutes that this offered:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Slot minutes
+     - Started, ended (minutes into the spec check)
+   * - pattern
+     - 6
+     - 311 (ff 46, fs 46, tt 51, ss 56, sf 59, tt at 0.9 V 54)
+     - 0, 99
+   * - access
+     - 10
+     - 64
+     - 46, 123
+   * - rsnm
+     - 1,000
+     - 74 (4.4 s a sample)
+     - 51, 74
+   * - wm
+     - 200
+     - 16
+     - 74, 78
+   * - sa_offset
+     - 200
+     - 52
+     - 78, 91
+   * - sleep, power
+     - 1 each
+     - 10.5, 14.1
+     - 91, 105
+   * - model
+     - 5
+     - 50
+     - 91, 111
+   * - seq_flow, clamp, wake
+     - 1, 5, 2
+     - 3, 11, 14
+     - 102, 127
+
+Every bench took longer than in the CI of 5b56735, by about the same factor, bypass or not: the
+rsnm samples, small decks that neither the wire nor bypass touch, took 4.4 s against 3.5 s there
+and 2.4 s for a sample run alone on this machine the same morning, and the model runs 10 minutes
+against 5 to 6. The machine ran slower with eight busy cores on this day, and the saving of bypass
+cannot be read from these wall times. The macro's own CPU time sets CI's length, as before. The
+0.9 V pattern gave 2 errors and 12 flipped cells (signoff/pending).
+
+Leads for the next attempt, not yet tried: the model bench's macro deck repeats the access deck of
+the same corner and temperature at four of the five corners; the sequencer's flops toggle on every
+cycle while the macro is awake, although only the synchroniser needs the clock then; the
+stopped-clock retention of the pattern still steps about every 2.4 ns; and the second latch state
+of sa_offset could search near the first state's offset, since the two agree in every seed but one.
+The aim of 75 minutes stays open, and so does the limit of 120 minutes.

@@ -48,7 +48,7 @@ each of its lines carrying its estimated wire from the floorplan (design notes, 
 undrawn periphery), so signoff reports the rows of signoff/gundar.toml as met on the schematic.
 
 <!-- results table, written by scripts/results_table.py; do not edit by hand -->
-Made by the clean-clone CI of commit 5b56735 on 27 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
+Made by the clean-clone CI of commit c981c58 on 27 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
 
 | Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 | Source |
 |---|---|---|---|---|---|---|---|
@@ -57,27 +57,27 @@ Made by the clean-clone CI of commit 5b56735 on 27 December 2026 (`make test`: `
 | pattern_reads: words read and compared by the pattern | at least 68 | 72 | 72 | 72 | 72 | 72 | extracted array, schematic periphery |
 | half_select_kept: half-selected cells that lost their data during the pattern | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
 | pattern_0v9: pattern read errors at 0.9 V, 25 MHz, typical, 25 C | at most 0 (stretch) | 2 (0.9 V) |  |  |  |  | extracted array, schematic periphery |
-| read_access: read access from CLK to valid Q at 1.08 V, slow corner | at most 15 ns |  | 11.96 (0 C), 6.83 (85 C) |  |  |  | extracted array, schematic periphery |
-| read_snm: dynamic read SNM with the CL/CR pulse, mean minus 3 sigma at 1.08 V | at least 100 mV | 378.8 (1.08 V) | 386 (1.08 V) | 356.2 (1.08 V) | 381.1 (1.08 V) | 354.3 (1.08 V) | extracted cell, schematic drivers |
+| read_access: read access from CLK to valid Q at 1.08 V, slow corner | at most 15 ns |  | 13.94 (0 C), 7.649 (85 C) |  |  |  | extracted array, schematic periphery |
+| read_snm: dynamic read SNM with the CL/CR pulse, mean minus 3 sigma at 1.08 V | at least 100 mV | 375.6 (1.08 V) | 382.6 (1.08 V) | 353.7 (1.08 V) | 378.5 (1.08 V) | 352.6 (1.08 V) | extracted cell, schematic drivers |
 | write_margin: write margin, mean minus 3 sigma at 1.08 V, slow corner, 0 C | at least 100 mV |  | 244.2 |  |  |  | extracted cell |
-| sa_offset: sense amplifier input offset, sigma, untrimmed | none (stretch) | 19.2 |  |  |  |  | schematic |
-| wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 209.9 | 199.4 | 209.1 | 202.4 | extracted array, schematic periphery |
-| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.045 |  |  | extracted array, schematic periphery |
-| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 69.22 |  |  |  |  | extracted array, schematic periphery |
-| model_access: read access of the model against the extracted transistors | at most 20 % | 0.224 | 0.0669 | 0.266 | 1.3 | 2.48 | model against the extracted macro |
+| sa_offset: sense amplifier input offset, sigma, untrimmed | none (stretch) | 20.24 |  |  |  |  | schematic |
+| wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 211.3 | 199.4 | 211 | 203.3 | extracted array, schematic periphery |
+| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.0391 |  |  | extracted array, schematic periphery |
+| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 81.8 |  |  |  |  | extracted array, schematic periphery |
+| model_access: read access of the model against the extracted transistors | at most 20 % | 0.482 | 0.366 | 0.317 | 1.04 | 0.69 | model against the extracted macro |
 | seq_bench: failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  |  | RTL and model, Icarus |
 | seq_reset: unknown sequencer outputs after reset, Icarus | at most 0 | 0 |  |  |  |  | kit-cell netlist, Icarus |
 | seq_routed: routing and DRC violations of the sequencer after the stock flow | at most 0 | 0 |  |  |  |  | stock OpenROAD flow, kit Liberty |
 | seq_setup: worst setup slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.321 |  |  |  |  | stock OpenROAD flow, kit Liberty |
 | seq_hold: worst hold slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.303 |  |  |  |  | stock OpenROAD flow, kit Liberty |
-| access_corners: read access from CLK to valid Q, every corner at 0 and 85 C | at most 15 ns | 4.365 (0 C), 3.435 (85 C) | 11.96 (0 C), 6.83 (85 C) | 2.471 (0 C), 2.253 (85 C) | 11.57 (0 C), 5.276 (85 C) | 7.176 (0 C), 5.534 (85 C) | extracted array, schematic periphery |
-| split_at_sae: sense line split when SAE rises, worse of a read of 1 and of 0, every corner at 0 and 85 C | at least 170 mV | 412.8 (0 C), 289.6 (85 C) | 334.1 (0 C), 334.5 (85 C) | 352.4 (0 C), 340 (85 C) | 238 (0 C), 326.4 (85 C) | 236.7 (0 C), 292.8 (85 C) | extracted array, schematic periphery |
-| write_after_precharge: write driver gate after PREN at half VDD, worse of a write of 1 and of 0, every corner at 0 and 85 C | at least 0 ns | 0.812 (0 C), 0.683 (85 C) | 1.89 (0 C), 1.332 (85 C) | 0.479 (0 C), 0.445 (85 C) | 1.596 (0 C), 0.955 (85 C) | 1.388 (0 C), 1.074 (85 C) | extracted array, schematic periphery |
-| vret_sourcing: current drawn from VRET in sleep, CLK running | at least 0 uA |  |  | 0.0352 |  |  | extracted array, schematic periphery |
-| clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.486 | 1.76 | 0.27 | 1.914 | 0.591 | extracted array, schematic periphery |
-| wake_wordline: highest RWL or WWL from sleep to the clamp release, periphery rail from 0 V, a write asked for | at most 100 mV |  | 6.868 | 11.11 |  |  | schematic, cells loaded from the cell netlist |
+| access_corners: read access from CLK to valid Q, every corner at 0 and 85 C | at most 15 ns | 4.995 (0 C), 3.981 (85 C) | 13.94 (0 C), 7.649 (85 C) | 2.856 (0 C), 2.52 (85 C) | 13.67 (0 C), 6.118 (85 C) | 7.933 (0 C), 6.087 (85 C) | extracted array, schematic periphery |
+| split_at_sae: sense line split when SAE rises, worse of a read of 1 and of 0, every corner at 0 and 85 C | at least 173 mV | 535 (0 C), 382.8 (85 C) | 494.2 (0 C), 324.1 (85 C) | 384.5 (0 C), 411.7 (85 C) | 563.6 (0 C), 441.8 (85 C) | 255.7 (0 C), 301.8 (85 C) | extracted array, schematic periphery |
+| write_after_precharge: write driver gate after PREN at half VDD, worse of a write of 1 and of 0, every corner at 0 and 85 C | at least 0 ns | 1.219 (0 C), 0.927 (85 C) | 3.166 (0 C), 1.746 (85 C) | 0.671 (0 C), 0.633 (85 C) | 2.742 (0 C), 1.416 (85 C) | 2.044 (0 C), 1.443 (85 C) | extracted array, schematic periphery |
+| vret_sourcing: current drawn from VRET in sleep, CLK running | at least 0 uA |  |  | 0.0305 |  |  | extracted array, schematic periphery |
+| clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.563 | 1.756 | 0.315 | 1.717 | 0.711 | extracted array, schematic periphery |
+| wake_wordline: highest RWL or WWL from sleep to the clamp release, periphery rail from 0 V, a write asked for | at most 100 mV |  | 6.654 | 9.342 |  |  | schematic, cells loaded from the cell netlist |
 | wake_cells_kept: cells of the four simulated rows whose data changed through the wake | at most 0 |  | 0 | 0 |  |  | schematic, cells loaded from the cell netlist |
-| bitline_split: RWL15 at 50% at its driver to a 120 mV split of BL15 and BLB15 at the column end, the column's other 15 cells holding the opposite data, worse of a read of 1 and of 0 | at most 0.6 ns | 0.168 | 0.581 | 0.0706 | 0.423 | 0.258 | extracted array |
+| bitline_split: RWL15 at 50% at its driver to a 120 mV split of BL15 and BLB15 at the column end, the column's other 15 cells holding the opposite data, worse of a read of 1 and of 0 | at most 0.6 ns | 0.17 | 0.587 | 0.0716 | 0.428 | 0.263 | extracted array |
 | retention_hold: hold noise margin in sleep at VRET, CL and CR at VDDA, wordlines clamped, bitlines at 0 V, lower of a stored 1 and 0, mean minus 3 sigma | at least 100 mV | 274.5 (0 C), 286.4 (85 C) | 288 (0 C), 298.5 (85 C) | 259.6 (0 C), 273.5 (85 C) | 204.7 (0 C), 219 (85 C) | 335.9 (0 C), 330.4 (85 C) | extracted cell |
 <!-- end of results table -->
 
@@ -88,36 +88,34 @@ passed DRC and LVS of both cells. The four planted faults were each caught in th
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| low_vt_header | the second header stage a low-threshold device | sleep_current, 5.97 uA against 1.5 uA at ff_085C_1v32 (CI of 5b56735) |
-| read_pulse_long_gates | the read pulse generator's first delay stage drawn as two inverters with 0.7 um gates | read_access, 18.78 ns against 15 ns at ss_000C_1v08 and 0 C (CI of 5b56735) |
+| low_vt_header | the second header stage a low-threshold device | sleep_current, 6.74 uA against 1.5 uA at ff_085C_1v32 (CI of c981c58) |
+| read_pulse_long_gates | the read pulse generator's first delay stage drawn as two inverters with 0.7 um gates | read_access, 20.97 ns against 15 ns at ss_000C_1v08 and 0 C (CI of c981c58) |
 | ready_on_rising_edge | READY registered on the rising edge | seq_bench, 578 failures |
 | bitline_contact_one_side | the bitline contact on the left half of the cell only | LVS of the array |
 
-The clean-clone CI of commit 5b56735 passed with rc 0 in 5,713 s (95 minutes) on the machine of this
-project (8 cores), with at most five whole-macro decks at once in it. Other simulations ran beside
-it for most of that time: short benches on one or two cores, a 200-sample write margin run for
-four minutes, and in its last half hour two whole-macro access runs and one extracted array run.
-Its length is therefore not a quiet-machine figure. Its spec check of `signoff/gundar.toml`
-took 5,376 s and its faults 329 s. `signoff/array.toml` (one core, 38 minutes) and
-`signoff/bitcell.toml` (two cores, 18 minutes) ran beside it and ended first. The last quiet
-clean-clone CI, of commit 18ae0ec before the sense enable, the latch outputs and the read-access
-corners were added, took 4,544 s (76 minutes) with at most 20.9 GB of memory in use, so the aim of
-75 minutes is not met (signoff/pending, and CI time in the attempts record). Every run uses one
-thread. The times below are the wall time of each run in the CI of 5b56735:
+The clean-clone CI of commit c981c58 ran with nothing else on the machine (8 cores) until its
+faults, beside which two whole-macro runs of the wake_entry bench ran, with at most five
+whole-macro decks at once in it and at most 21.7 GB of memory in use. It took 143 minutes (rc 0, SIGNOFF PASS in all three configurations). That is over CI's limit of 120
+minutes, so CI time is the first open item (signoff/pending, and CI time in the attempts record).
+Its spec check of `signoff/gundar.toml` took 7,631 s and kept its five slots busy for 618 of the 635
+slot minutes that this offered, so the macro's own CPU time, not the order of its runs, sets the
+length. `signoff/array.toml` (one core, 48 minutes) and `signoff/bitcell.toml` (two cores, 14
+minutes) ran beside it and ended first. Its faults took 927 s. Every run uses one thread. The times below are the wall
+time of each run in that CI:
 
 | Bench | Runs | Time |
 |---|---|---|
-| pattern | 6 | 37 to 51 minutes each, 246 in all (sf_000C_1v08 the longest) |
-| rsnm | 1,000 | 3.5 s a sample, 58 minutes in all |
-| wm, sa_offset | 200 each | 16 and 41 minutes in all (sa_offset runs both latch states in every seed) |
-| model | 5 | 5 to 6 minutes each, 26 in all |
-| access | 10 | 3 minutes each, 29 in all |
-| sleep, power | 1 each | 6.5 and 8.4 minutes |
-| wake | 2 | 2.4 minutes each |
-| clamp | 5 | under 1 minute each |
-| seq_flow, seq_bench, seq_reset | 1 each | 1.9 minutes, and under 1 s each |
-| array_split (array configuration) | 5 | 70 minutes in all, 38 for the configuration |
-| retention (bitcell configuration) | 2,000 | 33 minutes in all, 18 for the configuration |
+| pattern | 6 | 45 to 59 minutes each, 311 in all (sf_000C_1v08 the longest, the 0.9 V run from 46 to 99 minutes) |
+| rsnm | 1,000 | 4.4 s a sample, 74 minutes in all |
+| wm, sa_offset | 200 each | 16 and 52 minutes in all (sa_offset runs both latch states in every seed) |
+| model | 5 | 10 minutes each, 50 in all |
+| access | 10 | 4 to 7 minutes each, 64 in all |
+| sleep, power | 1 each | 10.5 and 14.1 minutes |
+| wake | 2 | 7 minutes each |
+| clamp | 5 | about 2 minutes each |
+| seq_flow, seq_bench, seq_reset | 1 each | 2.6 minutes, and under 1 s each |
+| array_split (array configuration) | 5 | 86 minutes in all, 48 for the configuration |
+| retention (bitcell configuration) | 2,000 | 25 minutes in all, 14 for the configuration |
 
 The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions,
 power sequencing, timing, every row at every corner and the main curves.
@@ -222,10 +220,10 @@ These runs are too long or too special for CI, and each is a make target whose o
 `build/records/`. Write-modes, vret-lead, inrush and crossings ran on the schematic before the
 array was drawn. Setup-hold was run again after the wordline driver was re-sized for the extracted
 load (its deck loads the decoder and the column drivers from the cell netlist), and gave the same
-figures. Access-corners and sa-offset-corners ran after the SAE chain began to copy the wordline and
-the cell's read stack, and before the periphery's lines carried their wire; the design notes give
-both again with the wire (Wire loads on the undrawn periphery). Wm-column ran with the wire and
-input-path without it. No run uses mismatch unless a sample count is given.
+figures. Access-corners ran with the lines' wire, the latch drivers of the address and data lines
+and device bypass (``signoff sim`` of access at every corner), and sa-offset-corners with the wire.
+Wm-column and input-path ran with the wire and before the latch drivers. No run uses mismatch
+unless a sample count is given.
 
 | Target | What it runs | Result |
 |---|---|---|
@@ -238,10 +236,11 @@ input-path without it. No run uses mismatch unless a sample count is given.
 | `make sleep-checks` | wake and active power after a change to the header or the rail select | wake_wordline 11.1 mV at ff_085C_1v32 and 6.9 mV at ss_000C_1v08 with no cell changed, 67.45 uW at tt_025C_1v20 |
 | `make retention-records` | the retention bench at 0.8 V and at 0.76 V, and the data-retention voltage, 200 seeds at every corner, 0 and 85 C, extracted cell | at least 186.9 mV of mean minus 3 sigma at 0.76 V (sf_000C_1v08, 0 C), data-retention voltage at most 438.5 mV |
 | `make setup-hold` | setup and hold of A, D, CE and WE at the pins, one direction each | ss_000C_1v08: setup 3.22 to 4.18 ns (D the longest), hold 0.44 ns. ff_085C_1v32: setup 0.07 to 0.13 ns, hold 0.19 ns |
-| `make access-corners` | access at every corner, 0 and 85 C, extracted array | read access 2.25 to 11.96 ns (ss_000C_1v08 and 0 C the slowest, sf_000C_1v08 and 0 C 11.57 ns), split at SAE 236.7 mV at fs_085C_1v08 and 0 C and up to 412.8 mV, write drivers 0.45 to 1.89 ns after PREN. The ff section at 1.08 V: 6.02 ns and 195.2 mV at 0 C, 4.10 ns and 295 mV at 85 C |
-| `make sa-offset-corners` | sa_offset, 200 seeds at every corner, the output latch at 0 and at 1 in every seed | mean and sigma: tt_025C_1v20 -1.95 and 19.20 mV, ss_000C_1v08 -1.62 and 16.55 mV, ff_085C_1v32 -2.52 and 22.76 mV, sf_000C_1v08 -1.48 and 14.62 mV, fs_085C_1v08 -2.04 and 19.84 mV. Both latch states gave the same offset in every seed |
+| `make access-corners` | access at every corner, 0 and 85 C, extracted array | read access 2.52 to 13.94 ns (ss_000C_1v08 and 0 C the slowest, sf_000C_1v08 and 0 C 13.67 ns), split at SAE 255.7 mV at fs_085C_1v08 and 0 C and up to 563.6 mV, write drivers 0.63 to 3.17 ns after PREN. The ff section at 1.08 V, before the wire: 6.02 ns and 195.2 mV at 0 C, 4.10 ns and 295 mV at 85 C |
+| `make sa-offset-corners` | sa_offset, 200 seeds at every corner, the output latch at 0 and at 1 in every seed | mean and sigma: tt_025C_1v20 -2.00 and 20.24 mV, ss_000C_1v08 -1.68 and 17.82 mV, ff_085C_1v32 -2.47 and 23.39 mV, sf_000C_1v08 -1.33 and 15.04 mV, fs_085C_1v08 -2.25 and 21.50 mV. Both latch states gave the same offset in every seed but one at sf, 1 mV apart |
 | `make wm-column` | wm_column, the write of one cell of the real column slice with its floating bitline and 16 extracted cells, the write driver's source lifted until the cell no longer flips, 200 seeds | ss_000C_1v08: mean 173.7 mV, sigma 12.7 mV, mean minus 3 sigma 135.5 mV. fs_085C_1v08: 147.6, 12.0 and 111.7 mV |
-| `make input-path` | input_path, the input latches, decoder, word selects and write enables under the pattern's cycles, at 0.9 V and tt with the inputs 0, 1.5 and 2 ns earlier, and at ss, tt and ff | no word select or write wordline of another word or row above 0.74 mV in any write; hold at the pins at 0.9 V between -0.03 and 0.51 ns; at 0.9 V the latch outputs settle 2.61 ns after the next edge |
+| `make input-path` | input_path, the input latches, decoder, word selects and write enables under the pattern's cycles on an ideal periphery rail, at 0.9 V and tt with the inputs 0, 1.5 and 2 ns earlier, and at ss, tt and ff | no word select or write wordline of another word or row above 0.74 mV in any write; hold at the pins at 0.9 V between -0.03 and 0.51 ns; at 0.9 V the latch outputs settle 2.61 ns after the next edge, far sooner than in the whole macro (wake-entry) |
+| `make wake-entry` | wake_entry, the whole macro from reset with the array set by initial conditions: a wake, the first reads, the pattern's cycles 67 to 74 and the sleep entry, 24 cycles at 0.9 V and 1.2 V, judged by the pattern's check | 1.2 V: no error. 0.9 V: the first read after the wake gave 0000 for 1111 and Q was not 0000 within 2 ns of CLAMP, no write failed and no cell flipped (design notes, Late address and data at 0.9 V) |
 | `make datasheet-runs` | access at ss_000C_1v08, tt_025C_1v20 and ff_085C_1v32, sleep at ff_085C_1v32 and tt_025C_1v20, each at 0, 25, 50 and 85 C, and wm and rsnm with 200 seeds at ss_000C_1v08, extracted array and cell | the curves of the datasheet, drawn by `make datasheet-plots` (which needs matplotlib) into `doc/`, with every point in `doc/datasheet_curves.csv` |
 | `make crossings` | wm, rsnm, sa_offset, clamp and wake at the ff section at 85 C and 1.08 V, the fs section at 0 C and the sf section at 85 C | every block works and every row of these benches holds there (for example wm 335.6, 217.6 and 415.6 mV, rsnm 376, 404 and 376 mV, Q low 0.53, 0.83 and 0.76 ns after CLAMP) |
 

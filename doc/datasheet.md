@@ -10,9 +10,6 @@ rise loses its pull-down.
 Every figure below names the run that made it and says whether it comes from the SystemVerilog
 model, a schematic or an extracted layout. Unless a figure says otherwise, the array and the bitcell
 are simulated from their extracted layouts (capacitance only) and the periphery from its schematic.
-In the results of the clean-clone CI of 5b56735 the periphery's lines carry no wire. Since then
-each carries its estimated wire from the floorplan, and the figures of those runs are in the
-design notes (Wire loads on the undrawn periphery) until a clean-clone CI gives the table again.
 
 ## Block diagram
 
@@ -161,7 +158,7 @@ clamp_q_low, wake_wordline and wake_cells_kept are the project's own, bitline_sp
 the array's own configuration, and retention_hold that of the bitcell's. An empty cell means the row is not judged at that corner.
 
 <!-- results table, written by scripts/results_table.py; do not edit by hand -->
-Made by the clean-clone CI of commit 5b56735 on 27 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
+Made by the clean-clone CI of commit c981c58 on 27 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
 
 | Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 | Source |
 |---|---|---|---|---|---|---|---|
@@ -170,27 +167,27 @@ Made by the clean-clone CI of commit 5b56735 on 27 December 2026 (`make test`: `
 | pattern_reads: words read and compared by the pattern | at least 68 | 72 | 72 | 72 | 72 | 72 | extracted array, schematic periphery |
 | half_select_kept: half-selected cells that lost their data during the pattern | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
 | pattern_0v9: pattern read errors at 0.9 V, 25 MHz, typical, 25 C | at most 0 (stretch) | 2 (0.9 V) |  |  |  |  | extracted array, schematic periphery |
-| read_access: read access from CLK to valid Q at 1.08 V, slow corner | at most 15 ns |  | 11.96 (0 C), 6.83 (85 C) |  |  |  | extracted array, schematic periphery |
-| read_snm: dynamic read SNM with the CL/CR pulse, mean minus 3 sigma at 1.08 V | at least 100 mV | 378.8 (1.08 V) | 386 (1.08 V) | 356.2 (1.08 V) | 381.1 (1.08 V) | 354.3 (1.08 V) | extracted cell, schematic drivers |
+| read_access: read access from CLK to valid Q at 1.08 V, slow corner | at most 15 ns |  | 13.94 (0 C), 7.649 (85 C) |  |  |  | extracted array, schematic periphery |
+| read_snm: dynamic read SNM with the CL/CR pulse, mean minus 3 sigma at 1.08 V | at least 100 mV | 375.6 (1.08 V) | 382.6 (1.08 V) | 353.7 (1.08 V) | 378.5 (1.08 V) | 352.6 (1.08 V) | extracted cell, schematic drivers |
 | write_margin: write margin, mean minus 3 sigma at 1.08 V, slow corner, 0 C | at least 100 mV |  | 244.2 |  |  |  | extracted cell |
-| sa_offset: sense amplifier input offset, sigma, untrimmed | none (stretch) | 19.2 |  |  |  |  | schematic |
-| wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 209.9 | 199.4 | 209.1 | 202.4 | extracted array, schematic periphery |
-| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.045 |  |  | extracted array, schematic periphery |
-| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 69.22 |  |  |  |  | extracted array, schematic periphery |
-| model_access: read access of the model against the extracted transistors | at most 20 % | 0.224 | 0.0669 | 0.266 | 1.3 | 2.48 | model against the extracted macro |
+| sa_offset: sense amplifier input offset, sigma, untrimmed | none (stretch) | 20.24 |  |  |  |  | schematic |
+| wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 211.3 | 199.4 | 211 | 203.3 | extracted array, schematic periphery |
+| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.0391 |  |  | extracted array, schematic periphery |
+| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 81.8 |  |  |  |  | extracted array, schematic periphery |
+| model_access: read access of the model against the extracted transistors | at most 20 % | 0.482 | 0.366 | 0.317 | 1.04 | 0.69 | model against the extracted macro |
 | seq_bench: failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  |  | RTL and model, Icarus |
 | seq_reset: unknown sequencer outputs after reset, Icarus | at most 0 | 0 |  |  |  |  | kit-cell netlist, Icarus |
 | seq_routed: routing and DRC violations of the sequencer after the stock flow | at most 0 | 0 |  |  |  |  | stock OpenROAD flow, kit Liberty |
 | seq_setup: worst setup slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.321 |  |  |  |  | stock OpenROAD flow, kit Liberty |
 | seq_hold: worst hold slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.303 |  |  |  |  | stock OpenROAD flow, kit Liberty |
-| access_corners: read access from CLK to valid Q, every corner at 0 and 85 C | at most 15 ns | 4.365 (0 C), 3.435 (85 C) | 11.96 (0 C), 6.83 (85 C) | 2.471 (0 C), 2.253 (85 C) | 11.57 (0 C), 5.276 (85 C) | 7.176 (0 C), 5.534 (85 C) | extracted array, schematic periphery |
-| split_at_sae: sense line split when SAE rises, worse of a read of 1 and of 0, every corner at 0 and 85 C | at least 170 mV | 412.8 (0 C), 289.6 (85 C) | 334.1 (0 C), 334.5 (85 C) | 352.4 (0 C), 340 (85 C) | 238 (0 C), 326.4 (85 C) | 236.7 (0 C), 292.8 (85 C) | extracted array, schematic periphery |
-| write_after_precharge: write driver gate after PREN at half VDD, worse of a write of 1 and of 0, every corner at 0 and 85 C | at least 0 ns | 0.812 (0 C), 0.683 (85 C) | 1.89 (0 C), 1.332 (85 C) | 0.479 (0 C), 0.445 (85 C) | 1.596 (0 C), 0.955 (85 C) | 1.388 (0 C), 1.074 (85 C) | extracted array, schematic periphery |
-| vret_sourcing: current drawn from VRET in sleep, CLK running | at least 0 uA |  |  | 0.0352 |  |  | extracted array, schematic periphery |
-| clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.486 | 1.76 | 0.27 | 1.914 | 0.591 | extracted array, schematic periphery |
-| wake_wordline: highest RWL or WWL from sleep to the clamp release, periphery rail from 0 V, a write asked for | at most 100 mV |  | 6.868 | 11.11 |  |  | schematic, cells loaded from the cell netlist |
+| access_corners: read access from CLK to valid Q, every corner at 0 and 85 C | at most 15 ns | 4.995 (0 C), 3.981 (85 C) | 13.94 (0 C), 7.649 (85 C) | 2.856 (0 C), 2.52 (85 C) | 13.67 (0 C), 6.118 (85 C) | 7.933 (0 C), 6.087 (85 C) | extracted array, schematic periphery |
+| split_at_sae: sense line split when SAE rises, worse of a read of 1 and of 0, every corner at 0 and 85 C | at least 173 mV | 535 (0 C), 382.8 (85 C) | 494.2 (0 C), 324.1 (85 C) | 384.5 (0 C), 411.7 (85 C) | 563.6 (0 C), 441.8 (85 C) | 255.7 (0 C), 301.8 (85 C) | extracted array, schematic periphery |
+| write_after_precharge: write driver gate after PREN at half VDD, worse of a write of 1 and of 0, every corner at 0 and 85 C | at least 0 ns | 1.219 (0 C), 0.927 (85 C) | 3.166 (0 C), 1.746 (85 C) | 0.671 (0 C), 0.633 (85 C) | 2.742 (0 C), 1.416 (85 C) | 2.044 (0 C), 1.443 (85 C) | extracted array, schematic periphery |
+| vret_sourcing: current drawn from VRET in sleep, CLK running | at least 0 uA |  |  | 0.0305 |  |  | extracted array, schematic periphery |
+| clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.563 | 1.756 | 0.315 | 1.717 | 0.711 | extracted array, schematic periphery |
+| wake_wordline: highest RWL or WWL from sleep to the clamp release, periphery rail from 0 V, a write asked for | at most 100 mV |  | 6.654 | 9.342 |  |  | schematic, cells loaded from the cell netlist |
 | wake_cells_kept: cells of the four simulated rows whose data changed through the wake | at most 0 |  | 0 | 0 |  |  | schematic, cells loaded from the cell netlist |
-| bitline_split: RWL15 at 50% at its driver to a 120 mV split of BL15 and BLB15 at the column end, the column's other 15 cells holding the opposite data, worse of a read of 1 and of 0 | at most 0.6 ns | 0.168 | 0.581 | 0.0706 | 0.423 | 0.258 | extracted array |
+| bitline_split: RWL15 at 50% at its driver to a 120 mV split of BL15 and BLB15 at the column end, the column's other 15 cells holding the opposite data, worse of a read of 1 and of 0 | at most 0.6 ns | 0.17 | 0.587 | 0.0716 | 0.428 | 0.263 | extracted array |
 | retention_hold: hold noise margin in sleep at VRET, CL and CR at VDDA, wordlines clamped, bitlines at 0 V, lower of a stored 1 and 0, mean minus 3 sigma | at least 100 mV | 274.5 (0 C), 286.4 (85 C) | 288 (0 C), 298.5 (85 C) | 259.6 (0 C), 273.5 (85 C) | 204.7 (0 C), 219 (85 C) | 335.9 (0 C), 330.4 (85 C) | extracted cell |
 <!-- end of results table -->
 
