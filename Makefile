@@ -140,11 +140,11 @@ layout-png: layout
 setup-hold:
 	$(SIGNOFF) sim $(CONFIG) setup_hold --corner ss_000C_1v08,ff_085C_1v32 --out build/records/setup_hold -j 2
 
-# the input path under the pattern's timing at 0.9 V, and with every input change 1.5 and 2 ns earlier
 # the wake and the sleep entry in 24 cycles, two whole-macro decks
 wake-entry: netlists layout
 	$(SIGNOFF) sim $(CONFIG) wake_entry --corner tt_025C_1v20 --at vdd=0.9,1.2 --out build/records/wake_entry -j 2
 
+# the input path under the pattern's timing at 0.9 V, and with every input change 1.5 and 2 ns earlier
 input-path:
 	$(SIGNOFF) sim $(CONFIG) input_path --corner tt_025C_1v20 --at vdd=0.9 --at advance=0,1.5e-9,2e-9 --out build/records/input_path/0v9 -j 1
 	$(SIGNOFF) sim $(CONFIG) input_path --corner ss_000C_1v08,ff_085C_1v32,tt_025C_1v20 --out build/records/input_path/corners -j 1

@@ -177,13 +177,13 @@ def retained(bit):
     return "{vret}" if bit else "0"
 
 
-def array_ic(inverse):
-    """.ic cards of every cell, a checkerboard on the retention rail (its inverse if asked)."""
+def array_ic(start):
+    """.ic cards of every cell on the retention rail, holding the word that start gives its address."""
     out = []
     for row in range(ROWS):
         for column in range(COLUMNS):
             cell = f"xdut.xarray.xcell_{row}_{column}"
-            one = (row + column + int(inverse)) % 2
+            one = int(start(address(row, column % WORDS))[BITS - 1 - column // WORDS])
             # one node per line: ngspice refuses a second node after a substituted value
             out.append(f".ic v({cell}_q)={retained(one)}")
             out.append(f".ic v({cell}_qb)={retained(1 - one)}")
@@ -214,11 +214,11 @@ def steps(start, changes):
     return points
 
 
-def clock_points():
-    """Rising edges at edge(k) for every cycle outside CLOCK_STOP, 50% duty."""
+def clock_points(cycles=CYCLES, stop=CLOCK_STOP):
+    """Rising edges at edge(k) for every cycle outside stop, 50% duty."""
     changes = []
-    for k in range(CYCLES + 1):
-        if not CLOCK_STOP[0] <= k < CLOCK_STOP[1]:
+    for k in range(cycles + 1):
+        if not stop[0] <= k < stop[1]:
             changes += [(edge(k), 1), (edge(k) + PERIOD / 2, 0)]
     return steps(0, changes)
 
@@ -253,7 +253,7 @@ def stimulus(rows):
     out.append("")
 
     out.append("* array starts in the inverse checkerboard, on VRET")
-    out += array_ic(inverse=True)
+    out += array_ic(lambda addr: inverse(checkerboard(addr)))
     out.append("")
 
     out.append("* array storage nodes")

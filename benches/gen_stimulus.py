@@ -4,7 +4,7 @@
 import argparse
 import pathlib
 
-from gen_pattern import FIRST_EDGE, PERIOD, PINS, RAMP, INPUT_DELAY, WAKE_DELAY, array_ic, edge, ns, pwl, steps
+from gen_pattern import FIRST_EDGE, PERIOD, PINS, RAMP, INPUT_DELAY, WAKE_DELAY, array_ic, checkerboard, edge, ns, pwl, steps
 
 RESET_RELEASE = 150.0
 WAKE_EDGE = 4
@@ -40,7 +40,7 @@ def sources(title, accesses, wake=True, clock_high="{vdd}"):
 
     # Cells that power up from 0 V on both nodes can sit metastable on the retention rail for
     # microseconds, each drawing its crowbar current, so every cell starts from a checkerboard.
-    out += ["", "* array starts in a checkerboard, on VRET", *array_ic(inverse=False)]
+    out += ["", "* array starts in a checkerboard, on VRET", *array_ic(checkerboard)]
     return "\n".join(out) + "\n"
 
 
