@@ -50,7 +50,7 @@ def sequencer(stress=False):
     STRESS_END, as if the periphery logic had powered up asking for a write while clamped."""
     lines = [
         "* sequencer outputs a flop delay after their edges: E2 at 20 ns (HDR_EN1, RSEL),",
-        "* E3 at 60 ns (HDR_EN2), E4 at 100 ns (CLAMP, PRE_HOLD), READY at the falling edge after E4.",
+        "* E3 at 60 ns (HDR_EN2), E4 at 100 ns (CLAMP, PRE_HOLD and READY).",
         "* CLAMP comes through a buf_2, as in the macro.",
         "Vclk clk_src 0 PULSE(0 {vdd} 19.9n 0.2n 0.2n 19.8n 40n)",
         "xbuf_clk clk_src 0 0 VIO VIO CLK sky130_fd_sc_hd__buf_2",
@@ -65,10 +65,10 @@ def sequencer(stress=False):
     if not stress:
         return lines + [
             "xbuf_pre clamp_src 0 0 VDD VDD PRE_HOLD sky130_fd_sc_hd__buf_1",
-            f"Vready ready_src 0 {step(E4 + 20, True)}",
+            f"Vready ready_src 0 {step(E4, True)}",
             "xbuf_ready ready_src 0 0 VDD VDD READYI sky130_fd_sc_hd__buf_1",
         ]
-    ready = E4 + 20 + CLKQ
+    ready = E4 + CLKQ
     return lines + [
         "",
         "* Stress: READY high and PRE_HOLD low until STRESS_END, with CE and WE high below, so the",

@@ -16,6 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 BENCH_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2")
 
+# The control block and the sequencer are not in the netlist, which holds their kit cells extracted,
+# so the block decks include them.
+KIT_CELL_BLOCKS = tuple(f".include {ROOT / path}" for path in
+                        ("cells/gundar_gates.spice", "cells/gundar_ctrl.spice", "build/seq/gundar_seq.spice"))
+
 ROWS = COLUMNS = 16
 BITS = WORDS = 4
 READ_ROW = 15
@@ -149,7 +154,7 @@ def periphery_deck(header, netlist_path, netlist, cell_caps, array_caps, vdd, vr
     """The macro's periphery, without its sequencer, on a stand-in array: the 16 extracted cells of the read
     row, the other 15 cells of each column as one wide device for each line, and each line's extracted wire."""
     lines = [f"GUNDAR model bench, periphery on the read row, vdd={vdd:g}",
-             f".include {header}", f".include {netlist_path}", kit,
+             f".include {header}", f".include {netlist_path}", kit, *KIT_CELL_BLOCKS,
              neighbour_load(netlist), ""]
 
     lines += ["* supplies, at their levels from the start so that the cells hold their .ic",
@@ -162,7 +167,7 @@ def periphery_deck(header, netlist_path, netlist, cell_caps, array_caps, vdd, vr
     seq = {"HDR_EN1": [(0, 0), (WAKE_EDGE + step, 1)], "RSEL": [(0, 0), (WAKE_EDGE + step, 1)],
            "HDR_EN2": [(0, 0), (WAKE_EDGE + PERIOD + step, 1)],
            "CLAMP": [(0, 1), (WAKE_EDGE + 2 * PERIOD + step, 0)], "PRE_HOLD": [(0, 1), (WAKE_EDGE + 2 * PERIOD + step, 0)],
-           "READYI": [(0, 0), (WAKE_EDGE + 2.5 * PERIOD + step, 1)]}
+           "READYI": [(0, 0), (WAKE_EDGE + 2 * PERIOD + step, 1)]}
     lines.append("* sequencer outputs, kit buffers on VDD as in the sequencer")
     for node, levels in seq.items():
         lines += [pwl(f"s_{node.lower()}", f"{node.lower()}_src", levels, vdd),
@@ -303,7 +308,7 @@ def sleep_deck(header, netlist_path, vdd, vret, kit):
     """Each block in its sleep state on supplies of its own, four lone cells (holding 1 and 0, at VRET and
     at VDD) and the sequencer with CLK running, then awake with CLK stopped."""
     lines = [f"GUNDAR model bench, block currents, vdd={vdd:g}",
-             f".include {header}", f".include {netlist_path}", kit,
+             f".include {header}", f".include {netlist_path}", kit, *KIT_CELL_BLOCKS,
              f"VIO VIO 0 {vdd:g}", ""]
 
     lines.append("* cells: the retention rail and VDD, bitlines at 0 in sleep and precharged when awake")

@@ -152,9 +152,11 @@ module seq_bench;
   end
 
   // order of the outputs in time, outside reset
+  // READY rises at the edge that releases the clamps, a cycle before the first access
   always @(posedge READY) begin
+    #0.001;
     if (RST_N === 1'b1)
-      report($realtime - clamp_fell >= HALF_PERIOD - 1.0, "READY rose less than half a cycle after CLAMP fell");
+      report(CLAMP === 1'b0 && $realtime - clamp_fell <= 1.0, "READY rose other than at the clamp release");
   end
 
   always @(negedge READY) ready_fell = $realtime;
@@ -162,8 +164,8 @@ module seq_bench;
   always @(posedge CLAMP) begin
     clamp_rose = $realtime;
     if (RST_N === 1'b1 && after_reset)
-      report(READY === 1'b0 && $realtime - ready_fell >= HALF_PERIOD - 1.0,
-             "CLAMP rose less than half a cycle after READY fell");
+      report(READY === 1'b0 && $realtime - ready_fell >= PERIOD - 1.0,
+             "CLAMP rose less than a cycle after READY fell");
   end
 
   always @(negedge CLAMP) begin
@@ -188,6 +190,13 @@ module seq_bench;
              "the header turned off less than a cycle after CLAMP rose");
   end
 
+  // READY as the last rising edge took it, that is its level through the low phase before it
+  logic ready_before_edge = 1'b0;
+  logic ready_at_edge = 1'b0;
+
+  always @(negedge CLK) ready_before_edge = READY;
+  always @(posedge CLK) ready_at_edge = ready_before_edge;
+
   // Q while clamped or not ready
   // Isolation follows CLAMP, as in the sense block, so a read taken at the edge where READY falls
   // still shows on Q until CLAMP rises. A read clocked while READY is low must change nothing.
@@ -195,8 +204,8 @@ module seq_bench;
     #0.001;
     if (after_reset && !q_may_be_unknown) report(!$isunknown(Q), $sformatf("Q is %b", Q));
     if (CLAMP === 1'b1) report(Q === 4'b0000, $sformatf("Q is %b while CLAMP is high", Q));
-    else if (READY === 1'b0 && RST_N === 1'b1)
-      report(Q === 4'b0000, $sformatf("Q changed to %b while READY was low", Q));
+    else if (ready_at_edge === 1'b0 && RST_N === 1'b1)
+      report(Q === 4'b0000, $sformatf("Q changed to %b after an edge with READY low", Q));
   end
 
   // HDR_EN1 and RSEL hazard check, as in the sequencer testbench
@@ -300,7 +309,7 @@ module seq_bench;
 
   // E1 to the given edge
   task automatic add_wake(input integer last);
-    logic [5:0] after_rise [5] = '{OFF, WEAK, HEADERS, RELEASED, ON};
+    logic [5:0] after_rise [5] = '{OFF, WEAK, HEADERS, ON, ON};
     logic [5:0] after_fall [5] = '{OFF, WEAK, HEADERS, ON, ON};
     for (int index = 0; index < last; index++)
       add($sformatf("E%0d", index + 1), after_rise[index], after_fall[index], 1);
@@ -310,7 +319,7 @@ module seq_bench;
   task automatic add_sleep;
     add("J+1", ON, ON, 1);
     add("J+2", ON, ON, 1);
-    add("J+3", ON, RELEASED, 1);
+    add("J+3", RELEASED, RELEASED, 1);
     add("J+4", HEADERS, HEADERS, 1);
     add("J+5", OFF, OFF, 1);
     add("J+6", OFF, OFF, 1);
@@ -591,8 +600,8 @@ module seq_bench;
           add("E1", OFF, OFF, 1);
           add("E2", WEAK, WEAK, 1);
           add("E3", HEADERS, HEADERS, 1);
-          add("E4", RELEASED, ON, 1);
-          add("E5", ON, RELEASED, 1);
+          add("E4", ON, ON, 1);
+          add("E5", RELEASED, RELEASED, 1);
           add("E6", HEADERS, HEADERS, 1);
           add("E7", OFF, OFF, 1);
           add("E8", OFF, OFF, 1);
@@ -601,9 +610,9 @@ module seq_bench;
           add("E1", OFF, OFF, 1);
           add("E2", WEAK, WEAK, 1);
           add("E3", HEADERS, HEADERS, 1);
-          add("E4", RELEASED, ON, 1);
+          add("E4", ON, ON, 1);
           add("E5", ON, ON, 1);
-          add("E6", ON, RELEASED, 1);
+          add("E6", RELEASED, RELEASED, 1);
           add("E7", HEADERS, HEADERS, 1);
           add("E8", OFF, OFF, 1);
           add("E9", OFF, OFF, 1);
@@ -631,24 +640,24 @@ module seq_bench;
       add("J", ON, ON, 1);
       add("J+1", ON, ON, 1);
       add("J+2", ON, ON, 1);
-      add("J+3", ON, RELEASED, 1);
+      add("J+3", RELEASED, RELEASED, 1);
       add("J+4", HEADERS, HEADERS, 1);
       add("J+5", OFF, OFF, 1);
       if (rise <= 4) begin
         add("J+6", WEAK, WEAK, 1);
         add("J+7", HEADERS, HEADERS, 1);
-        add("J+8", RELEASED, ON, 1);
+        add("J+8", ON, ON, 1);
       end else if (rise == 5) begin
         add("J+6", OFF, OFF, 1);
         add("J+7", WEAK, WEAK, 1);
         add("J+8", HEADERS, HEADERS, 1);
-        add("J+9", RELEASED, ON, 1);
+        add("J+9", ON, ON, 1);
       end else begin
         add("J+6", OFF, OFF, 1);
         add("J+7", OFF, OFF, 1);
         add("J+8", WEAK, WEAK, 1);
         add("J+9", HEADERS, HEADERS, 1);
-        add("J+10", RELEASED, ON, 1);
+        add("J+10", ON, ON, 1);
       end
       add_idle("awake again", 2, ON, 1);
       fork
@@ -665,7 +674,7 @@ module seq_bench;
     add("J", ON, ON, 1);
     add("J+1", ON, ON, 1);
     add("J+2", ON, ON, 1);
-    add("J+3", ON, RELEASED, 1);
+    add("J+3", RELEASED, RELEASED, 1);
     add("J+4", HEADERS, HEADERS, 1);
     add("J+5", OFF, OFF, 1);
     add("J+6", WEAK, WEAK, 1);
@@ -698,7 +707,7 @@ module seq_bench;
     add("runt", OFF, OFF, 0);
     add("E2 after runt", WEAK, WEAK, 2);
     add("E3 after runt", HEADERS, HEADERS, 1);
-    add("E4 after runt", RELEASED, ON, 1);
+    add("E4 after runt", ON, ON, 1);
     add("E5 after runt", ON, ON, 1);
     add("after E5", ON, ON, 1);
     fork

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model import CONTROL, BenchError, clock, kit_cells, pwl, simulate  # noqa: E402
+from model import CONTROL, KIT_CELL_BLOCKS, ROOT, BenchError, clock, kit_cells, pwl, simulate  # noqa: E402
 
 ROWS = COLUMNS = 16
 RESET_END = 30.0
@@ -110,9 +110,9 @@ def split_supply(text, subckt, supply, groups, optional=()):
 def deck(header, netlist_path, netlist, vdd, vret, kit):
     power = split_supply(netlist, "gundar_power", "VDD", POWER_GROUPS)
     sense = split_supply(netlist, "gundar_sense", "VDD", SENSE_GROUPS)
-    seq = split_supply(netlist, "gundar_seq", "VDD", SEQ_GROUPS, SEQ_OPTIONAL)
+    seq = split_supply((ROOT / "build" / "seq" / "gundar_seq.spice").read_text(), "gundar_seq", "VDD", SEQ_GROUPS, SEQ_OPTIONAL)
     lines = [f"GUNDAR sleep breakdown, vdd={vdd:g}", f".include {header}", f".include {netlist_path}", kit,
-             power, sense, seq, f"VIO VIO 0 {vdd:g}", ""]
+             *KIT_CELL_BLOCKS, power, sense, seq, f"VIO VIO 0 {vdd:g}", ""]
 
     lines.append("* bench drivers: CLK runs and then stops, reset, and the sleep levels of the sequencer's outputs")
     stimulus = {"clk": clock(CLOCK_STOP), "rst_n": [(0, 0), (RESET_END, 1)], "high": [(0, 1)], "low": [(0, 0)]}

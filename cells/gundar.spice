@@ -1,4 +1,7 @@
 * GUNDAR, 64 words of 4 bits with a 0.8 V retention rail
+.include gundar_gates.spice
+.include gundar_ctrl.spice
+.include ../build/seq/gundar_seq.spice
 
 .subckt gundar VDD VRET VSS CLK RST_N WAKE CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 READY
 

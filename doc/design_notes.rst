@@ -846,14 +846,47 @@ and 3.0 ns after its half point. Low-threshold devices and wider isolation gates
 2.0 ns at best, so the isolation must start earlier than the CLAMP flop's output, from a flop of
 its own or from the first edge with READY low, which is a change of the sequencer.
 
-The first read after the wake is the third fault at 0.9 V. READYI crosses half VDD 1.8 ns before
-the edge of that read, its latch closes 4.4 ns after the edge and the latch output rises only 7.8
-ns after it, so the read starts about 10 ns late. In a copy of the deck without bypass, run to 960
-ns, Q was valid 3.4 ns before the sample. In ``make wake-entry`` (with bypass, to 980 ns) the same read gave
-0000 for 1111, as in the clean-clone CI of 5b56735 (cycle 329). Both runs at 1.2 V passed with no
-error. This read, like the clamp, stays open under review finding R14.
+The first read after the wake was the third fault at 0.9 V. READY, then registered at a falling
+edge, crossed half VDD 1.8 ns before the edge of that read, its latch closed 4.4 ns after the edge
+and the latch output rose only 7.8 ns after it, so the read started about 10 ns late. In
+``make wake-entry`` the read gave 0000 for 1111, as in the clean-clone CI of 5b56735 (cycle 329).
+READY now rises at E4, and the read still fails at 0.9 V for another reason (READY missed E5 on
+the drawn kit cells, below). It stays open under review finding R14, like the clamp.
 
 The whole pattern at 0.9 V in the clean-clone CI of c981c58, with the latch drivers, passed its
 first read after the wake but gave 2 errors and 12 flipped cells. The clamp error is the one above.
 The inverse-row write of 0000 to address 28 (cycle 393) did not land. Cells of row 0 flipped in
 cycles 7 to 9, around the first writes after the first wake. The last two have no short bench yet.
+
+READY missed E5 on the drawn kit cells
+--------------------------------------
+
+The benches used to simulate the kit's standard cells from their plain SPICE netlists, which have no
+junction areas and no wiring. From their extracted layouts the sequencer's path from the falling
+CLK edge to READYI took 18.4 ns at ss_000C_1v08 and 0 C (8.3 ns to the gated clock, 10.1 ns through
+the dfrtn_1), against 10.6 ns on the plain netlists, and the control block's READY latch, a kit
+dlxtn_1, needs several ns more from its input to its output. READY then came from the falling edge
+after E4 and reached the latch output only after the latch had closed at E5. The first access
+after a wake moved to E6 at ss_000C_1v08 and sf_000C_1v08 at 0 C, and the wake took 252 ns.
+
+READY is now registered at the rising edge from the next state, so it rises at E4 and falls at J+3
+and has a whole cycle to pass the latch. The latch closes at E4 and at J+3 before READY moves,
+because the sequencer's clock entry, clock gate and flop are slower than the control block's CLKD
+buffer. The wake_ready bench (sequencer, power, control and sense blocks, the kit cells extracted)
+holds both sides at every corner at 0 and 85 C. On the old sequencer it gave the first access at E6
+and READY 32.6 ns after the close at E5 at ss_000C_1v08 and 0 C. Now READY reaches the latch output
+5.25 ns before the close at E5 at sf_000C_1v08 and 0 C, its least, and leaves its flop 0.87 ns
+after the close at E4 at ff_085C_1v32 and 85 C (``signoff sim`` of wake_ready).
+
+Every bench now simulates the kit cells from their extracted layouts, capacitance only. The control
+block and the sequencer are included by the decks rather than listed as blocks in
+signoff/gundar.toml, because a listed block is simulated from its schematic with the kit's plain
+cells inside it.
+
+At 0.9 V (stretch) the extracted cells are slower still. The wake_entry bench at 0.9 V gave 2
+errors, 2 lost writes and 4 flipped cells with this sequencer, and 3 errors, 3 lost writes and 8
+flipped cells with the old one, both on the extracted cells. The write of address 61 in cycle 13
+again flips cells 15_0, 15_4, 15_8 and 15_12, as before the latch drivers, so the latch outputs
+settle late again at 0.9 V. The first read after the wake still gives 0000 for 1111, although
+wake_ready at 0.9 V and 25 C takes that read at E5 with READY 3.9 ns ahead of the close, so that
+read now fails for another reason, which has no short bench yet.

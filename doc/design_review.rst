@@ -308,3 +308,9 @@ finding marked open stands on the pending list.
      - The README opens with what the macro is, its block diagram and the results table. The
        datasheet states that RST_N is asserted only at power-up or while the macro sleeps.
      - none needed (no bench runs a reset while awake, as the datasheet says)
+   * - R16
+     - From extracted kit cells, READY reached the control block's latch after E5 at
+       ss_000C_1v08 and sf_000C_1v08, 0 C, moving the first access to E6.
+     - serious
+     - READY is registered at E4 from the next state.
+     - wake_ready rows, pattern

@@ -13,10 +13,10 @@
 //   E1            sync1 set, clock gate open
 //   E2            sync2 set, HDR_EN1 and RSEL asserted
 //   E3            HDR_EN2 asserted
-//   E4            CLAMP and PRE_HOLD deasserted
-//   E4 falling    READY asserted, first access at E5
+//   E4            CLAMP and PRE_HOLD deasserted, READY asserted
+//   E5            first access taken
 //   J+1, J+2      sync1 cleared, then sync2 cleared
-//   J+3 falling   READY deasserted, an access taken at J+3 completes
+//   J+3           READY deasserted, the access taken at J+3 completes
 //   J+4           CLAMP and PRE_HOLD asserted
 //   J+5           HDR_EN1, HDR_EN2 and RSEL deasserted
 //   J+6           clock gate closes if WAKE, sync1 and sync2 are low
@@ -140,17 +140,23 @@ module gundar_seq (
     end
   end
 
-  // falling-edge registers
+  // falling-edge register
   // sync2_held bridges a sync2 that drops at E3 while the FSM raises bit 3 on
   // the same edge, so HDR_EN1 and RSEL cannot glitch.
   always_ff @(negedge gated_clock or negedge RST_N) begin
-    if (!RST_N) begin
-      sync2_held <= 1'b0;
-      READY      <= 1'b0;
-    end else begin
-      sync2_held <= sync2;
-      READY      <= (state == AWAKE);
-    end
+    if (!RST_N) sync2_held <= 1'b0;
+    else        sync2_held <= sync2;
+  end
+
+  // READY
+  // READY changes at the edge where the state enters or leaves AWAKE, so the
+  // control block's latch has a whole cycle to take it. The kit cells' path from
+  // CLK to READY takes most of a half cycle at 1.08 V and 0 C with slow PMOS. The
+  // latch closes at that same edge, before READY moves, because the clock gate
+  // and the flop are slower than the control block's CLKD buffer.
+  always_ff @(posedge gated_clock or negedge RST_N) begin
+    if (!RST_N) READY <= 1'b0;
+    else        READY <= (next_state == AWAKE);
   end
 
   // outputs

@@ -16,7 +16,8 @@ rails at their settled levels, gives 0.015 uA. 256 of the kit's latches on an al
 
 Every block is a SPICE subcircuit of sky130_fd_pr devices in `cells/`, except the input latches
 and the wake-up sequencer, which are kit standard cells (the sequencer is synthesised from
-`rtl/gundar_seq.sv`).
+`rtl/gundar_seq.sv`). Every bench simulates the kit cells from the kit's layouts as Magic extracts
+them, with their junctions and wiring.
 
 ## Block diagram
 
@@ -42,9 +43,9 @@ the rail select connects to VDD when awake and to VRET in sleep.
 ## Results
 
 The table below is written by `make results-table` from the `spec/values.csv` files of a whole
-signoff run, and the same table stands in the datasheet. The array and the bitcell are simulated
-from their extracted layouts (capacitance only) and every other block from its schematic, with
-each of its lines carrying its estimated wire from the floorplan (design notes, Wire loads on the
+signoff run, and the same table stands in the datasheet. The array, the bitcell and the kit cells
+are simulated from their extracted layouts (capacitance only) and every other block from its
+schematic, with each of its lines carrying its estimated wire from the floorplan (design notes, Wire loads on the
 undrawn periphery), so signoff reports the rows of signoff/gundar.toml as met on the schematic.
 
 <!-- results table, written by scripts/results_table.py; do not edit by hand -->
@@ -90,7 +91,7 @@ passed DRC and LVS of both cells. The four planted faults were each caught in th
 |---|---|---|
 | low_vt_header | the second header stage a low-threshold device | sleep_current, 6.74 uA against 1.5 uA at ff_085C_1v32 (CI of c981c58) |
 | read_pulse_long_gates | the read pulse generator's first delay stage drawn as two inverters with 0.7 um gates | read_access, 20.97 ns against 15 ns at ss_000C_1v08 and 0 C (CI of c981c58) |
-| ready_on_rising_edge | READY registered on the rising edge | seq_bench, 578 failures |
+| ready_from_state | READY registered from the state instead of the next state | seq_bench, 933 failures |
 | bitline_contact_one_side | the bitline contact on the left half of the cell only | LVS of the array |
 
 The clean-clone CI of commit c981c58 ran with nothing else on the machine (8 cores) until its
@@ -191,8 +192,8 @@ and hold slack and the sum of detailed-route, antenna and KLayout DRC violations
 synthesis gives a different netlist from `scripts/synth_seq.tcl`, whose netlist the transistor
 benches and the hazard check of `tests/seq/tb_gundar_seq.sv` use.
 
-The planted logic fault `ready_on_rising_edge` registers READY on the rising edge, so the first
-access moves to E6 and an access at J+4 is taken while the clamps return. The planted circuit fault
+The planted logic fault `ready_from_state` registers READY from the state instead of the next
+state, so the first access moves to E6 and an access at J+4 is taken while the clamps return. The planted circuit fault
 `read_pulse_long_gates` draws the first delay stage of the read pulse generator as two inverters
 with 0.7 um gates, which delays RWL, SAE and Q together. A slip inside the SAE chain or the output
 latch's inverters stops the read instead of slowing it, because SAE is high only while the copied

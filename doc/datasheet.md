@@ -8,8 +8,9 @@ nodes never see the bitline, and a write sets CL and CR from the data so that th
 rise loses its pull-down.
 
 Every figure below names the run that made it and says whether it comes from the SystemVerilog
-model, a schematic or an extracted layout. Unless a figure says otherwise, the array and the bitcell
-are simulated from their extracted layouts (capacitance only) and the periphery from its schematic.
+model, a schematic or an extracted layout. Unless a figure says otherwise, the array, the bitcell
+and the kit standard cells (the sequencer, the input latches and the CLAMP buffer) are simulated
+from their extracted layouts (capacitance only) and the rest of the periphery from its schematic.
 
 ## Block diagram
 
@@ -42,10 +43,10 @@ the rail select connects to VDD when awake and to VRET in sleep.
 | CLK | input | 25 MHz, 50% duty, may run or stop in sleep |
 | RST_N | input | asynchronous reset of the sequencer, low active, leaves the macro asleep, asserted only at power-up or in sleep |
 | WAKE | input | high requests the awake state, asynchronous to CLK |
-| CE, WE | input | access and write enables, taken at a rising CLK edge while READY is high |
+| CE, WE | input | access and write enables, taken at a rising CLK edge where READY is high |
 | A[5:0], D[3:0] | input | word address (A[5:2] row, A[1:0] word) and write data, latched at the rising edge |
 | Q[3:0] | output | read data, held until the next read, forced low while the clamps are on |
-| READY | output | high while accesses are taken, changes at falling CLK edges |
+| READY | output | high while accesses are taken, changes after the rising CLK edges E4 and J+3 |
 
 Bit b of word w sits in column 4b + w, so a physical checkerboard is the word 0000 or 1111 by the
 parity of row plus word.
@@ -93,8 +94,9 @@ read data through the precharge phase and until the next read. A write raises RW
 row for the write window, and the selected columns' CL or CR is set from the data. The write
 drivers turn on only once the precharge is off.
 
-An access clocked while READY is low is ignored. A read held at the inputs is taken at the first
-rising edge with READY high.
+An access clocked while READY is low is ignored. READY changes a few ns after a rising edge, so an
+edge takes the level that READY held through the low phase before it. A read held at the inputs is
+taken at the first rising edge with READY high.
 
 ### Wake and sleep
 
@@ -106,10 +108,10 @@ rising CLK edges after WAKE rises (E1 the first):
 | E1 | synchroniser first stage |
 | E2 | array to VDD, weak header stage on (limits the inrush) |
 | E3 | strong header stage on |
-| E4 | clamps and precharge hold released, READY rises at the falling edge after E4 |
+| E4 | clamps and precharge hold released, READY rises |
 | E5 | first access taken |
 
-When WAKE falls, the synchroniser clears in two edges (J+1, J+2). READY falls after J+3, and an
+When WAKE falls, the synchroniser clears in two edges (J+1, J+2). READY falls after J+3, and the
 access taken at J+3 still completes. The clamps and Q isolation return at J+4, and the header and
 the rail select turn off at J+5. A WAKE that falls during the wake sequence starts sleep entry at
 once.
@@ -121,7 +123,7 @@ WAKE    ‾‾ (rose before E1) ‾‾‾‾‾‾‾‾‾      ‾‾\_(fell b
 HDR_EN1 ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________
 HDR_EN2 ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________
 CLAMP   ‾‾‾‾‾‾‾‾‾‾‾‾\_______________      ____________/‾‾‾‾‾‾‾‾‾‾‾‾
-READY   ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾      ‾‾‾‾‾‾‾‾‾‾\_______________
+READY   ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾      ‾‾‾‾‾‾‾‾\_________________
 access                    X read              X   X   X (last)
 Q       ______________________<data>      <data>______ (low with CLAMP)
 ```
@@ -438,17 +440,18 @@ levels, gives 0.015 uA there (Sleep current, above).
 ## Sequencer
 
 The wake-up sequencer (`rtl/gundar_seq.sv`) is synthesised to sky130_fd_sc_hd cells and simulated
-in every transistor bench as its kit-cell netlist.
+in every transistor bench as its kit-cell netlist, each kit cell from its layout as Magic extracts
+it (capacitance only).
 
 | Bench | What it runs | Result |
 |---|---|---|
-| seq_bench | the RTL inside the model, Icarus, checked at every half cycle: wake from reset, sleep entry with an access at every edge, WAKE at 48 phases of the clock and after every edge of each sequence, runt clock-gate pulses, retention | 0 failures in 17,483 checks |
+| seq_bench | the RTL inside the model, Icarus, checked at every half cycle: wake from reset, sleep entry with an access at every edge, WAKE at 48 phases of the clock and after every edge of each sequence, runt clock-gate pulses, retention | 0 failures in 16,769 checks |
 | seq_reset | the synthesised kit-cell netlist, Icarus, reset from nine states at several clock phases with WAKE at 0, 1, unknown and toggling | 0 unknown outputs, 0 wrong values in 153 checks |
 | seq_flow | stock OpenROAD-flow-scripts flow on sky130hd, timed at ss_n40C_1v28 and ff_n40C_1v56 with a 5% derate | 0 violations, worst setup slack 0.640 ns (slow), worst hold slack 0.293 ns (fast) |
 
 The kit has no sky130_fd_sc_hd Liberty between 1.08 and 1.32 V, so the flow uses the nearest
 corners, and the sequencer's function at 1.08 V is covered by the transistor benches, which
-simulate its kit-cell netlist. The worst setup path is WAKE into the clock gate's enable against
+simulate its kit cells from their extracted layouts with their junctions and wiring. The worst setup path is WAKE into the clock gate's enable against
 its 5 ns bound, and the worst hold path is the synchroniser's first stage into its second at the
 fast corner. These figures are from the clean-clone CI of commit 7e20c2a.
 
