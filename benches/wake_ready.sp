@@ -60,6 +60,8 @@ Cwreadyi READYI 0 10.8f
 xload_ready READY 0 0 VIO VIO ready_load sky130_fd_sc_hd__inv_2
 Cready READY 0 10f
 
+* A step of 1 ns or more can skip the kit flops' master to slave handoff. Against 0.05 ns the
+* 0.25 ns maximum step moved ready_setup_ns by 0.09 ns and ready_hold_ns by 0.013 ns.
 .csparam supply={vdd}
 .option klu
 .tran 0.05n 490n 0 0.25n

@@ -881,7 +881,11 @@ after the close at E4 at ff_085C_1v32 and 85 C (``signoff sim`` of wake_ready).
 Every bench now simulates the kit cells from their extracted layouts, capacitance only. The control
 block and the sequencer are included by the decks rather than listed as blocks in
 signoff/gundar.toml, because a listed block is simulated from its schematic with the kit's plain
-cells inside it.
+cells inside it. Between the clean-clone CIs of c981c58 (plain cells) and 3879640 (extracted cells
+and this sequencer) the figures that run through kit cells moved: clamp_q_low from 1.756 to 1.931 ns
+at ss_000C_1v08 and from 1.717 to 1.930 ns at sf_000C_1v08 (limit 2 ns), the read access at
+ss_000C_1v08 and 0 C from 13.94 to 14.06 ns, and the active power at tt_025C_1v20 from 81.8 to
+89.4 uW. Every row still holds.
 
 At 0.9 V (stretch) the extracted cells are slower still. The wake_entry bench at 0.9 V gave 2
 errors, 2 lost writes and 4 flipped cells with this sequencer, and 3 errors, 3 lost writes and 8

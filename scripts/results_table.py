@@ -90,7 +90,11 @@ def cell(spec, entries):
     by_condition = {}
     for where, value in entries:
         by_condition.setdefault(qualifier(where), []).append(value)
-    pick = max if "max" in spec or "min" not in spec else min
+    if "max" in spec and "min" in spec:
+        def pick(values):
+            return max(values, key=lambda value: max(value - spec["max"], spec["min"] - value))
+    else:
+        pick = max if "max" in spec or "min" not in spec else min
     texts = []
     for condition, values in by_condition.items():
         text = number(pick(values))
@@ -100,7 +104,10 @@ def cell(spec, entries):
 
 def limit(spec):
     unit = f" {spec['unit']}" if spec.get("unit") else ""
-    if "max" in spec:
+    if "max" in spec and "min" in spec:
+        low, high = number(spec["min"]), number(spec["max"])
+        text = f"exactly {low}{unit}" if low == high else f"{low} to {high}{unit}"
+    elif "max" in spec:
         text = f"at most {number(spec['max'])}{unit}"
     elif "min" in spec:
         text = f"at least {number(spec['min'])}{unit}"

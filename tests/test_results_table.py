@@ -44,6 +44,11 @@ def test_known_table(tmp_path):
     ({"max": 1}, [("tt", 3.0), ("tt", 2.0)], "3"),
     ({"min": 1}, [("tt", 2.0), ("tt", 3.0)], "2"),
     ({"min": 1}, [("tt", 3.0), ("tt", 2.0)], "2"),
+    ({"min": 5, "max": 5}, [("tt", 5.0), ("tt", 6.0)], "6"),
+    ({"min": 5, "max": 5}, [("tt", 6.0), ("tt", 5.0)], "6"),
+    ({"min": 5, "max": 5}, [("tt", 4.0), ("tt", 5.0)], "4"),
+    ({"min": 2, "max": 8}, [("tt", 7.0), ("tt", 3.0)], "7"),
+    ({"min": 2, "max": 8}, [("tt", 2.5), ("tt", 7.0)], "2.5"),
 ])
 def test_worst_by_the_bound(spec, values, expected):
     assert results_table.cell(spec, values) == expected
@@ -59,3 +64,12 @@ def test_bad_values_fail(tmp_path, values):
 def test_document_without_a_section_fails(tmp_path):
     done, _ = run(tmp_path, CASES / "results_values.csv", "# Doc\n")
     assert done.returncode != 0
+
+
+@pytest.mark.parametrize("spec, expected", [
+    ({"min": 5, "max": 5}, "exactly 5"),
+    ({"min": 2, "max": 8, "unit": "ns"}, "2 to 8 ns"),
+    ({"max": 15, "unit": "ns"}, "at most 15 ns"),
+])
+def test_limit_with_both_bounds(spec, expected):
+    assert results_table.limit(spec) == expected

@@ -773,3 +773,12 @@ cycle while the macro is awake, although only the synchroniser needs the clock t
 stopped-clock retention of the pattern still steps about every 2.4 ns; and the second latch state
 of sa_offset could search near the first state's offset, since the two agree in every seed but one.
 The aim of 75 minutes stays open, and so does the limit of 120 minutes.
+
+The clean-clone CI of commit 3879640, the first to simulate the kit cells from their extracted
+layouts and the first with the wake_ready bench, passed with rc 0 in 6,214 s (104 minutes) with
+nothing else on the machine. Its spec check took 5,622 s: the pattern runs 35 to 44 minutes each
+(232 slot minutes), rsnm 55, sa_offset 40, access 43, model 34, wm 13, wake_ready 9, wake 9,
+power 9, clamp 8, sleep 7.5 and seq_flow 2. The rsnm samples took 3.3 s against 4.4 s in the CI of
+c981c58, so this machine ran faster on this day, and the extracted kit cells and the ten short
+wake_ready runs (2% of the slot minutes) cannot be told apart in these wall times. The limit of 120
+minutes was kept, the aim of 75 minutes was not.

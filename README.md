@@ -7,12 +7,13 @@ bit interleaving, organised as 64 words of 4 bits. A read pulses the cells' colu
 and CR) off, so the storage nodes never see the bitline, and a write sets CL and CR from the data
 so that the side that must rise loses its pull-down.
 
-In sleep the macro draws 0.045 uA from VDD and VRET together at ff_085C_1v32 with CLK running in the
-sleep bench (schematic periphery and extracted array, `signoff sim`), against 0.83 uA before its
-header, rail select and Q pin drivers took high-threshold devices. The bench powers the macro up
-from 0 V, and most of that is VRET still settling in its window. The breakdown by block, with the
-rails at their settled levels, gives 0.015 uA. 256 of the kit's latches on an always-on 1.32 V rail leak 0.035 uA there
-(datasheet, Sleep current).
+In sleep the macro draws 0.036 uA from VDD and VRET together at ff_085C_1v32 with CLK running in the
+sleep bench (extracted array and kit cells, schematic periphery, clean-clone CI of commit 3879640),
+against 0.83 uA before its header, rail select and Q pin drivers took high-threshold devices. The
+bench powers the macro up from 0 V, and most of that is VRET still settling in its window (0.030 uA
+of it is drawn from VRET). The breakdown by block, with the rails at their settled levels, gives
+0.015 uA (an earlier run, on the kit's plain cell netlists). 256 of the kit's latches on an
+always-on 1.32 V rail leak 0.035 uA there (datasheet, Sleep current).
 
 Every block is a SPICE subcircuit of sky130_fd_pr devices in `cells/`, except the input latches
 and the wake-up sequencer, which are kit standard cells (the sequencer is synthesised from
@@ -49,35 +50,39 @@ schematic, with each of its lines carrying its estimated wire from the floorplan
 undrawn periphery), so signoff reports the rows of signoff/gundar.toml as met on the schematic.
 
 <!-- results table, written by scripts/results_table.py; do not edit by hand -->
-Made by the clean-clone CI of commit c981c58 on 27 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
+Made by the clean-clone CI of commit 3879640 on 28 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
 
 | Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 | Source |
 |---|---|---|---|---|---|---|---|
-| function_typical: pattern read errors at the typical corner | at most 0 | 0 |  |  |  |  | extracted array, schematic periphery |
-| pattern_errors: checkerboard and inverse row, read errors, extracted array | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
-| pattern_reads: words read and compared by the pattern | at least 68 | 72 | 72 | 72 | 72 | 72 | extracted array, schematic periphery |
-| half_select_kept: half-selected cells that lost their data during the pattern | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
-| pattern_0v9: pattern read errors at 0.9 V, 25 MHz, typical, 25 C | at most 0 (stretch) | 2 (0.9 V) |  |  |  |  | extracted array, schematic periphery |
-| read_access: read access from CLK to valid Q at 1.08 V, slow corner | at most 15 ns |  | 13.94 (0 C), 7.649 (85 C) |  |  |  | extracted array, schematic periphery |
+| function_typical: pattern read errors at the typical corner | at most 0 | 0 |  |  |  |  | extracted array and kit cells, schematic periphery |
+| pattern_errors: checkerboard and inverse row, read errors, extracted array | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array and kit cells, schematic periphery |
+| pattern_reads: words read and compared by the pattern | at least 68 | 72 | 72 | 72 | 72 | 72 | extracted array and kit cells, schematic periphery |
+| half_select_kept: half-selected cells that lost their data during the pattern | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array and kit cells, schematic periphery |
+| pattern_0v9: pattern read errors at 0.9 V, 25 MHz, typical, 25 C | at most 0 (stretch) | 37 (0.9 V) |  |  |  |  | extracted array and kit cells, schematic periphery |
+| read_access: read access from CLK to valid Q at 1.08 V, slow corner | at most 15 ns |  | 14.06 (0 C), 7.708 (85 C) |  |  |  | extracted array and kit cells, schematic periphery |
 | read_snm: dynamic read SNM with the CL/CR pulse, mean minus 3 sigma at 1.08 V | at least 100 mV | 375.6 (1.08 V) | 382.6 (1.08 V) | 353.7 (1.08 V) | 378.5 (1.08 V) | 352.6 (1.08 V) | extracted cell, schematic drivers |
 | write_margin: write margin, mean minus 3 sigma at 1.08 V, slow corner, 0 C | at least 100 mV |  | 244.2 |  |  |  | extracted cell |
 | sa_offset: sense amplifier input offset, sigma, untrimmed | none (stretch) | 20.24 |  |  |  |  | schematic |
-| wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 211.3 | 199.4 | 211 | 203.3 | extracted array, schematic periphery |
-| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.0391 |  |  | extracted array, schematic periphery |
-| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 81.8 |  |  |  |  | extracted array, schematic periphery |
-| model_access: read access of the model against the extracted transistors | at most 20 % | 0.482 | 0.366 | 0.317 | 1.04 | 0.69 | model against the extracted macro |
+| wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 211 | 199.4 | 211 | 203.4 | extracted array and kit cells, schematic periphery |
+| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.0361 |  |  | extracted array and kit cells, schematic periphery |
+| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 89.36 |  |  |  |  | extracted array and kit cells, schematic periphery |
+| model_access: read access of the model against the extracted transistors | at most 20 % | 0.0218 | 0.825 | 0.393 | 1.13 | 0.483 | model against the extracted macro and kit cells |
 | seq_bench: failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  |  | RTL and model, Icarus |
 | seq_reset: unknown sequencer outputs after reset, Icarus | at most 0 | 0 |  |  |  |  | kit-cell netlist, Icarus |
 | seq_routed: routing and DRC violations of the sequencer after the stock flow | at most 0 | 0 |  |  |  |  | stock OpenROAD flow, kit Liberty |
-| seq_setup: worst setup slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.321 |  |  |  |  | stock OpenROAD flow, kit Liberty |
-| seq_hold: worst hold slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.303 |  |  |  |  | stock OpenROAD flow, kit Liberty |
-| access_corners: read access from CLK to valid Q, every corner at 0 and 85 C | at most 15 ns | 4.995 (0 C), 3.981 (85 C) | 13.94 (0 C), 7.649 (85 C) | 2.856 (0 C), 2.52 (85 C) | 13.67 (0 C), 6.118 (85 C) | 7.933 (0 C), 6.087 (85 C) | extracted array, schematic periphery |
-| split_at_sae: sense line split when SAE rises, worse of a read of 1 and of 0, every corner at 0 and 85 C | at least 173 mV | 535 (0 C), 382.8 (85 C) | 494.2 (0 C), 324.1 (85 C) | 384.5 (0 C), 411.7 (85 C) | 563.6 (0 C), 441.8 (85 C) | 255.7 (0 C), 301.8 (85 C) | extracted array, schematic periphery |
-| write_after_precharge: write driver gate after PREN at half VDD, worse of a write of 1 and of 0, every corner at 0 and 85 C | at least 0 ns | 1.219 (0 C), 0.927 (85 C) | 3.166 (0 C), 1.746 (85 C) | 0.671 (0 C), 0.633 (85 C) | 2.742 (0 C), 1.416 (85 C) | 2.044 (0 C), 1.443 (85 C) | extracted array, schematic periphery |
-| vret_sourcing: current drawn from VRET in sleep, CLK running | at least 0 uA |  |  | 0.0305 |  |  | extracted array, schematic periphery |
-| clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.563 | 1.756 | 0.315 | 1.717 | 0.711 | extracted array, schematic periphery |
-| wake_wordline: highest RWL or WWL from sleep to the clamp release, periphery rail from 0 V, a write asked for | at most 100 mV |  | 6.654 | 9.342 |  |  | schematic, cells loaded from the cell netlist |
-| wake_cells_kept: cells of the four simulated rows whose data changed through the wake | at most 0 |  | 0 | 0 |  |  | schematic, cells loaded from the cell netlist |
+| seq_setup: worst setup slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.406 |  |  |  |  | stock OpenROAD flow, kit Liberty |
+| seq_hold: worst hold slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.308 |  |  |  |  | stock OpenROAD flow, kit Liberty |
+| access_corners: read access from CLK to valid Q, every corner at 0 and 85 C | at most 15 ns | 5.093 (0 C), 3.981 (85 C) | 14.06 (0 C), 7.708 (85 C) | 2.889 (0 C), 2.543 (85 C) | 13.61 (0 C), 6.209 (85 C) | 8.053 (0 C), 6.216 (85 C) | extracted array and kit cells, schematic periphery |
+| split_at_sae: sense line split when SAE rises, worse of a read of 1 and of 0, every corner at 0 and 85 C | at least 173 mV | 522.5 (0 C), 352.7 (85 C) | 520.1 (0 C), 318.2 (85 C) | 399 (0 C), 399.4 (85 C) | 529.6 (0 C), 569.2 (85 C) | 249.3 (0 C), 302.6 (85 C) | extracted array and kit cells, schematic periphery |
+| write_after_precharge: write driver gate after PREN at half VDD, worse of a write of 1 and of 0, every corner at 0 and 85 C | at least 0 ns | 1.205 (0 C), 0.924 (85 C) | 3.201 (0 C), 1.808 (85 C) | 0.644 (0 C), 0.6 (85 C) | 2.767 (0 C), 1.4 (85 C) | 2.006 (0 C), 1.413 (85 C) | extracted array and kit cells, schematic periphery |
+| vret_sourcing: current drawn from VRET in sleep, CLK running | at least 0 uA |  |  | 0.0303 |  |  | extracted array and kit cells, schematic periphery |
+| clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.597 | 1.931 | 0.328 | 1.93 | 0.749 | extracted kit cells, schematic periphery |
+| wake_wordline: highest RWL or WWL from sleep to the clamp release, periphery rail from 0 V, a write asked for | at most 100 mV |  | 6.592 | 8.747 |  |  | extracted kit cells, schematic periphery, cells loaded from the cell netlist |
+| wake_cells_kept: cells of the four simulated rows whose data changed through the wake | at most 0 |  | 0 | 0 |  |  | extracted kit cells, schematic periphery, cells loaded from the cell netlist |
+| first_access_e5: edge of the first access after WAKE rises, a read held at the inputs, every corner at 0 and 85 C | exactly 5 | 5 (0 C), 5 (85 C) | 5 (0 C), 5 (85 C) | 5 (0 C), 5 (85 C) | 5 (0 C), 5 (85 C) | 5 (0 C), 5 (85 C) | extracted kit cells, schematic periphery |
+| last_access_j3: edges from J to the last access taken in sleep entry, every corner at 0 and 85 C | exactly 3 | 3 (0 C), 3 (85 C) | 3 (0 C), 3 (85 C) | 3 (0 C), 3 (85 C) | 3 (0 C), 3 (85 C) | 3 (0 C), 3 (85 C) | extracted kit cells, schematic periphery |
+| ready_setup: READY at the control block's latch output before the latch closes at E5 and at J+4, every corner at 0 and 85 C | at least 2 ns | 16.6 (0 C), 17.53 (85 C) | 7.439 (0 C), 14.82 (85 C) | 18.21 (0 C), 18.54 (85 C) | 5.251 (0 C), 15.13 (85 C) | 16.24 (0 C), 17.14 (85 C) | extracted kit cells, schematic periphery |
+| ready_hold: READY at the control block's latch input after the latch closed at E4 and at J+3, every corner at 0 and 85 C | at least 0.3 ns | 2.571 (0 C), 1.734 (85 C) | 13.43 (0 C), 4.92 (85 C) | 1.003 (0 C), 0.866 (85 C) | 12.87 (0 C), 3.586 (85 C) | 3.844 (0 C), 2.593 (85 C) | extracted kit cells, schematic periphery |
 | bitline_split: RWL15 at 50% at its driver to a 120 mV split of BL15 and BLB15 at the column end, the column's other 15 cells holding the opposite data, worse of a read of 1 and of 0 | at most 0.6 ns | 0.17 | 0.587 | 0.0716 | 0.428 | 0.263 | extracted array |
 | retention_hold: hold noise margin in sleep at VRET, CL and CR at VDDA, wordlines clamped, bitlines at 0 V, lower of a stored 1 and 0, mean minus 3 sigma | at least 100 mV | 274.5 (0 C), 286.4 (85 C) | 288 (0 C), 298.5 (85 C) | 259.6 (0 C), 273.5 (85 C) | 204.7 (0 C), 219 (85 C) | 335.9 (0 C), 330.4 (85 C) | extracted cell |
 <!-- end of results table -->
@@ -89,34 +94,34 @@ passed DRC and LVS of both cells. The four planted faults were each caught in th
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| low_vt_header | the second header stage a low-threshold device | sleep_current, 6.74 uA against 1.5 uA at ff_085C_1v32 (CI of c981c58) |
-| read_pulse_long_gates | the read pulse generator's first delay stage drawn as two inverters with 0.7 um gates | read_access, 20.97 ns against 15 ns at ss_000C_1v08 and 0 C (CI of c981c58) |
+| low_vt_header | the second header stage a low-threshold device | sleep_current, 8.07 uA against 1.5 uA at ff_085C_1v32 |
+| read_pulse_long_gates | the read pulse generator's first delay stage drawn as two inverters with 0.7 um gates | read_access, 21.42 ns against 15 ns at ss_000C_1v08 and 0 C |
 | ready_from_state | READY registered from the state instead of the next state | seq_bench, 933 failures |
 | bitline_contact_one_side | the bitline contact on the left half of the cell only | LVS of the array |
 
-The clean-clone CI of commit c981c58 ran with nothing else on the machine (8 cores) until its
-faults, beside which two whole-macro runs of the wake_entry bench ran, with at most five
-whole-macro decks at once in it and at most 21.7 GB of memory in use. It took 143 minutes (rc 0, SIGNOFF PASS in all three configurations). That is over CI's limit of 120
-minutes, so CI time is the first open item (signoff/pending, and CI time in the attempts record).
-Its spec check of `signoff/gundar.toml` took 7,631 s and kept its five slots busy for 618 of the 635
-slot minutes that this offered, so the macro's own CPU time, not the order of its runs, sets the
-length. `signoff/array.toml` (one core, 48 minutes) and `signoff/bitcell.toml` (two cores, 14
-minutes) ran beside it and ended first. Its faults took 927 s. Every run uses one thread. The times below are the wall
-time of each run in that CI:
+The clean-clone CI of commit 3879640 ran with nothing else on the machine (8 cores), with at most
+five whole-macro decks at once, and took 104 minutes (6,214 s, rc 0, SIGNOFF PASS in all three
+configurations). That is inside CI's limit of 120 minutes but over the 75-minute aim, so CI time
+stays open (signoff/pending, and CI time in the attempts record). Its spec check of
+`signoff/gundar.toml` took 5,622 s and its faults 585 s. `signoff/array.toml` (one core, spec
+check 37 minutes) and `signoff/bitcell.toml` (two cores, 13 minutes) ran beside it and ended first.
+The largest ngspice held 3.8 GB. Every run uses one thread. The times below are the wall time of
+each run in that CI:
 
 | Bench | Runs | Time |
 |---|---|---|
-| pattern | 6 | 45 to 59 minutes each, 311 in all (sf_000C_1v08 the longest, the 0.9 V run from 46 to 99 minutes) |
-| rsnm | 1,000 | 4.4 s a sample, 74 minutes in all |
-| wm, sa_offset | 200 each | 16 and 52 minutes in all (sa_offset runs both latch states in every seed) |
-| model | 5 | 10 minutes each, 50 in all |
-| access | 10 | 4 to 7 minutes each, 64 in all |
-| sleep, power | 1 each | 10.5 and 14.1 minutes |
-| wake | 2 | 7 minutes each |
-| clamp | 5 | about 2 minutes each |
-| seq_flow, seq_bench, seq_reset | 1 each | 2.6 minutes, and under 1 s each |
-| array_split (array configuration) | 5 | 86 minutes in all, 48 for the configuration |
-| retention (bitcell configuration) | 2,000 | 25 minutes in all, 14 for the configuration |
+| pattern | 6 | 35 to 44 minutes each, 232 in all (sf_000C_1v08 the longest, the 0.9 V run 35 minutes) |
+| rsnm | 1,000 | 3.3 s a sample, 55 minutes in all |
+| wm, sa_offset | 200 each | 13 and 40 minutes in all (sa_offset runs both latch states in every seed) |
+| model | 5 | 7 minutes each, 34 in all |
+| access | 10 | 3 to 5 minutes each, 43 in all |
+| sleep, power | 1 each | 7.5 and 9 minutes |
+| wake | 2 | 4.5 minutes each |
+| wake_ready | 10 | about 1 minute each, 9 in all |
+| clamp | 5 | about 1.6 minutes each |
+| seq_flow, seq_bench, seq_reset | 1 each | 2.1 minutes, and under 1 s each |
+| array_split (array configuration) | 5 | 67 minutes in all, 37 for the configuration |
+| retention (bitcell configuration) | 2,000 | 24 minutes in all, 13 for the configuration |
 
 The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions,
 power sequencing, timing, every row at every corner and the main curves.
@@ -223,7 +228,9 @@ array was drawn. Setup-hold was run again after the wordline driver was re-sized
 load (its deck loads the decoder and the column drivers from the cell netlist), and gave the same
 figures. Access-corners ran with the lines' wire, the latch drivers of the address and data lines
 and device bypass (``signoff sim`` of access at every corner), and sa-offset-corners with the wire.
-Wm-column and input-path ran with the wire and before the latch drivers. No run uses mismatch
+Wm-column and input-path ran with the wire and before the latch drivers. Every result below but
+wake-entry's came from the kit's plain cell netlists, before the kit cells were simulated from their
+extracted layouts, and from the sequencer that raised READY at a falling edge. No run uses mismatch
 unless a sample count is given.
 
 | Target | What it runs | Result |
@@ -241,7 +248,7 @@ unless a sample count is given.
 | `make sa-offset-corners` | sa_offset, 200 seeds at every corner, the output latch at 0 and at 1 in every seed | mean and sigma: tt_025C_1v20 -2.00 and 20.24 mV, ss_000C_1v08 -1.68 and 17.82 mV, ff_085C_1v32 -2.47 and 23.39 mV, sf_000C_1v08 -1.33 and 15.04 mV, fs_085C_1v08 -2.25 and 21.50 mV. Both latch states gave the same offset in every seed but one at sf, 1 mV apart |
 | `make wm-column` | wm_column, the write of one cell of the real column slice with its floating bitline and 16 extracted cells, the write driver's source lifted until the cell no longer flips, 200 seeds | ss_000C_1v08: mean 173.7 mV, sigma 12.7 mV, mean minus 3 sigma 135.5 mV. fs_085C_1v08: 147.6, 12.0 and 111.7 mV |
 | `make input-path` | input_path, the input latches, decoder, word selects and write enables under the pattern's cycles on an ideal periphery rail, at 0.9 V and tt with the inputs 0, 1.5 and 2 ns earlier, and at ss, tt and ff | no word select or write wordline of another word or row above 0.74 mV in any write; hold at the pins at 0.9 V between -0.03 and 0.51 ns; at 0.9 V the latch outputs settle 2.61 ns after the next edge, far sooner than in the whole macro (wake-entry) |
-| `make wake-entry` | wake_entry, the whole macro from reset with the array set by initial conditions: a wake, the first reads, the pattern's cycles 67 to 74 and the sleep entry, 24 cycles at 0.9 V and 1.2 V, judged by the pattern's check | 1.2 V: no error. 0.9 V: the first read after the wake gave 0000 for 1111 and Q was not 0000 within 2 ns of CLAMP, no write failed and no cell flipped (design notes, Late address and data at 0.9 V) |
+| `make wake-entry` | wake_entry, the whole macro from reset with the array set by initial conditions: a wake, the first reads, the pattern's cycles 67 to 74 and the sleep entry, 24 cycles at 0.9 V and 1.2 V, judged by the pattern's check | with the kit cells extracted and READY rising at E4: 1.2 V no error; 0.9 V 2 errors (the first read after the wake gave 0000 for 1111, and Q was not 0000 within 2 ns of CLAMP), the writes of cycles 13 and 14 lost and cells 15_0, 15_4, 15_8 and 15_12 flipped (design notes, READY missed E5 on the drawn kit cells) |
 | `make datasheet-runs` | access at ss_000C_1v08, tt_025C_1v20 and ff_085C_1v32, sleep at ff_085C_1v32 and tt_025C_1v20, each at 0, 25, 50 and 85 C, and wm and rsnm with 200 seeds at ss_000C_1v08, extracted array and cell | the curves of the datasheet, drawn by `make datasheet-plots` (which needs matplotlib) into `doc/`, with every point in `doc/datasheet_curves.csv` |
 | `make crossings` | wm, rsnm, sa_offset, clamp and wake at the ff section at 85 C and 1.08 V, the fs section at 0 C and the sf section at 85 C | every block works and every row of these benches holds there (for example wm 335.6, 217.6 and 415.6 mV, rsnm 376, 404 and 376 mV, Q low 0.53, 0.83 and 0.76 ns after CLAMP) |
 

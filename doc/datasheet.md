@@ -8,9 +8,11 @@ nodes never see the bitline, and a write sets CL and CR from the data so that th
 rise loses its pull-down.
 
 Every figure below names the run that made it and says whether it comes from the SystemVerilog
-model, a schematic or an extracted layout. Unless a figure says otherwise, the array, the bitcell
-and the kit standard cells (the sequencer, the input latches and the CLAMP buffer) are simulated
-from their extracted layouts (capacitance only) and the rest of the periphery from its schematic.
+model, a schematic or an extracted layout. Unless a figure says otherwise, the array and the
+bitcell are simulated from their extracted layouts (capacitance only) and the periphery from its
+schematic. The kit standard cells (the sequencer, the input latches and the CLAMP buffer) are
+simulated from their extracted layouts in the clean-clone CI of commit 3879640 and in every run
+that names it. The recorded runs made before it used the kit's plain cell netlists.
 
 ## Block diagram
 
@@ -132,12 +134,14 @@ Q       ______________________<data>      <data>______ (low with CLAMP)
 
 | Parameter | Value | Corner | Run and source |
 |---|---|---|---|
-| CLK to Q, read | 11.96 ns at 0 C, 6.83 ns at 85 C (limit 15 ns) | ss_000C_1v08 | access bench, `signoff sim` on this netlist, extracted array |
-| CLK to Q, read, every corner at 0 and 85 C | 2.25 to 11.96 ns (limit 15 ns) | ss_000C_1v08, 0 C the slowest | `make access-corners`, extracted array |
-| sense line split when SAE rises | 236.7 mV at least (limit 170 mV) | fs_085C_1v08, 0 C | `make access-corners`, extracted array |
-| write drivers on after PREN | 0.45 ns at least | ff_085C_1v32, 85 C | `make access-corners`, extracted array |
-| WAKE to first correct read | 212.3 ns at most (limit 250 ns) | sf_000C_1v08 | CI of 7e20c2a, pattern bench, extracted array |
-| CLAMP to Q low at sleep entry | 1.914 ns at most (limit 2 ns) | sf_000C_1v08 | clamp bench, `signoff sim` on this netlist, schematic |
+| CLK to Q, read | 14.06 ns at 0 C, 7.708 ns at 85 C (limit 15 ns) | ss_000C_1v08 | CI of 3879640, access bench, extracted array and kit cells |
+| CLK to Q, read, every corner at 0 and 85 C | 2.543 to 14.06 ns (limit 15 ns) | ss_000C_1v08, 0 C the slowest | CI of 3879640, access bench, extracted array and kit cells |
+| sense line split when SAE rises | 249.3 mV at least (split_at_sae, 173 mV) | fs_085C_1v08, 0 C | CI of 3879640, access bench, extracted array and kit cells |
+| write drivers on after PREN | 0.6 ns at least | ff_085C_1v32, 85 C | CI of 3879640, access bench, extracted array and kit cells |
+| WAKE to first correct read | 211.0 ns at most (limit 250 ns) | sf_000C_1v08 | CI of 3879640, pattern bench, extracted array and kit cells |
+| READY at its latch output before the close at E5 and J+4 | 5.25 ns at least (ready_setup, 2 ns) | sf_000C_1v08, 0 C | CI of 3879640, wake_ready bench, extracted kit cells |
+| READY leaving the sequencer after the close at E4 and J+3 | 0.87 ns at least (ready_hold, 0.3 ns) | ff_085C_1v32, 85 C | CI of 3879640, wake_ready bench, extracted kit cells |
+| CLAMP to Q low at sleep entry | 1.931 ns at most (limit 2 ns) | ss_000C_1v08 | CI of 3879640, clamp bench, extracted kit cells |
 | sleep entry, WAKE falling to header off | 5 edges | all | sequencer RTL and seq_bench |
 | input setup to the rising CLK edge, required | 4.5 ns | all | the measured rows below, rounded up |
 | input setup, measured | 3.22 (CE) to 4.18 ns (D) | ss_000C_1v08 | `make setup-hold`, schematic |
@@ -148,47 +152,53 @@ Q       ______________________<data>      <data>______ (low with CLAMP)
 
 Q counts as valid when its last bit is within 10% of its final rail. Setup and hold were searched
 for A2, D0, CE and WE at the pins, one direction each, with the schematic array's loads on the
-decoder and column drivers. They were not searched again after the write drivers began to wait
-for PREN, a change that only turns them on later in the cycle. The access path is CLK to
+decoder and column drivers and the kit's plain cell netlists. They were not searched again after
+the write drivers began to wait for PREN, a change that only turns them on later in the cycle, or
+with the kit cells extracted. The access path is CLK to
 RDSTART, the pulse generator, the wordline, the bitline split and the sense amplifier. The model
 bench prints each stage (see the model below).
 
 ## Characteristics
 
-Every row of the specification at every corner where it is judged. The rows vret_sourcing,
-clamp_q_low, wake_wordline and wake_cells_kept are the project's own, bitline_split is the row of
+Every row of the specification at every corner where it is judged. The rows access_corners,
+split_at_sae, write_after_precharge, vret_sourcing, clamp_q_low, wake_wordline, wake_cells_kept,
+first_access_e5, last_access_j3, ready_setup and ready_hold are the project's own, bitline_split is the row of
 the array's own configuration, and retention_hold that of the bitcell's. An empty cell means the row is not judged at that corner.
 
 <!-- results table, written by scripts/results_table.py; do not edit by hand -->
-Made by the clean-clone CI of commit c981c58 on 27 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
+Made by the clean-clone CI of commit 3879640 on 28 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
 
 | Row | Limit | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 | Source |
 |---|---|---|---|---|---|---|---|
-| function_typical: pattern read errors at the typical corner | at most 0 | 0 |  |  |  |  | extracted array, schematic periphery |
-| pattern_errors: checkerboard and inverse row, read errors, extracted array | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
-| pattern_reads: words read and compared by the pattern | at least 68 | 72 | 72 | 72 | 72 | 72 | extracted array, schematic periphery |
-| half_select_kept: half-selected cells that lost their data during the pattern | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
-| pattern_0v9: pattern read errors at 0.9 V, 25 MHz, typical, 25 C | at most 0 (stretch) | 2 (0.9 V) |  |  |  |  | extracted array, schematic periphery |
-| read_access: read access from CLK to valid Q at 1.08 V, slow corner | at most 15 ns |  | 13.94 (0 C), 7.649 (85 C) |  |  |  | extracted array, schematic periphery |
+| function_typical: pattern read errors at the typical corner | at most 0 | 0 |  |  |  |  | extracted array and kit cells, schematic periphery |
+| pattern_errors: checkerboard and inverse row, read errors, extracted array | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array and kit cells, schematic periphery |
+| pattern_reads: words read and compared by the pattern | at least 68 | 72 | 72 | 72 | 72 | 72 | extracted array and kit cells, schematic periphery |
+| half_select_kept: half-selected cells that lost their data during the pattern | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted array and kit cells, schematic periphery |
+| pattern_0v9: pattern read errors at 0.9 V, 25 MHz, typical, 25 C | at most 0 (stretch) | 37 (0.9 V) |  |  |  |  | extracted array and kit cells, schematic periphery |
+| read_access: read access from CLK to valid Q at 1.08 V, slow corner | at most 15 ns |  | 14.06 (0 C), 7.708 (85 C) |  |  |  | extracted array and kit cells, schematic periphery |
 | read_snm: dynamic read SNM with the CL/CR pulse, mean minus 3 sigma at 1.08 V | at least 100 mV | 375.6 (1.08 V) | 382.6 (1.08 V) | 353.7 (1.08 V) | 378.5 (1.08 V) | 352.6 (1.08 V) | extracted cell, schematic drivers |
 | write_margin: write margin, mean minus 3 sigma at 1.08 V, slow corner, 0 C | at least 100 mV |  | 244.2 |  |  |  | extracted cell |
 | sa_offset: sense amplifier input offset, sigma, untrimmed | none (stretch) | 20.24 |  |  |  |  | schematic |
-| wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 211.3 | 199.4 | 211 | 203.3 | extracted array, schematic periphery |
-| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.0391 |  |  | extracted array, schematic periphery |
-| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 81.8 |  |  |  |  | extracted array, schematic periphery |
-| model_access: read access of the model against the extracted transistors | at most 20 % | 0.482 | 0.366 | 0.317 | 1.04 | 0.69 | model against the extracted macro |
+| wake_time: WAKE to the first correct read after 10 us at 0.8 V retention, with the sequencer | at most 250 ns | 201.4 | 211 | 199.4 | 211 | 203.4 | extracted array and kit cells, schematic periphery |
+| sleep_current: sleep current of VDD and VRET together | at most 1.5 uA |  |  | 0.0361 |  |  | extracted array and kit cells, schematic periphery |
+| active_power: active power, reads and writes alternating at 25 MHz | at most 130 uW | 89.36 |  |  |  |  | extracted array and kit cells, schematic periphery |
+| model_access: read access of the model against the extracted transistors | at most 20 % | 0.0218 | 0.825 | 0.393 | 1.13 | 0.483 | model against the extracted macro and kit cells |
 | seq_bench: failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  |  |  | RTL and model, Icarus |
 | seq_reset: unknown sequencer outputs after reset, Icarus | at most 0 | 0 |  |  |  |  | kit-cell netlist, Icarus |
 | seq_routed: routing and DRC violations of the sequencer after the stock flow | at most 0 | 0 |  |  |  |  | stock OpenROAD flow, kit Liberty |
-| seq_setup: worst setup slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.321 |  |  |  |  | stock OpenROAD flow, kit Liberty |
-| seq_hold: worst hold slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.303 |  |  |  |  | stock OpenROAD flow, kit Liberty |
-| access_corners: read access from CLK to valid Q, every corner at 0 and 85 C | at most 15 ns | 4.995 (0 C), 3.981 (85 C) | 13.94 (0 C), 7.649 (85 C) | 2.856 (0 C), 2.52 (85 C) | 13.67 (0 C), 6.118 (85 C) | 7.933 (0 C), 6.087 (85 C) | extracted array, schematic periphery |
-| split_at_sae: sense line split when SAE rises, worse of a read of 1 and of 0, every corner at 0 and 85 C | at least 173 mV | 535 (0 C), 382.8 (85 C) | 494.2 (0 C), 324.1 (85 C) | 384.5 (0 C), 411.7 (85 C) | 563.6 (0 C), 441.8 (85 C) | 255.7 (0 C), 301.8 (85 C) | extracted array, schematic periphery |
-| write_after_precharge: write driver gate after PREN at half VDD, worse of a write of 1 and of 0, every corner at 0 and 85 C | at least 0 ns | 1.219 (0 C), 0.927 (85 C) | 3.166 (0 C), 1.746 (85 C) | 0.671 (0 C), 0.633 (85 C) | 2.742 (0 C), 1.416 (85 C) | 2.044 (0 C), 1.443 (85 C) | extracted array, schematic periphery |
-| vret_sourcing: current drawn from VRET in sleep, CLK running | at least 0 uA |  |  | 0.0305 |  |  | extracted array, schematic periphery |
-| clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.563 | 1.756 | 0.315 | 1.717 | 0.711 | extracted array, schematic periphery |
-| wake_wordline: highest RWL or WWL from sleep to the clamp release, periphery rail from 0 V, a write asked for | at most 100 mV |  | 6.654 | 9.342 |  |  | schematic, cells loaded from the cell netlist |
-| wake_cells_kept: cells of the four simulated rows whose data changed through the wake | at most 0 |  | 0 | 0 |  |  | schematic, cells loaded from the cell netlist |
+| seq_setup: worst setup slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.406 |  |  |  |  | stock OpenROAD flow, kit Liberty |
+| seq_hold: worst hold slack of the sequencer at the slow and fast corners, 5% derate | at least 0 ns | 0.308 |  |  |  |  | stock OpenROAD flow, kit Liberty |
+| access_corners: read access from CLK to valid Q, every corner at 0 and 85 C | at most 15 ns | 5.093 (0 C), 3.981 (85 C) | 14.06 (0 C), 7.708 (85 C) | 2.889 (0 C), 2.543 (85 C) | 13.61 (0 C), 6.209 (85 C) | 8.053 (0 C), 6.216 (85 C) | extracted array and kit cells, schematic periphery |
+| split_at_sae: sense line split when SAE rises, worse of a read of 1 and of 0, every corner at 0 and 85 C | at least 173 mV | 522.5 (0 C), 352.7 (85 C) | 520.1 (0 C), 318.2 (85 C) | 399 (0 C), 399.4 (85 C) | 529.6 (0 C), 569.2 (85 C) | 249.3 (0 C), 302.6 (85 C) | extracted array and kit cells, schematic periphery |
+| write_after_precharge: write driver gate after PREN at half VDD, worse of a write of 1 and of 0, every corner at 0 and 85 C | at least 0 ns | 1.205 (0 C), 0.924 (85 C) | 3.201 (0 C), 1.808 (85 C) | 0.644 (0 C), 0.6 (85 C) | 2.767 (0 C), 1.4 (85 C) | 2.006 (0 C), 1.413 (85 C) | extracted array and kit cells, schematic periphery |
+| vret_sourcing: current drawn from VRET in sleep, CLK running | at least 0 uA |  |  | 0.0303 |  |  | extracted array and kit cells, schematic periphery |
+| clamp_q_low: sleep entry, CLAMP rising to the last Q below 10% | at most 2 ns | 0.597 | 1.931 | 0.328 | 1.93 | 0.749 | extracted kit cells, schematic periphery |
+| wake_wordline: highest RWL or WWL from sleep to the clamp release, periphery rail from 0 V, a write asked for | at most 100 mV |  | 6.592 | 8.747 |  |  | extracted kit cells, schematic periphery, cells loaded from the cell netlist |
+| wake_cells_kept: cells of the four simulated rows whose data changed through the wake | at most 0 |  | 0 | 0 |  |  | extracted kit cells, schematic periphery, cells loaded from the cell netlist |
+| first_access_e5: edge of the first access after WAKE rises, a read held at the inputs, every corner at 0 and 85 C | exactly 5 | 5 (0 C), 5 (85 C) | 5 (0 C), 5 (85 C) | 5 (0 C), 5 (85 C) | 5 (0 C), 5 (85 C) | 5 (0 C), 5 (85 C) | extracted kit cells, schematic periphery |
+| last_access_j3: edges from J to the last access taken in sleep entry, every corner at 0 and 85 C | exactly 3 | 3 (0 C), 3 (85 C) | 3 (0 C), 3 (85 C) | 3 (0 C), 3 (85 C) | 3 (0 C), 3 (85 C) | 3 (0 C), 3 (85 C) | extracted kit cells, schematic periphery |
+| ready_setup: READY at the control block's latch output before the latch closes at E5 and at J+4, every corner at 0 and 85 C | at least 2 ns | 16.6 (0 C), 17.53 (85 C) | 7.439 (0 C), 14.82 (85 C) | 18.21 (0 C), 18.54 (85 C) | 5.251 (0 C), 15.13 (85 C) | 16.24 (0 C), 17.14 (85 C) | extracted kit cells, schematic periphery |
+| ready_hold: READY at the control block's latch input after the latch closed at E4 and at J+3, every corner at 0 and 85 C | at least 0.3 ns | 2.571 (0 C), 1.734 (85 C) | 13.43 (0 C), 4.92 (85 C) | 1.003 (0 C), 0.866 (85 C) | 12.87 (0 C), 3.586 (85 C) | 3.844 (0 C), 2.593 (85 C) | extracted kit cells, schematic periphery |
 | bitline_split: RWL15 at 50% at its driver to a 120 mV split of BL15 and BLB15 at the column end, the column's other 15 cells holding the opposite data, worse of a read of 1 and of 0 | at most 0.6 ns | 0.17 | 0.587 | 0.0716 | 0.428 | 0.263 | extracted array |
 | retention_hold: hold noise margin in sleep at VRET, CL and CR at VDDA, wordlines clamped, bitlines at 0 V, lower of a stored 1 and 0, mean minus 3 sigma | at least 100 mV | 274.5 (0 C), 286.4 (85 C) | 288 (0 C), 298.5 (85 C) | 259.6 (0 C), 273.5 (85 C) | 204.7 (0 C), 219 (85 C) | 335.9 (0 C), 330.4 (85 C) | extracted cell |
 <!-- end of results table -->
@@ -405,34 +415,35 @@ An access taken before both rails are ready gives unknown data. Data is kept whi
 least VRET's level. Dynamic current is not modelled.
 
 The model against the transistors, from the model bench at each corner in the clean-clone CI of
-commit 5b56735. The transistor access is the whole macro with the extracted array, and the
-transistor wake and sleep figures are the pattern and sleep rows of the characteristics table.
+commit 3879640. The transistor access is the whole macro with the extracted array and kit cells,
+and the transistor wake and sleep figures are the pattern and sleep rows of the characteristics
+table.
 
 | Figure | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 |
 |---|---|---|---|---|---|
-| model CLK to Q (ns) | 4.005 | 11.96 | 2.247 | 11.42 | 5.671 |
-| transistor CLK to Q (ns) | 4.014 | 11.96 | 2.253 | 11.57 | 5.534 |
-| access_error_pct (limit 20%) | 0.224 | 0.0669 | 0.266 | 1.3 | 2.48 |
-| model WAKE to first correct read (ns) | 201 | 209 | 199.2 | 208.4 | 202.7 |
-| transistor WAKE to first correct read (ns) | 201.4 | 209.9 | 199.4 | 209.1 | 202.4 |
-| model sleep current, VDD and VRET (uA) | 0.00127 | 0.00138 | 0.0178 | 0.0015 | 0.00641 |
-| transistor sleep current (uA) | | | 0.045 | | |
+| model CLK to Q (ns) | 4.582 | 13.94 | 2.553 | 13.76 | 6.187 |
+| transistor CLK to Q (ns) | 4.583 | 14.06 | 2.543 | 13.6 | 6.217 |
+| access_error_pct (limit 20%) | 0.0218 | 0.825 | 0.393 | 1.13 | 0.483 |
+| model WAKE to first correct read (ns) | 201.6 | 210.9 | 199.6 | 210.8 | 203.2 |
+| transistor WAKE to first correct read (ns) | 201.4 | 211.0 | 199.4 | 211.0 | 203.4 |
+| model sleep current, VDD and VRET (uA) | 0.00144 | 0.00151 | 0.0152 | 0.00159 | 0.00592 |
+| transistor sleep current (uA) | | | 0.0361 | | |
 | model sleep current of VRET (uA) | 0.00123 | 0.00109 | 0.0113 | 0.00123 | 0.00339 |
-| model idle current, CLK stopped (uA) | 0.041 | 0.0363 | 3.43 | 0.0364 | 1.2 |
+| model idle current, CLK stopped (uA) | 0.041 | 0.0371 | 3.62 | 0.032 | 1.29 |
 
 | Stage (ns) | tt_025C_1v20 | ss_000C_1v08 | ff_085C_1v32 | sf_000C_1v08 | fs_085C_1v08 |
 |---|---|---|---|---|---|
-| CLK to RDSTART | 0.441 | 1.545 | 0.26 | 1.365 | 0.689 |
-| RDSTART to CL and CR low | 1.271 | 3.494 | 0.794 | 2.92 | 1.887 |
-| CL low to RWL at 50% | 0.57 | 1.965 | 0.19 | 2.883 | 0.417 |
-| RWL to 120 mV at the sense amplifier | 0.25 | 0.856 | 0.1 | 0.708 | 0.343 |
-| RDSTART to SAE | 2.317 | 6.867 | 1.218 | 6.877 | 2.895 |
-| SAE to Q | 1.247 | 3.553 | 0.769 | 3.178 | 2.087 |
-| HDR_EN1 to VDDP at 90% | 9.646 | 43.26 | 5.365 | 42.44 | 9.388 |
-| RSEL to VDDA at 90% of VDD | 2.87 | 8.092 | 1.941 | 6.061 | 4.472 |
+| CLK to RDSTART | 0.594 | 1.724 | 0.328 | 1.595 | 0.84 |
+| RDSTART to CL and CR low | 1.361 | 3.766 | 0.817 | 3.209 | 1.922 |
+| CL low to RWL at 50% | 0.781 | 2.775 | 0.335 | 3.923 | 0.664 |
+| RWL to 120 mV at the sense amplifier | 0.289 | 1.027 | 0.14 | 0.863 | 0.412 |
+| RDSTART to SAE | 2.693 | 8.179 | 1.457 | 8.422 | 3.319 |
+| SAE to Q | 1.295 | 4.037 | 0.768 | 3.742 | 2.028 |
+| HDR_EN1 to VDDP at 90% | 12.83 | 44.36 | 6.236 | 43.66 | 12.19 |
+| RSEL to VDDA at 90% of VDD | 3.004 | 8.964 | 1.961 | 6.658 | 4.669 |
 
-The model reads the access time within 2.5% of the extracted macro at every corner, and the wake
-time within 1 ns. Its sleep current at ff_085C_1v32, 0.018 uA, is below the whole macro's 0.045
+The model reads the access time within 1.2% of the extracted macro at every corner, and the wake
+time within 0.3 ns. Its sleep current at ff_085C_1v32, 0.015 uA, is below the whole macro's 0.036
 uA, because the sleep bench powers the macro up from 0 V and most of its figure is VRET still
 settling in its window. The block breakdown of the sleep current, with the rails at their settled
 levels, gives 0.015 uA there (Sleep current, above).
@@ -447,13 +458,13 @@ it (capacitance only).
 |---|---|---|
 | seq_bench | the RTL inside the model, Icarus, checked at every half cycle: wake from reset, sleep entry with an access at every edge, WAKE at 48 phases of the clock and after every edge of each sequence, runt clock-gate pulses, retention | 0 failures in 16,769 checks |
 | seq_reset | the synthesised kit-cell netlist, Icarus, reset from nine states at several clock phases with WAKE at 0, 1, unknown and toggling | 0 unknown outputs, 0 wrong values in 153 checks |
-| seq_flow | stock OpenROAD-flow-scripts flow on sky130hd, timed at ss_n40C_1v28 and ff_n40C_1v56 with a 5% derate | 0 violations, worst setup slack 0.640 ns (slow), worst hold slack 0.293 ns (fast) |
+| seq_flow | stock OpenROAD-flow-scripts flow on sky130hd, timed at ss_n40C_1v28 and ff_n40C_1v56 with a 5% derate | 0 violations, worst setup slack 0.406 ns (slow), worst hold slack 0.308 ns (fast) |
 
 The kit has no sky130_fd_sc_hd Liberty between 1.08 and 1.32 V, so the flow uses the nearest
 corners, and the sequencer's function at 1.08 V is covered by the transistor benches, which
-simulate its kit cells from their extracted layouts with their junctions and wiring. The worst setup path is WAKE into the clock gate's enable against
-its 5 ns bound, and the worst hold path is the synchroniser's first stage into its second at the
-fast corner. These figures are from the clean-clone CI of commit 7e20c2a.
+simulate its kit cells from their extracted layouts with their junctions and wiring. The worst
+setup path is WAKE into the clock gate's enable against its 5 ns bound, and the worst hold path is the synchroniser's first stage into its second at the
+fast corner. These figures are from the clean-clone CI of commit 3879640.
 
 ## Layout
 
