@@ -18,8 +18,9 @@ BENCH_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2")
 
 # The control block and the sequencer are not in the netlist, which holds their kit cells extracted,
 # so the block decks include them.
-KIT_CELL_BLOCKS = tuple(f".include {ROOT / path}" for path in
-                        ("cells/gundar_gates.spice", "cells/gundar_ctrl.spice", "build/seq/gundar_seq.spice"))
+SEQ_NETLIST = ROOT / "build" / "seq" / "gundar_seq.spice"
+KIT_CELL_BLOCKS = tuple(f".include {path}" for path in
+                        (ROOT / "cells" / "gundar_gates.spice", ROOT / "cells" / "gundar_ctrl.spice", SEQ_NETLIST))
 
 ROWS = COLUMNS = 16
 BITS = WORDS = 4

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model import CONTROL, KIT_CELL_BLOCKS, ROOT, BenchError, clock, kit_cells, pwl, simulate  # noqa: E402
+from model import CONTROL, KIT_CELL_BLOCKS, SEQ_NETLIST, BenchError, clock, kit_cells, pwl, simulate  # noqa: E402
 
 ROWS = COLUMNS = 16
 RESET_END = 30.0
@@ -110,7 +110,7 @@ def split_supply(text, subckt, supply, groups, optional=()):
 def deck(header, netlist_path, netlist, vdd, vret, kit):
     power = split_supply(netlist, "gundar_power", "VDD", POWER_GROUPS)
     sense = split_supply(netlist, "gundar_sense", "VDD", SENSE_GROUPS)
-    seq = split_supply((ROOT / "build" / "seq" / "gundar_seq.spice").read_text(), "gundar_seq", "VDD", SEQ_GROUPS, SEQ_OPTIONAL)
+    seq = split_supply(SEQ_NETLIST.read_text(), "gundar_seq", "VDD", SEQ_GROUPS, SEQ_OPTIONAL)
     lines = [f"GUNDAR sleep breakdown, vdd={vdd:g}", f".include {header}", f".include {netlist_path}", kit,
              *KIT_CELL_BLOCKS, power, sense, seq, f"VIO VIO 0 {vdd:g}", ""]
 
