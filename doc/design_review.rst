@@ -314,3 +314,9 @@ finding marked open stands on the pending list.
      - serious
      - READY is registered at E4 from the next state.
      - wake_ready rows, pattern
+   * - R17
+     - With A, D, CE and WE valid only 4.5 ns before to 1 ns after CLK and complemented
+       outside, reads are lost at ss_000C_1v08 and sf_000C_1v08.
+     - serious
+     - The datasheet gives the searched corners and this failure.
+     - open (setup_hold_corners)

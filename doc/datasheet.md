@@ -47,7 +47,7 @@ the rail select connects to VDD when awake and to VRET in sleep.
 | WAKE | input | high requests the awake state, asynchronous to CLK |
 | CE, WE | input | access and write enables, taken at a rising CLK edge where READY is high |
 | A[5:0], D[3:0] | input | word address (A[5:2] row, A[1:0] word) and write data, latched at the rising edge |
-| Q[3:0] | output | read data, held until the next read, forced low while the clamps are on |
+| Q[3:0] | output | read data, held until the next read, forced low while the clamps are on; CLK to Q is given for one sky130_fd_sc_hd__inv_2 input and 10 fF on each pin, and a heavier load makes it longer |
 | READY | output | high while accesses are taken, changes after the rising CLK edges E4 and J+3 |
 
 Bit b of word w sits in column 4b + w, so a physical checkerboard is the word 0000 or 1111 by the
@@ -143,20 +143,27 @@ Q       ______________________<data>      <data>______ (low with CLAMP)
 | READY leaving the sequencer after the close at E4 and J+3 | 0.87 ns at least (ready_hold, 0.3 ns) | ff_085C_1v32, 85 C | CI of 3879640, wake_ready bench, extracted kit cells |
 | CLAMP to Q low at sleep entry | 1.931 ns at most (limit 2 ns) | ss_000C_1v08 | CI of 3879640, clamp bench, extracted kit cells |
 | sleep entry, WAKE falling to header off | 5 edges | all | sequencer RTL and seq_bench |
-| input setup to the rising CLK edge, required | 4.5 ns | all | the measured rows below, rounded up |
-| input setup, measured | 3.22 (CE) to 4.18 ns (D) | ss_000C_1v08 | `make setup-hold`, schematic |
-| input setup, measured | 0.07 (WE) to 0.13 ns (D) | ff_085C_1v32 | `make setup-hold`, schematic |
-| input hold after the rising CLK edge, required | 1 ns | all | the measured rows below, rounded up |
-| input hold, measured | 0.44 ns | ss_000C_1v08 | `make setup-hold`, schematic |
-| input hold, measured | 0.19 ns | ff_085C_1v32 | `make setup-hold`, schematic |
+| input setup to the rising CLK edge, required | 4.5 ns | ss_000C_1v08 and ff_085C_1v32, one input and one direction at a time; with every input changing, not met at ss_000C_1v08 and sf_000C_1v08 (below) | the measured rows below, rounded up |
+| input setup, measured | 3.22 (CE) to 4.18 ns (D) | ss_000C_1v08 | `make setup-hold`, schematic, earlier netlist, one direction each |
+| input setup, measured | 0.07 (WE) to 0.13 ns (D) | ff_085C_1v32 | `make setup-hold`, schematic, earlier netlist, one direction each |
+| input hold after the rising CLK edge, required | 1 ns | ss_000C_1v08 and ff_085C_1v32, one input and one direction at a time; with every input changing, not met at ss_000C_1v08 and sf_000C_1v08 (below) | the measured rows below, rounded up |
+| input hold, measured | 0.44 ns | ss_000C_1v08 | `make setup-hold`, schematic, earlier netlist, one direction each |
+| input hold, measured | 0.19 ns | ff_085C_1v32 | `make setup-hold`, schematic, earlier netlist, one direction each |
 
-Q counts as valid when its last bit is within 10% of its final rail. Setup and hold were searched
-for A2, D0, CE and WE at the pins, one direction each, with the schematic array's loads on the
-decoder and column drivers and the kit's plain cell netlists. They were not searched again after
-the write drivers began to wait for PREN, a change that only turns them on later in the cycle, or
-with the kit cells extracted. The access path is CLK to
-RDSTART, the pulse generator, the wordline, the bitline split and the sense amplifier. The model
-bench prints each stage (see the model below).
+Q counts as valid when its last bit is within 10% of its final rail, each Q pin driving one
+sky130_fd_sc_hd__inv_2 input and 10 fF, the load that every macro bench puts on each Q and READY
+pin. A heavier load on Q makes CLK to Q longer. The access path is CLK to RDSTART, the pulse
+generator, the wordline, the bitline split and the sense amplifier. The model bench prints each
+stage (see the model below).
+
+4.5 ns of setup with 1 ns of hold fails at ss_000C_1v08 and sf_000C_1v08: with A, D, CE and WE
+all valid only from 4.5 ns before to 1 ns after their rising CLK edge and complemented outside that
+window, reads are lost (review finding R17). The required rows rest only on the measured ones,
+which searched A2, D0, CE and WE at the pins one at a time, one direction each, with the
+schematic array's loads on the decoder and column drivers and the kit's plain cell netlists. That
+netlist is an earlier one: the write drivers did not yet wait for PREN, and the address and data
+latches did not yet drive their lines through two inverters. Setup and hold were not searched
+again since, nor with the kit cells extracted.
 
 ## Characteristics
 
