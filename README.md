@@ -123,6 +123,11 @@ each run in that CI:
 | array_split (array configuration) | 5 | 67 minutes in all, 37 for the configuration |
 | retention (bitcell configuration) | 2,000 | 24 minutes in all, 13 for the configuration |
 
+The clean-clone CI of commit cbff50a, on the same decks (only documents changed), took 118 minutes
+(7,081 s, rc 0, SIGNOFF PASS in all three configurations) with nothing else on the machine: its
+spec check 6,530 s, the pattern runs 36 to 56 minutes each and 283 in all, an rsnm sample 3.5 s.
+That is 2 minutes inside CI's limit.
+
 The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions,
 power sequencing, timing, every row at every corner and the main curves.
 
