@@ -785,7 +785,7 @@ minutes was kept, the aim of 75 minutes was not.
 
 The clean-clone CI of commit cbff50a, whose decks are those of 3879640 (only documents changed
 between them), passed with rc 0 in 7,081 s (118 minutes) with nothing else on the machine. Its
-spec check took 6,530 s, the faults 542 s and the unit tests 564 s. The pattern runs took 44 to 56
+spec check took 6,530 s, the faults 542 s and pytest 564 s. The pattern runs took 44 to 56
 minutes each at the five corners (ss_000C_1v08 56, sf_000C_1v08 55) and 36 minutes at 0.9 V, 283
 slot minutes against 232; the rsnm samples took 3.5 s each (median) against 3.3 s. The same
 decks thus ran 6% to 22% longer than in the CI of 3879640, and the limit of 120 minutes was kept by
