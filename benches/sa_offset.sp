@@ -98,85 +98,140 @@ set level = "$&level"
 * Bisect the split V(BL0) - V(BLB0) at which OUT of bit 0 turns high (a read of 1). A bracket end
 * is simulated only if the search never left it. The bracket is about five sigma wide on each
 * side at tt, and eight halvings leave 1 mV.
+* The second latch state first tries 4 mV either side of the first state's result, on the same
+* 1 mV grid: both ends and three halvings, five trials against eight. Where the amplifier does not
+* read 0 at the low end and 1 at the high end, that state is searched over the whole bracket.
 set worst = 0
 set stop = 20n
+set narrowok = 0
+set centre = 0
 foreach state 0 1
   let latch = $state * $level
   set latch = "$&latch"
   alter vlatch dc = $latch
-  set low = -0.128
-  set high = 0.128
-  set lowopen = 1
-  set highopen = 1
-  set trial = 0
-  repeat 10
-    set run = 1
-    if $trial lt 8
-      let split = ($low + $high) / 2
+  set checked = 0
+  set narrow = $narrowok
+  set searching = 1
+  while $searching = 1
+    if $narrow = 1
+      let bound = $centre - 0.004
+      set low = "$&bound"
+      let bound = $centre + 0.004
+      set high = "$&bound"
+      set trials = 5
+    else
+      set low = -0.128
+      set high = 0.128
+      set trials = 10
     end
-    if $trial = 8
-      let split = $low
-      set run = $lowopen
-    end
-    if $trial = 9
-      let split = $high
-      set run = $highopen
-    end
-    set split = "$&split"
-    let blstep = $level - 0.5 * (abs($split) - $split)
-    let blbstep = $level - 0.5 * (abs($split) + $split)
-    alter @vcell_bl[pulse] = [ $level $&blstep 1n 0.1n 0.1n 1 2 ]
-    alter @vcell_blb[pulse] = [ $level $&blbstep 1n 0.1n 0.1n 1 2 ]
+    set lowopen = 1
+    set highopen = 1
+    set missed = 0
+    set trial = 0
+    while $trial lt $trials
+      * side 0 bisects, side 1 tries the low end and side 2 the high end
+      set run = 1
+      set side = 0
+      if $narrow = 1
+        if $trial lt 2
+          let next = $trial + 1
+          set side = "$&next"
+        end
+      else
+        if $trial = 8
+          set side = 1
+          set run = $lowopen
+        end
+        if $trial = 9
+          set side = 2
+          set run = $highopen
+        end
+      end
+      if $side = 0
+        let split = ($low + $high) / 2
+      end
+      if $side = 1
+        let split = $low
+      end
+      if $side = 2
+        let split = $high
+      end
+      set split = "$&split"
+      let blstep = $level - 0.5 * (abs($split) - $split)
+      let blbstep = $level - 0.5 * (abs($split) + $split)
+      alter @vcell_bl[pulse] = [ $level $&blstep 1n 0.1n 0.1n 1 2 ]
+      alter @vcell_blb[pulse] = [ $level $&blbstep 1n 0.1n 0.1n 1 2 ]
 
-    if $run = 1
-      tran 50p $stop
-      let last = length(time) - 1
-      let tend = time[last]
-      if tend lt 0.99 * $stop
-        echo "Error: the transient stopped at $&tend s, split $split V"
-        quit
-      end
-      let decision = v(xsense.xb0.out)[last] - v(xsense.xb0.outn)[last]
-      if v(xsense.xb0.out)[last] + v(xsense.xb0.outn)[last] gt 1.5 * $level
-        echo "Error: the amplifier has not fired by the end of the run, split $split V"
-        quit
-      end
-      if $trial = 0
-        let early = mean(time lt 0.5n) * length(time)
-        let latchstart = v(xsense.xb0.ql)[early]
-        if abs(latchstart - $latch) gt 0.3 * $level
-          echo "Error: the output latch did not take state $state"
+      if $run = 1
+        tran 50p $stop
+        let last = length(time) - 1
+        let tend = time[last]
+        if tend lt 0.99 * $stop
+          echo "Error: the transient stopped at $&tend s, split $split V"
           quit
         end
-        let saetime = vecmin(time + (v(xsense.sae) lt $level / 2)) + 1.5e-9
-        set stop = "$&saetime"
-      end
-      echo "trial $trial split $split decision $&decision"
-      if $trial lt 8
-        if decision gt 0
-          set high = "$split"
-          set highopen = 0
-        else
-          set low = "$split"
-          set lowopen = 0
-        end
-      end
-      if $trial = 8
-        if decision gt 0
-          echo "Error: the amplifier reads 1 at a split of $split V, outside the search"
+        let decision = v(xsense.xb0.out)[last] - v(xsense.xb0.outn)[last]
+        if v(xsense.xb0.out)[last] + v(xsense.xb0.outn)[last] gt 1.5 * $level
+          echo "Error: the amplifier has not fired by the end of the run, split $split V"
           quit
         end
-      end
-      if $trial = 9
-        if decision lt 0
-          echo "Error: the amplifier reads 0 at a split of $split V, outside the search"
-          quit
+        if $checked = 0
+          let early = mean(time lt 0.5n) * length(time)
+          let latchstart = v(xsense.xb0.ql)[early]
+          if abs(latchstart - $latch) gt 0.3 * $level
+            echo "Error: the output latch did not take state $state"
+            quit
+          end
+          let saetime = vecmin(time + (v(xsense.sae) lt $level / 2)) + 1.5e-9
+          set stop = "$&saetime"
+          set checked = 1
         end
+        echo "trial $trial split $split decision $&decision"
+        if $side = 0
+          if decision gt 0
+            set high = "$split"
+            set highopen = 0
+          else
+            set low = "$split"
+            set lowopen = 0
+          end
+        end
+        if $side = 1
+          if decision gt 0
+            if $narrow = 1
+              echo "latch $state reads 1 at $split V, searched over the whole bracket"
+              set missed = 1
+            else
+              echo "Error: the amplifier reads 1 at a split of $split V, outside the search"
+              quit
+            end
+          end
+        end
+        if $side = 2
+          if decision lt 0
+            if $narrow = 1
+              echo "latch $state reads 0 at $split V, searched over the whole bracket"
+              set missed = 1
+            else
+              echo "Error: the amplifier reads 0 at a split of $split V, outside the search"
+              quit
+            end
+          end
+        end
+        destroy
       end
-      destroy
+      if $missed = 1
+        set trial = $trials
+      else
+        let next = $trial + 1
+        set trial = "$&next"
+      end
     end
-    let next = $trial + 1
-    set trial = "$&next"
+    if $missed = 1
+      set narrow = 0
+    else
+      set searching = 0
+    end
   end
 
   * positive when the amplifier favours a read of 1
@@ -185,6 +240,8 @@ foreach state 0 1
   if abs(offset) gt abs($worst)
     set worst = "$&offset"
   end
+  set centre = "$low"
+  set narrowok = 1
 end
 
 let offset_mv = $worst

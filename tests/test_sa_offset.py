@@ -36,15 +36,29 @@ def plant(text, side, volts):
     return edit(text, "* sense block awake", source + "* sense block awake")
 
 
+WHOLE_BRACKET = "searched over the whole bracket"
+
+
 @pytest.fixture(scope="module")
-def nominal(tmp_path_factory):
-    return offset_of(run_deck(tmp_path_factory.mktemp("nominal"), DECK.read_text()))
+def nominal_log(tmp_path_factory):
+    return run_deck(tmp_path_factory.mktemp("nominal"), DECK.read_text())
+
+
+@pytest.fixture(scope="module")
+def nominal(nominal_log):
+    return offset_of(nominal_log)
 
 
 # known answers
 
 def test_nominal_inside_search(nominal):
     assert -128 < nominal < 128
+
+
+def test_second_state_searched_near_the_first(nominal_log):
+    # eight trials for the first state, five for the second around its result
+    assert WHOLE_BRACKET not in nominal_log
+    assert len(re.findall(r"^trial ", nominal_log, re.M)) == 13
 
 
 def test_planted_sd_reads_as_positive_offset(tmp_path, nominal):
@@ -71,6 +85,8 @@ def test_worse_latch_state_is_reported(tmp_path, nominal, state):
     # 60 mV more on SD in one latch state only: that state's offset is the larger, in either order
     log = run_deck(tmp_path, latch_plant(DECK.read_text(), 0.06, state))
     assert f"latch {1 - state} offset" in log and f"latch {state} offset" in log
+    # 60 mV apart, the second state misses the narrow bracket and searches the whole one
+    assert WHOLE_BRACKET in log
     assert 54 < offset_of(log) - nominal < 64
 
 

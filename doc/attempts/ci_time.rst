@@ -790,3 +790,104 @@ minutes each at the five corners (ss_000C_1v08 56, sf_000C_1v08 55) and 36 minut
 slot minutes against 232; the rsnm samples took 3.5 s each (median) against 3.3 s. The same
 decks thus ran 6% to 22% longer than in the CI of 3879640, and the limit of 120 minutes was kept by
 2 minutes only. The aim of 75 minutes was not met, and the limit is at risk.
+
+The landing check of commit c5f6944, whose decks are those of cbff50a, did not end within its 120
+minutes.
+
+Attempt 7: a narrower second search in sa_offset, and what the whole-macro decks spend
+--------------------------------------------------------------------------------------
+
+Where the time went, from the run folders of the clean-clone CI of commit cbff50a (wall time of
+each run, five runs at once), 531 slot minutes over a spec check of 6,496 s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Slot minutes
+   * - pattern
+     - 6
+     - 283
+   * - rsnm
+     - 1,000
+     - 67
+   * - access
+     - 10
+     - 48
+   * - sa_offset
+     - 200
+     - 47
+   * - model
+     - 5
+     - 31
+   * - wm
+     - 200
+     - 13
+   * - power, wake_ready, wake, clamp, sleep, seq_flow
+     - 1, 10, 2, 5, 1, 1
+     - 10, 9, 8, 7, 6, 2
+
+Measured on this machine, on copies of the CI's decks run with signoff's start-up file:
+
+- The pattern deck at tt_025C_1v20 cut at 1 us, alone: 25,054 equations with 275,448 non-zeroes
+  after fill-in, for 4,627 transistors (2,560 in the array, 473 in the sequencer). Most equations
+  are the internal nodes that each of the kit's FETs brings (body network, drain and source
+  resistance). 2,002 accepted and 339 rejected points, 11,989 Newton iterations, 307 s of analysis,
+  of which 172 s loading the devices and 98 s factoring the matrix.
+- The same window with three decks at once took the same iterations (11,933 with the inputs moved,
+  below) but 204 s of factoring. The machine's 8 MiB of L3 cache is shared by all cores, so a
+  whole-macro run slows with every other whole-macro run beside it.
+- The access inputs changing at CLK's falling edge instead of 2 ns after its rising edge: 11,933
+  iterations against 11,989. Not taken.
+- A copy of the pattern that sleeps after four writes, with CLK stopped from 800 ns, stepped at
+  the 40 ns maximum from 1.5 to 2.5 us. The stopped-clock retention costs little since attempt 4;
+  the clocked cycles set the pattern's length.
+- The access deck at ss_000C_1v08 and 0 C spends 843 of its 1,482 points before 340 ns (power-up,
+  reset and wake, at its 0.5 ns maximum step).
+- The model bench's macro deck is the access deck at the corner's own temperature, so at four
+  corners it repeats an access run: transistor_access_ns 14.06, 2.543, 13.6 and 6.217 ns against
+  tacc_ns 14.0559, 2.54298, 13.6057 and 6.21592 ns at ss, ff, sf and fs. At tt it took 262 s of
+  the bench's 383 s. A bench cannot read another bench's run, so this stays.
+
+A relative tolerance of 2e-3, twice ngspice's default, was tried in the pattern deck. On the first
+microsecond at sf_000C_1v08 it took 1,521 accepted and 215 rejected points against 1,906 and 460,
+and 13,651 Newton iterations against 14,543. The whole pattern at sf_000C_1v08, the two decks side
+by side and nothing else on the machine, compared by ``benches/pattern_compare.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - Accepted points
+     - Wall time
+     - twake_ns
+     - Largest Q edge shift
+   * - 1e-3 (as in CI)
+     - 15,045
+     - 48 minutes
+     - 211.045
+     -
+   * - 2e-3
+     - 10,940
+     - 60 minutes
+     - 211.559
+     - 2.2 ns (cycle 371, Q1)
+
+Errors, reads and flips were the same (0, 72, 0). The looser run took fewer points but longer,
+and it moved a Q edge by 2.2 ns, so it was not taken. The run at 1e-3 printed exactly the figures
+and Q edges of the sf run of the CI of cbff50a. Note that the sequencer's own bench
+(``benches/seq_smoke.sp``) already needs a tighter tolerance than the default to keep its flops'
+handoff.
+
+sa_offset now searches the second latch state first 4 mV either side of the first state's result,
+on the same 1 mV grid: both ends and three halvings, five trials against eight, and over the whole
+bracket when the amplifier reads alike at an end. 24 samples at tt_025C_1v20 printed the offsets
+of the CI of cbff50a, each with 13 trials against 16, and none needed the whole bracket. That is
+about a fifth of the bench's trials, or an estimated 9 of its 47 slot minutes.
+
+Leads not yet tried: fewer clocked idle cycles in the pattern (CLK runs eight cycles after the
+last access before sleep and six before the second WAKE); a shorter power-up and reset in the
+access, power and model decks, whose first 340 ns take most of their points; and fewer
+transistors outside the array, where the periphery, the sequencer and the bench's pin cells hold
+2,067 of the 4,627.
