@@ -891,3 +891,51 @@ last access before sleep and six before the second WAKE); a shorter power-up and
 access, power and model decks, whose first 340 ns take most of their points; and fewer
 transistors outside the array, where the periphery, the sequencer and the bench's pin cells hold
 2,067 of the 4,627.
+
+Result: the clean-clone CI of commit 1c6b0f2 passed with rc 0 and SIGNOFF PASS in all three
+configurations, but took 8,188 s (136 minutes) with nothing else on the machine, over CI's limit
+of 120 minutes. Its spec check took 7,594 s, the faults 585 s and pytest 676 s. Every figure of
+the spec check is the one of the CI of cbff50a, sa_offset's sigma (20.2411 mV at tt_025C_1v20)
+among them, and the 0.9 V pattern kept its 37 read errors. The wall time of each run, from its run
+folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Slot minutes, this CI
+     - Slot minutes, CI of cbff50a
+   * - pattern
+     - 6
+     - 351 (ff 52, fs 58, sf 64, tt 66, ss 69, tt at 0.9 V 40)
+     - 283
+   * - rsnm
+     - 1,000
+     - 78
+     - 67
+   * - access
+     - 10
+     - 48
+     - 48
+   * - sa_offset
+     - 200
+     - 48
+     - 47
+   * - model
+     - 5
+     - 35
+     - 31
+   * - wm
+     - 200
+     - 14
+     - 13
+
+The same pattern decks ran 24% longer than in the CI of cbff50a, and the sf run that took 48
+minutes beside one other deck in this attempt took 64 here with four others. sa_offset's fifth
+fewer trials do not show against a machine that ran this much slower, so the saving is known from
+the trial counts only. The limit of 120 minutes is missed, and CI's length follows the machine's
+speed on the day by more than any change made so far. What remains open is a cut of about a third
+of the macro's CPU time, which needs fewer clocked cycles or fewer transistors in the whole-macro
+decks rather than other solver settings.
+

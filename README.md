@@ -127,6 +127,10 @@ The clean-clone CI of commit cbff50a, on the same decks (only documents changed)
 (7,081 s, rc 0, SIGNOFF PASS in all three configurations) with nothing else on the machine: its
 spec check 6,530 s, the pattern runs 36 to 56 minutes each and 283 in all, an rsnm sample 3.5 s.
 That is 2 minutes inside CI's limit.
+The clean-clone CI of commit 1c6b0f2, whose decks differ from those of cbff50a only in the
+second search of sa_offset, passed (rc 0, SIGNOFF PASS in all three configurations) but took 136
+minutes (8,188 s) with nothing else on the machine, over CI's limit: its spec check 7,594 s, the
+pattern runs 40 to 69 minutes each and 351 in all, an rsnm sample 4.7 s on average.
 
 The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions,
 power sequencing, timing, every row at every corner and the main curves.
