@@ -798,7 +798,8 @@ Attempt 7: a narrower second search in sa_offset, and what the whole-macro decks
 --------------------------------------------------------------------------------------
 
 Where the time went, from the run folders of the clean-clone CI of commit cbff50a (wall time of
-each run, five runs at once), 531 slot minutes over a spec check of 6,496 s:
+each run, five runs at once), 531 slot minutes, the first run's start to the last run's end
+6,496 s of the 6,530 s spec check:
 
 .. list-table::
    :header-rows: 1
