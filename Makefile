@@ -76,30 +76,33 @@ pytest: netlists
 seq-sim: $(SEQ_NETLIST)
 	bash scripts/sim_seq.sh
 
-# The array's and the bitcell's configurations run beside the macro's on cores of their own,
-# and their logs are printed once all have ended, so the last line is still a verdict.
+# The other configurations run beside the macro's on the three cores that its five whole-macro
+# decks leave, in two chains: the bitcell's, then the unit tests; the sequencing blocks', then the
+# array's, whose extracted deck then meets fewer of the macro's first pattern runs. Their logs are
+# printed once all have ended, so the last line is still a verdict.
 WITH_UNIT_TESTS ?=
 signoff-run: netlists layout
 	mkdir -p build
 	@echo "Open items (signoff/pending):"; test -f signoff/pending && { grep -v '^#' signoff/pending || echo "(none)"; }
-	unit=; \
-	if [ -n "$(WITH_UNIT_TESTS)" ]; then $(MAKE) --no-print-directory pytest seq-sim > build/unit-tests.log 2>&1 & unit=$$!; fi; \
-	$(SIGNOFF) run signoff/array.toml -j $(ARRAY_JOBS) > build/signoff-array.log 2>&1 & array=$$!; \
-	$(SIGNOFF) run signoff/bitcell.toml -j $(BITCELL_JOBS) > build/signoff-bitcell.log 2>&1 & bitcell=$$!; \
+	rm -f build/*.status
+	{ $(SIGNOFF) run signoff/bitcell.toml -j $(BITCELL_JOBS) > build/signoff-bitcell.log 2>&1; echo $$? > build/bitcell.status; \
+	  if [ -n "$(WITH_UNIT_TESTS)" ]; then $(MAKE) --no-print-directory pytest seq-sim > build/unit-tests.log 2>&1; echo $$? > build/unit.status; fi; } & first=$$!; \
+	{ $(SIGNOFF) run signoff/sequencing.toml -j $(SIDE_JOBS) > build/signoff-sequencing.log 2>&1; echo $$? > build/sequencing.status; \
+	  $(SIGNOFF) run signoff/array.toml -j $(SIDE_JOBS) > build/signoff-array.log 2>&1; echo $$? > build/array.status; } & second=$$!; \
 	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS); macro=$$?; \
-	unit_status=0; \
-	if [ -n "$$unit" ]; then wait $$unit; unit_status=$$?; cat build/unit-tests.log; fi; \
-	wait $$bitcell; bitcell_status=$$?; \
-	wait $$array; array_status=$$?; \
-	cat build/signoff-bitcell.log build/signoff-array.log; \
-	test $$unit_status -eq 0 && test $$macro -eq 0 && test $$bitcell_status -eq 0 && test $$array_status -eq 0
+	wait $$first; wait $$second; \
+	if [ -n "$(WITH_UNIT_TESTS)" ]; then cat build/unit-tests.log; fi; \
+	cat build/signoff-bitcell.log build/signoff-sequencing.log build/signoff-array.log; \
+	ok=1; for part in bitcell sequencing array $(if $(WITH_UNIT_TESTS),unit,); do \
+	  test "$$(cat build/$$part.status 2>/dev/null)" = 0 || { echo "$$part did not pass"; ok=0; }; done; \
+	test $$macro -eq 0 && test $$ok -eq 1
 
-# A whole-macro deck holds about 3.5 GB, so no more than five run at once on 24 GB.
+# A whole-macro deck holds about 3.7 GB, so no more than five run at once on 24 GB.
 SIGNOFF_JOBS ?= 5
 
-# An extracted array deck holds 2.4 GB, which fits beside five whole-macro decks only alone.
-# The bitcell's retention samples are small, so they take the last two cores.
-ARRAY_JOBS ?= 1
+# Beside five whole-macro decks there is room for one deck of the sequencing blocks (up to 1.8 GB)
+# or of the extracted array (2.4 GB) at a time, and the bitcell's retention samples are small.
+SIDE_JOBS ?= 1
 BITCELL_JOBS ?= 2
 
 clean:
@@ -184,6 +187,7 @@ datasheet-plots:
 RESULTS_RUN ?= the last signoff run of this tree
 results-table:
 	$(PYTHON) scripts/results_table.py --config signoff/gundar.toml --values build/signoff/gundar/spec/values.csv \
+		--config signoff/sequencing.toml --values build/signoff/sequencing/spec/values.csv \
 		--config signoff/array.toml --values build/signoff/array/spec/values.csv \
 		--config signoff/bitcell.toml --values build/signoff/bitcell/spec/values.csv --run "$(RESULTS_RUN)" README.md doc/datasheet.md
 

@@ -96,13 +96,16 @@ let level = v(vdd_src)
 set level = "$&level"
 
 * Bisect the split V(BL0) - V(BLB0) at which OUT of bit 0 turns high (a read of 1). A bracket end
-* is simulated only if the search never left it. The bracket is about five sigma wide on each
-* side at tt, and eight halvings leave 1 mV.
+* is simulated only if the search never left it. The first state searches 64 mV either side, about
+* three sigma at tt, where seven halvings leave 1 mV, and the whole 128 mV bracket when an end reads
+* alike.
 * The second latch state first tries 4 mV either side of the first state's result, on the same
-* 1 mV grid: both ends and three halvings, five trials against eight. Where the amplifier does not
-* read 0 at the low end and 1 at the high end, that state is searched over the whole bracket.
+* 1 mV grid: both ends and three halvings, five trials against seven. Where the amplifier does not
+* read 0 at the low end and 1 at the high end, that state is searched as the first one is.
 set worst = 0
-set stop = 20n
+* The first trial runs to 10 ns, 5.6 ns after SAE at tt, and the rest stop 1.5 ns after SAE.
+set stop = 10n
+set span = 0.064
 set narrowok = 0
 set centre = 0
 foreach state 0 1
@@ -120,9 +123,13 @@ foreach state 0 1
       set high = "$&bound"
       set trials = 5
     else
-      set low = -0.128
-      set high = 0.128
+      let bound = -$span
+      set low = "$&bound"
+      set high = $span
       set trials = 10
+      if $span lt 0.128
+        set trials = 9
+      end
     end
     set lowopen = 1
     set highopen = 1
@@ -138,11 +145,13 @@ foreach state 0 1
           set side = "$&next"
         end
       else
-        if $trial = 8
+        let next = $trials - 2
+        if $trial = $&next
           set side = 1
           set run = $lowopen
         end
-        if $trial = 9
+        let next = $trials - 1
+        if $trial = $&next
           set side = 2
           set run = $highopen
         end
@@ -199,22 +208,34 @@ foreach state 0 1
         if $side = 1
           if decision gt 0
             if $narrow = 1
-              echo "latch $state reads 1 at $split V, searched over the whole bracket"
+              echo "latch $state reads 1 at $split V, searched again over a wider bracket"
               set missed = 1
             else
-              echo "Error: the amplifier reads 1 at a split of $split V, outside the search"
-              quit
+              if $span lt 0.128
+                echo "latch $state reads 1 at $split V, searched again over the whole bracket"
+                set missed = 1
+                set span = 0.128
+              else
+                echo "Error: the amplifier reads 1 at a split of $split V, outside the search"
+                quit
+              end
             end
           end
         end
         if $side = 2
           if decision lt 0
             if $narrow = 1
-              echo "latch $state reads 0 at $split V, searched over the whole bracket"
+              echo "latch $state reads 0 at $split V, searched again over a wider bracket"
               set missed = 1
             else
-              echo "Error: the amplifier reads 0 at a split of $split V, outside the search"
-              quit
+              if $span lt 0.128
+                echo "latch $state reads 0 at $split V, searched again over the whole bracket"
+                set missed = 1
+                set span = 0.128
+              else
+                echo "Error: the amplifier reads 0 at a split of $split V, outside the search"
+                quit
+              end
             end
           end
         end

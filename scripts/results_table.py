@@ -38,15 +38,16 @@ class TableError(Exception):
     pass
 
 
-def load_config(path):
+def load_config(path, root=ROOT):
     """The [[spec]] rows of a configuration and of the files it includes, in order."""
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"can't read {path}: {error}") from None
+    included = data.get("include", [])
     rows = []
-    if "include" in data:
-        rows += load_config(ROOT / data["include"])
+    for name in [included] if isinstance(included, str) else included:
+        rows += load_config(root / name, root)
     return rows + data.get("spec", [])
 
 

@@ -5,7 +5,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "signoff" / "gundar.toml"
+# the cells and benches that both of the macro's configurations simulate
+CONFIG = ROOT / "signoff" / "gundar_common.toml"
 KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
 
 # netlists and benches that instantiate kit cells, the sequencer as synthesised

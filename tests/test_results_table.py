@@ -39,6 +39,15 @@ def test_known_table(tmp_path):
     assert margin[3] == "244.5"
 
 
+def test_rows_of_every_included_file_come_first(tmp_path):
+    (tmp_path / "a.toml").write_text('[[spec]]\nname = "first"\n')
+    (tmp_path / "b.toml").write_text('include = "a.toml"\n[[spec]]\nname = "second"\n')
+    (tmp_path / "c.toml").write_text('include = ["b.toml", "d.toml"]\n[[spec]]\nname = "fourth"\n')
+    (tmp_path / "d.toml").write_text('[[spec]]\nname = "third"\n')
+    rows = results_table.load_config(tmp_path / "c.toml", tmp_path)
+    assert [row["name"] for row in rows] == ["first", "second", "third", "fourth"]
+
+
 @pytest.mark.parametrize("spec, values, expected", [
     ({"max": 1}, [("tt", 2.0), ("tt", 3.0)], "3"),
     ({"max": 1}, [("tt", 3.0), ("tt", 2.0)], "3"),

@@ -36,7 +36,8 @@ def plant(text, side, volts):
     return edit(text, "* sense block awake", source + "* sense block awake")
 
 
-WHOLE_BRACKET = "searched over the whole bracket"
+WIDER_BRACKET = "searched again over a wider bracket"
+WHOLE_BRACKET = "searched again over the whole bracket"
 
 
 @pytest.fixture(scope="module")
@@ -56,9 +57,9 @@ def test_nominal_inside_search(nominal):
 
 
 def test_second_state_searched_near_the_first(nominal_log):
-    # eight trials for the first state, five for the second around its result
-    assert WHOLE_BRACKET not in nominal_log
-    assert len(re.findall(r"^trial ", nominal_log, re.M)) == 13
+    # seven trials for the first state, five for the second around its result
+    assert WIDER_BRACKET not in nominal_log and WHOLE_BRACKET not in nominal_log
+    assert len(re.findall(r"^trial ", nominal_log, re.M)) == 12
 
 
 def test_planted_sd_reads_as_positive_offset(tmp_path, nominal):
@@ -70,6 +71,16 @@ def test_planted_sd_reads_as_positive_offset(tmp_path, nominal):
 def test_planted_sdb_reads_as_negative_offset(tmp_path, nominal):
     shifted = offset_of(run_deck(tmp_path, plant(DECK.read_text(), "SDB", "20m")))
     assert -24 < shifted - nominal < -14
+
+
+def test_first_state_outside_its_span_searches_the_whole_bracket(tmp_path, nominal):
+    # 90 mV more on SD puts the offset past the first state's 64 mV, so that state searches the
+    # whole bracket, and the second finds it near the first state's result
+    log = run_deck(tmp_path, plant(DECK.read_text(), "SD", "90m"))
+    assert log.count(WHOLE_BRACKET) == 1 and "latch 0 reads 1 at -0.064 V" in log
+    assert WIDER_BRACKET not in log
+    assert offset_of(log) > 64
+    assert 63 < offset_of(log) - nominal < 108
 
 
 def latch_plant(text, volts, state):
@@ -85,8 +96,8 @@ def test_worse_latch_state_is_reported(tmp_path, nominal, state):
     # 60 mV more on SD in one latch state only: that state's offset is the larger, in either order
     log = run_deck(tmp_path, latch_plant(DECK.read_text(), 0.06, state))
     assert f"latch {1 - state} offset" in log and f"latch {state} offset" in log
-    # 60 mV apart, the second state misses the narrow bracket and searches the whole one
-    assert WHOLE_BRACKET in log
+    # 60 mV apart, the second state misses the narrow bracket and searches the first state's
+    assert WIDER_BRACKET in log and WHOLE_BRACKET not in log
     assert 54 < offset_of(log) - nominal < 64
 
 

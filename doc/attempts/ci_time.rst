@@ -940,3 +940,54 @@ speed on the day by more than any change made so far. What remains open is a cut
 of the macro's CPU time, which needs fewer clocked cycles or fewer transistors in the whole-macro
 decks rather than other solver settings.
 
+
+Attempt 8: the sequencing blocks' rows on the free cores, a shorter sa_offset and access run
+--------------------------------------------------------------------------------------------
+
+The macro's configuration runs at most five whole-macro decks at once, and its runs start in the
+order of the rows, the specification's first. Its first wave is therefore five pattern runs, and
+the machine's other three cores served only the array's and the bitcell's configurations and the
+unit tests, which ended within 40 minutes. The project's own rows of sleep entry and wake
+(clamp_q_low, wake_wordline, wake_cells_kept, first_access_e5, last_access_j3, ready_setup and
+ready_hold) simulate blocks of the macro and never the whole of it: 1.0 GB for a clamp deck,
+0.9 GB for a wake_ready deck and 1.8 GB for a wake deck. They now stand in a configuration of their
+own, ``signoff/sequencing.toml``, which shares its cells and benches with ``signoff/gundar.toml``
+through ``signoff/gundar_common.toml``, so both simulate the same netlists. Its seven rows are those
+of the macro's configuration, key for key, and its first run passed them all (SIGNOFF PASS, spec
+check 633 s on three cores beside the sa_offset runs below). Their 24 slot minutes in the CI of
+cbff50a leave the macro's five slots.
+
+``make test`` now runs two chains beside the macro's configuration, one core each: the bitcell's
+configuration (two cores) and then the unit tests, and the sequencing blocks' configuration and
+then the array's. The unit tests no longer start as a ninth process beside the first wave, and the
+array's 2.4 GB deck starts after the sequencing rows, so it meets fewer of the first pattern runs.
+One deck of the sequencing blocks or of the array fits beside five whole-macro decks at a time, so
+that configuration runs on one core.
+
+sa_offset searches its first latch state 64 mV either side, about three sigma at tt, and the whole
+128 mV bracket when an end reads alike, and its first trial runs to 10 ns instead of 20 ns (SAE
+rises at 4.4 ns at tt, and the other trials stop 1.5 ns after it). Over the 200 samples of the row,
+run side by side with the bench as it was, every offset was the same and so was the sigma
+(20.2411 mV). The trials fell from 2,600 to 2,409, one sample (72.5 mV) took the whole bracket, and
+the runs took 2,387 s against 2,626 s of wall time, 9% less.
+
+The access deck now ends once every measure has its value (ngspice's autostop). At ss_000C_1v08
+and 0 C the run ended at 514 ns instead of 560 ns with every figure the same (tacc_ns 14.0559,
+split_sae_mv 520.110, write_after_pren_ns 3.20099). The model bench's macro deck runs its
+transient from a control section, where autostop ended the run at 0 s with every measure at 0 and
+no data, so that deck still runs to 560 ns.
+
+Measured on this machine and not taken:
+
+- vntol at 1e-5 and 1e-4 V in the pattern deck cut at 1 us at tt_025C_1v20: 11,774 and 11,454
+  Newton iterations against 11,989, and no shorter analysis.
+- The stimulus as behavioural sources, with and without a 0.1 ns RC before each pin buffer: 9,869
+  and 10,935 iterations against 11,989, but the sequencer's flops no longer worked (CLAMP fell
+  and rose again, and the first writes were lost), since ngspice then steps across the clock
+  edges. The kit flops need the clock's breakpoints.
+- KLU in the rsnm deck: 3.16 s against 2.93 s a sample, since the matrix is small.
+
+In the write cycles of that window (from 340 ns) a cycle took 93 accepted points: about 9 in the
+first 0.5 ns after each clock edge, 9 in the 0.5 ns from the input change 2 ns after the rising
+edge, and 31 from 2 ns to 10 ns after the falling edge. Which nodes set the steps there was not
+read out.

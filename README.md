@@ -47,7 +47,8 @@ The table below is written by `make results-table` from the `spec/values.csv` fi
 signoff run, and the same table stands in the datasheet. The array, the bitcell and the kit cells
 are simulated from their extracted layouts (capacitance only) and every other block from its
 schematic, with each of its lines carrying its estimated wire from the floorplan (design notes, Wire loads on the
-undrawn periphery), so signoff reports the rows of signoff/gundar.toml as met on the schematic.
+undrawn periphery), so signoff reports the rows of signoff/gundar.toml and signoff/sequencing.toml
+as met on the schematic.
 
 <!-- results table, written by scripts/results_table.py; do not edit by hand -->
 Made by the clean-clone CI of commit 3879640 on 28 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
@@ -297,6 +298,6 @@ table of this README and of the datasheet.
 | `flow/` | the sequencer's stock OpenROAD flow, its constraints and reports |
 | `scripts/` | synthesis of the sequencer and its conversion to a SPICE netlist, pictures of the layout, the datasheet's curves and results table |
 | `benches/` | ngspice decks, their stimulus generators, the pattern check, the model bench and the sequencer's benches |
-| `signoff/` | the configuration, the locked limits and corners, and the pending list |
+| `signoff/` | the configurations, the locked limits and corners, and the pending list |
 | `tests/` | unit tests, the sequencer testbench, and their cases |
 | `doc/` | datasheet, design review, design notes, attempts at open aims, pictures |

@@ -169,8 +169,10 @@ again since, nor with the kit cells extracted.
 
 Every row of the specification at every corner where it is judged. The rows access_corners,
 split_at_sae, write_after_precharge, vret_sourcing, clamp_q_low, wake_wordline, wake_cells_kept,
-first_access_e5, last_access_j3, ready_setup and ready_hold are the project's own, bitline_split is the row of
-the array's own configuration, and retention_hold that of the bitcell's. An empty cell means the row is not judged at that corner.
+first_access_e5, last_access_j3, ready_setup and ready_hold are the project's own. The seven from
+clamp_q_low on stand in the configuration of the sequencing blocks (`signoff/sequencing.toml`),
+bitline_split is the row of the array's own configuration, and retention_hold that of the bitcell's.
+An empty cell means the row is not judged at that corner.
 
 <!-- results table, written by scripts/results_table.py; do not edit by hand -->
 Made by the clean-clone CI of commit 3879640 on 28 December 2026 (`make test`: `signoff run signoff/gundar.toml -j 5` beside `signoff run signoff/array.toml -j 1` and `signoff run signoff/bitcell.toml -j 2`).
