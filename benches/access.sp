@@ -65,8 +65,7 @@ Rvret vret_src VRET 1
 * VDD and VRET start at 0 V, so the macro starts unpowered and only the input buffers on VIO
 * move in the first picoseconds. uic skips an operating point that took 42% of the run at
 * ss_000C_1v08 and 0 C (591 s against 345 s); tacc_ns was 12.6968 ns with and without it.
-* Device bypass as in the pattern deck. autostop ends the run once every measure has its value
-* (514 ns at ss_000C_1v08 and 0 C), with the same figures as a run to 560 ns.
-.option klu bypass=1 autostop
+* Device bypass as in the pattern deck.
+.option klu bypass=1
 .tran 0.1n 560n 0 0.5n uic
 .end

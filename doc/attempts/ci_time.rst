@@ -971,11 +971,15 @@ run side by side with the bench as it was, every offset was the same and so was 
 (20.2411 mV). The trials fell from 2,600 to 2,409, one sample (72.5 mV) took the whole bracket, and
 the runs took 2,387 s against 2,626 s of wall time, 9% less.
 
-The access deck now ends once every measure has its value (ngspice's autostop). At ss_000C_1v08
-and 0 C the run ended at 514 ns instead of 560 ns with every figure the same (tacc_ns 14.0559,
-split_sae_mv 520.110, write_after_pren_ns 3.20099). The model bench's macro deck runs its
-transient from a control section, where autostop ended the run at 0 s with every measure at 0 and
-no data, so that deck still runs to 560 ns.
+ngspice's autostop, which ends a run once every measure has its value, was tried in the access
+deck. At ss_000C_1v08 and 0 C the run ended at 514 ns instead of 560 ns with every figure the same
+(tacc_ns 14.0559, split_sae_mv 520.110, write_after_pren_ns 3.20099), but ngspice also printed
+"Error: scale vector time, frequency or dc has no data" once for each of its 19 measures before
+the first time point. That comparison read the figures only, and signoff rightly takes an error
+line as a failed run. In the model bench's macro deck, whose transient runs from a control
+section, autostop ended the run at 0 s with every measure at 0. The access deck is again the one
+of commit 1c6b0f2, and ``signoff sim`` of it at ss_000C_1v08 and 0 C printed the same three
+figures with no error.
 
 Measured on this machine and not taken:
 
@@ -991,3 +995,65 @@ In the write cycles of that window (from 340 ns) a cycle took 93 accepted points
 first 0.5 ns after each clock edge, 9 in the 0.5 ns from the input change 2 ns after the rising
 edge, and 31 from 2 ns to 10 ns after the falling edge. Which nodes set the steps there was not
 read out.
+
+Result: the clean-clone CI of commit 2c0234d, which still had autostop in the access deck, failed
+(rc 2) in 6,952 s (116 minutes) with nothing else on the machine. Every access run printed the 19
+error lines, so read_access, access_corners, split_at_sae and write_after_precharge had no value,
+and the fault read_pulse_long_gates, aimed at read_access, could catch nothing. Everything else
+passed: the macro's other 16 rows with the figures of the CI of cbff50a (sa_offset's sigma
+20.2411 mV among them), the faults low_vt_header and ready_from_state, the sequencing blocks'
+configuration (spec check 1,710 s, ended after 29 minutes), the bitcell's (14 minutes), the
+array's (ended after 75 minutes) and the 299 unit tests (after 23 minutes). The macro's spec check
+took 6,406 s and its faults 537 s. The wall time of each run, from its run folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Slot minutes, this CI
+     - Slot minutes, CI of cbff50a
+   * - pattern
+     - 6
+     - 313 (fs 44, ss 49, ff 50, tt 61, sf 71, tt at 0.9 V 37)
+     - 283
+   * - rsnm
+     - 1,000
+     - 68
+     - 67
+   * - access
+     - 10
+     - 44
+     - 48
+   * - sa_offset
+     - 200
+     - 36
+     - 47
+   * - model
+     - 5
+     - 35
+     - 31
+   * - wm
+     - 200
+     - 14
+     - 13
+   * - power, sleep, seq_flow
+     - 1 each
+     - 9, 7, 2
+     - 10, 6, 2
+   * - clamp, wake, wake_ready (sequencing configuration, one core)
+     - 5, 2, 10
+     - 15, 16, 24
+     - 7, 8, 9 (in the macro's configuration)
+
+The macro's slots held 527 slot minutes against 531 in the CI of cbff50a. The 24 slot minutes of the
+sequencing rows and 11 of sa_offset that this attempt took out of them came back as pattern runs
+that took 30 slot minutes more, on a slower day (an rsnm sample 3.6 s, median, against 3.5 s). The
+sequencing rows took twice their earlier time beside the first wave, but on a core of their own. In
+the quiet CI of 516e516 the typical pattern runs at 1.2 V and 0.9 V took 29 and 27 minutes. Here the
+one at 1.2 V, beside four other whole-macro decks, took 61 minutes, and the one at 0.9 V, which
+started when the first of the first wave ended and ran beside small decks, 37 minutes. The
+whole-macro runs thus slow each other down, as attempt 7 measured for the factorisation, and the
+first wave sets most of CI's length. The run ended 4 minutes inside CI's limit; without autostop the
+access runs simulate 46 ns more of their 560 ns, at their 0.5 ns maximum step. The aim of 75 minutes
+stays out of reach. A clean-clone CI of the commit that takes autostop out was not run.

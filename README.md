@@ -133,6 +133,15 @@ second search of sa_offset, passed (rc 0, SIGNOFF PASS in all three configuratio
 minutes (8,188 s) with nothing else on the machine, over CI's limit: its spec check 7,594 s, the
 pattern runs 40 to 69 minutes each and 351 in all, an rsnm sample 4.7 s on average.
 
+`make test` now runs the project's own rows of sleep entry and wake in `signoff/sequencing.toml`,
+whose decks hold no whole macro, and then `signoff/array.toml` on one core, and
+`signoff/bitcell.toml` and then the unit tests on two, beside the macro's configuration. The
+clean-clone CI of commit 2c0234d, the first so arranged, took 116 minutes (6,952 s) with nothing
+else on the machine but failed (rc 2): the access deck then ended at its last measure by ngspice's
+autostop, which also printed error lines, so the access rows had no value. Every other row, fault
+and configuration passed, with the figures above. The next commit takes autostop out again, and a
+clean-clone CI of it was not run (CI time in the attempts record).
+
 The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions,
 power sequencing, timing, every row at every corner and the main curves.
 
