@@ -1056,4 +1056,8 @@ started when the first of the first wave ended and ran beside small decks, 37 mi
 whole-macro runs thus slow each other down, as attempt 7 measured for the factorisation, and the
 first wave sets most of CI's length. The run ended 4 minutes inside CI's limit; without autostop the
 access runs simulate 46 ns more of their 560 ns, at their 0.5 ns maximum step. The aim of 75 minutes
-stays out of reach. A clean-clone CI of the commit that takes autostop out was not run.
+stays out of reach. A clean-clone CI of the commit that takes autostop out (05a8f23) was not run. On
+a clean clone of it, ``signoff run signoff/gundar.toml --only faults`` ran the fault
+read_pulse_long_gates, whose two access runs at ss_000C_1v08 printed no error and gave tacc_ns 21.42
+ns at 0 C, the figure that the README gives for this fault, and 10.42 ns at 85 C. That run was then
+stopped, since the faults' clean reference is the whole spec check.

@@ -139,8 +139,9 @@ whose decks hold no whole macro, and then `signoff/array.toml` on one core, and
 clean-clone CI of commit 2c0234d, the first so arranged, took 116 minutes (6,952 s) with nothing
 else on the machine but failed (rc 2): the access deck then ended at its last measure by ngspice's
 autostop, which also printed error lines, so the access rows had no value. Every other row, fault
-and configuration passed, with the figures above. The next commit takes autostop out again, and a
-clean-clone CI of it was not run (CI time in the attempts record).
+and configuration passed, with the figures above. The next commit takes autostop out again. A
+clean-clone CI of it was not run; on a clean clone its fault read_pulse_long_gates gave read
+accesses of 21.42 ns at 0 C and 10.42 ns at 85 C with no error (CI time in the attempts record).
 
 The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions,
 power sequencing, timing, every row at every corner and the main curves.
